@@ -1,0 +1,40 @@
+CELLS := krill_core krill_startup krill_bank krill_ota
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+JOBS ?= $(shell nproc)
+
+export PDK := ihp-sg13g2
+XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all netlist symbols test test-measure signoff clean
+
+all: netlist
+	signoff sim signoff/krill.toml top --corner tt -j $(JOBS)
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so the netlist itself is checked.
+build/netlist/%.spice: xschem/%.sch xschemrc
+	@mkdir -p build/netlist $${HOME:-/tmp}/.xschem
+	$(XSCHEM) -o build/netlist $< > build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
+	@if grep -qi "error\|not found" build/netlist/$*.log; then cat build/netlist/$*.log; exit 1; fi
+	@grep -q '^\*\*\.subckt $* ' $@ || (echo "$@: no subcircuit $*"; exit 1)
+
+# Symbols are made by xschem from each schematic's pins, and committed.
+symbols:
+	for cell in $(CELLS); do xschem -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
+		--command 'xschem make_symbol; exit' xschem/$$cell.sch; done
+
+test: netlist test-measure signoff
+
+test-measure:
+	tests/run_measure_tests
+
+signoff: netlist
+	@status=0; for config in $(CONFIGS); do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build
