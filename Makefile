@@ -20,9 +20,10 @@ build/netlist/%.spice: xschem/%.sch xschemrc
 	@if grep -qi "error\|not found" build/netlist/$*.log; then cat build/netlist/$*.log; exit 1; fi
 	@grep -q '^\*\*\.subckt $* ' $@ || (echo "$@: no subcircuit $*"; exit 1)
 
-# Symbols are made by xschem from each schematic's pins, and committed.
+# Symbols are made by xschem from each schematic's pins, and committed. xschem keeps an
+# existing symbol's pins, so the old one is removed first.
 symbols:
-	for cell in $(CELLS); do xschem -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
+	for cell in $(CELLS); do rm -f xschem/$$cell.sym; xschem -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
 		--command 'xschem make_symbol; exit' xschem/$$cell.sch; done
 
 test: netlist test-measure signoff

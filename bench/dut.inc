@@ -4,5 +4,5 @@ vcore VDD vdd_core 0
 vkick kick NBIAS 0
 xcore vdd_core VSS EN PBIAS NBIAS krill_core
 xstartup VDD VSS EN PBIAS kick ALIVE krill_startup
-xbank VDD VSS PBIAS ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ITAIL krill_bank
+xbank VDD VSS EN PBIAS ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ITAIL krill_bank
 .ends krill_bias_probed

@@ -2,5 +2,5 @@
 .subckt krill_bias VDD VSS EN ALIVE ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ITAIL PBIAS NBIAS
 xcore VDD VSS EN PBIAS NBIAS krill_core
 xstartup VDD VSS EN PBIAS NBIAS ALIVE krill_startup
-xbank VDD VSS PBIAS ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ITAIL krill_bank
+xbank VDD VSS EN PBIAS ISRC0 ISRC1 ISRC2 ISRC3 ISNK0 ISNK1 ISNK2 ITAIL krill_bank
 .ends krill_bias

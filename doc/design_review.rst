@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the
+requirements and the plan. Each finding was worked as a concrete case at its worst corner and checked
+against the kit's model files. No requirement was eased. The table keeps the failing case, its severity,
+the fix and the row, bench and corner that covers it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - UGF centred at 31 MHz reads 24.9 to 25.2 MHz at ss, wcs R and C, 1.08 V, 105 C.
+     - high
+     - Centre at 33 MHz at tt with output and follower capacitance included.
+     - Rows ugf and function at ss_cold, 1.08 V, 105 C (benches ota_ac and top).
+   * - 2
+     - Spread budget took a 1.20 capacitor ratio; the kit's cap_cmim corners give 1.221, and R times C
+       alone 1.493.
+     - medium
+     - Non-passive terms get 1.04 together. The pair's inversion ratio is tuned at tt, ss_cold and ff_hot.
+       Tail and bank reference are long, and the bank's PMOS feeder has the core's length.
+     - Goal ugf_spread (bench ota_ac, all corners), and the UGF drift table in the README.
+   * - 3
+     - OTA common-mode window closed at ss, 1.08 V, 105 C with a pair copied from M1 (width +0.01 to
+       -0.15 V).
+     - high
+     - Pair at its own short length, load near weak inversion, ITAIL at gm/ID of at least 16. Every ota_ac
+       run finds the window at its own corner and prints its half-width.
+     - Row ota_window (cm_margin_mv at least 50) and row ugf, bench ota_ac at ss_cold, 1.08 V, 105 C.
+   * - 4
+     - ALIVE and the start-up release tripped at 5 uA, the slowest healthy core current (ss, wcs R,
+       -40 C), and at 7.5 to 10 uA at ff, 1.32 V, -40 C, so the start-up never released.
+     - high
+     - Trip near 1.5 uA from a sense copy against a pull-down sized at its strongest corner, with
+       hysteresis. settle_us is printed only above 1 uA.
+     - Rows startup_ramp and startup_enable at ss_cold and ff_hot, both temperatures.
+   * - 5
+     - A start-up that never releases passes every bench, because the operating point holds the same
+       injection as the transient.
+     - high
+     - Both start-up benches print the injector's residual current (kick_na).
+     - Rows startup_kick and startup_kick_ramp, and the planted start-up fault.
+   * - 6
+     - settle_us negative or void on 1 ms ramps (the core is in band 100 to 200 us before the supply
+       crosses 1.08 V).
+     - high
+     - Crossing time taken from the source (ramp_us x 1.08/vdd); the figure is max(0, last band crossing
+       - crossing time). The measurement has its own tests.
+     - Row startup_ramp at ramp_us = 1000; the cases settle_* in tests/cases, run by ``make test``.
+   * - 7
+     - The sequencer latches FAULT on a 1 ms ramp or a brownout, giving up 19 us after reset while the
+       core needs about 230 us more.
+     - high
+     - Retries go on every 64 us after FAULT, and the first ALIVE clears it. The top bench releases the
+       reset from VDD through a bridge; the logic bench holds ALIVE low for 1 ms.
+     - Not built yet: the controller and its bench stand in the pending list.
+   * - 8
+     - Core headroom is worse at 105 C than at -40 C (VGS(M1) + VSD(p) grows from 0.85 to 0.91-0.99 V).
+     - medium
+     - Both temperatures budgeted, wide PMOS mirror, M1's inversion level chosen with the margin in view.
+     - Row core_headroom (core_margin_mv at least 50) at -40, 27 and 105 C on every corner; row
+       startup_ramp at 1 ms, 1.32 V.
+   * - 9
+     - Supply-current budget left out the bank's reference branch.
+     - low
+     - Budget updated to 165 uA.
+     - Row supply_current, bench top at tt.
+   * - 10
+     - 1 ms ramps run about a million steps with a step fixed for the 1 us ramp.
+     - medium
+     - The deck sets its largest step from ramp_us.
+     - Bench startup_ramp at ramp_us = 1000, and CI's wall time in the README.
+
+The 40 MHz stretch row (ugf_top) is missed by design after finding 1. It gates nothing, and the goal
+ugf_spread stays the binding figure.
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave two more cases. Each was entered only where it held
+for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - READY rises on a 1 ms ramp at ss, 105 C within 2.4 us of ALIVE, while the supply is far below
+       1.08 V and the core carries a fraction of its current. A brownout that leaves 2 to 3 uA keeps
+       READY high.
+     - high
+     - krill_ctrl gets a synchronised SUPPLY_OK input, true only from 1.08 V. The 2.4 us count runs only
+       while ALIVE and SUPPLY_OK are both high, and either falling clears the count and READY.
+     - Not built yet: the controller's description in the pending list holds the rule, and its logic
+       bench gets a 1 ms ramp case.
+   * - 12
+     - Core mismatch sits in no budget or bench. The only mismatch figure is taken about group means, so
+       a core current error cancels, although the loop triples the 1:1 pair's ratio error and moves every
+       output and the client's UGF.
+     - high
+     - A project row takes ota_ac with core, bank and OTA mismatch sampled at ss_cold and ff_hot and holds
+       the UGF to 25 MHz at mean - 3 sigma, and the spread at 3 sigma to 1.6.
+     - Rows ugf_mismatch and ugf_mismatch_top and the goal ugf_spread_mismatch (bench ota_ac, 10 samples
+       at each of ss_cold and ff_hot, both temperatures).

@@ -1,0 +1,126 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {feeder, the core mirror unit, so NREF sees the core current} 160 -350 0 0 0.2 0.2 {}
+T {source, equal to the core mirror unit for 1:1} 360 -350 0 0 0.2 0.2 {}
+T {source, equal to the core mirror unit for 1:1} 560 -350 0 0 0.2 0.2 {}
+T {source, equal to the core mirror unit for 1:1} 760 -350 0 0 0.2 0.2 {}
+T {source, equal to the core mirror unit for 1:1} 960 -350 0 0 0.2 0.2 {}
+T {gm/ID 16 at 10 uA for a 0.15 V tail, 104 um2 for 0.6% sigma} 160 -50 0 0 0.2 0.2 {}
+T {sink unit, equal to MR} 360 -50 0 0 0.2 0.2 {}
+T {sink unit, equal to MR} 560 -50 0 0 0.2 0.2 {}
+T {sink unit, equal to MR} 760 -50 0 0 0.2 0.2 {}
+T {tail unit, one of six, equal to MR} 160 250 0 0 0.2 0.2 {}
+T {tail unit, one of six, equal to MR} 360 250 0 0 0.2 0.2 {}
+T {tail unit, one of six, equal to MR} 560 250 0 0 0.2 0.2 {}
+T {tail unit, one of six, equal to MR} 760 250 0 0 0.2 0.2 {}
+T {tail unit, one of six, equal to MR} 960 250 0 0 0.2 0.2 {}
+T {tail unit, one of six, equal to MR} 1160 250 0 0 0.2 0.2 {}
+T {PBIAS across the bank row} 160 550 0 0 0.2 0.2 {}
+T {NREF across the sink row} 360 550 0 0 0.2 0.2 {}
+T {ITAIL joining six units} 560 550 0 0 0.2 0.2 {}
+T {EN footer under every NMOS unit, minimum length: the short device has the highest threshold, so it leaks least when off and drops a few mV when on} 160 550 0 0 0.2 0.2 {}
+C {iopin.sym} 0 -440 0 0 {name=p1 lab=VDD}
+C {iopin.sym} 0 -400 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -120 -380 0 0 {name=p12 lab=EN}
+C {ipin.sym} 0 -360 0 0 {name=p3 lab=PBIAS}
+C {opin.sym} 0 -320 0 0 {name=p4 lab=ISRC0}
+C {opin.sym} 0 -280 0 0 {name=p5 lab=ISRC1}
+C {opin.sym} 0 -240 0 0 {name=p6 lab=ISRC2}
+C {opin.sym} 0 -200 0 0 {name=p7 lab=ISRC3}
+C {opin.sym} 0 -160 0 0 {name=p8 lab=ISNK0}
+C {opin.sym} 0 -120 0 0 {name=p9 lab=ISNK1}
+C {opin.sym} 0 -80 0 0 {name=p10 lab=ISNK2}
+C {opin.sym} 0 -40 0 0 {name=p11 lab=ITAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MF l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=PBIAS}
+C {lab_pin.sym} 220 -370 0 1 {name=l3 lab=NREF}
+C {lab_pin.sym} 220 -400 0 1 {name=l4 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MS0 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -430 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 380 -400 0 0 {name=l6 lab=PBIAS}
+C {lab_pin.sym} 420 -370 0 1 {name=l7 lab=ISRC0}
+C {lab_pin.sym} 420 -400 0 1 {name=l8 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MS1 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -430 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 580 -400 0 0 {name=l10 lab=PBIAS}
+C {lab_pin.sym} 620 -370 0 1 {name=l11 lab=ISRC1}
+C {lab_pin.sym} 620 -400 0 1 {name=l12 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MS2 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -430 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 780 -400 0 0 {name=l14 lab=PBIAS}
+C {lab_pin.sym} 820 -370 0 1 {name=l15 lab=ISRC2}
+C {lab_pin.sym} 820 -400 0 1 {name=l16 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MS3 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -430 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 980 -400 0 0 {name=l18 lab=PBIAS}
+C {lab_pin.sym} 1020 -370 0 1 {name=l19 lab=ISRC3}
+C {lab_pin.sym} 1020 -400 0 1 {name=l20 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MR l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -130 0 1 {name=l21 lab=NREF}
+C {lab_pin.sym} 180 -100 0 0 {name=l22 lab=NREF}
+C {lab_pin.sym} 220 -70 0 1 {name=l23 lab=NFOOT}
+C {lab_pin.sym} 220 -100 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MK0 l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -130 0 1 {name=l25 lab=ISNK0}
+C {lab_pin.sym} 380 -100 0 0 {name=l26 lab=NREF}
+C {lab_pin.sym} 420 -70 0 1 {name=l27 lab=NFOOT}
+C {lab_pin.sym} 420 -100 0 1 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MK1 l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -130 0 1 {name=l29 lab=ISNK1}
+C {lab_pin.sym} 580 -100 0 0 {name=l30 lab=NREF}
+C {lab_pin.sym} 620 -70 0 1 {name=l31 lab=NFOOT}
+C {lab_pin.sym} 620 -100 0 1 {name=l32 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MK2 l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 1 {name=l33 lab=ISNK2}
+C {lab_pin.sym} 780 -100 0 0 {name=l34 lab=NREF}
+C {lab_pin.sym} 820 -70 0 1 {name=l35 lab=NFOOT}
+C {lab_pin.sym} 820 -100 0 1 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MT0 l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 1 {name=l37 lab=ITAIL}
+C {lab_pin.sym} 180 200 0 0 {name=l38 lab=NREF}
+C {lab_pin.sym} 220 230 0 1 {name=l39 lab=NFOOT}
+C {lab_pin.sym} 220 200 0 1 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MT1 l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 170 0 1 {name=l41 lab=ITAIL}
+C {lab_pin.sym} 380 200 0 0 {name=l42 lab=NREF}
+C {lab_pin.sym} 420 230 0 1 {name=l43 lab=NFOOT}
+C {lab_pin.sym} 420 200 0 1 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MT2 l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 170 0 1 {name=l45 lab=ITAIL}
+C {lab_pin.sym} 580 200 0 0 {name=l46 lab=NREF}
+C {lab_pin.sym} 620 230 0 1 {name=l47 lab=NFOOT}
+C {lab_pin.sym} 620 200 0 1 {name=l48 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MT3 l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 170 0 1 {name=l49 lab=ITAIL}
+C {lab_pin.sym} 780 200 0 0 {name=l50 lab=NREF}
+C {lab_pin.sym} 820 230 0 1 {name=l51 lab=NFOOT}
+C {lab_pin.sym} 820 200 0 1 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MT4 l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 1 {name=l53 lab=ITAIL}
+C {lab_pin.sym} 980 200 0 0 {name=l54 lab=NREF}
+C {lab_pin.sym} 1020 230 0 1 {name=l55 lab=NFOOT}
+C {lab_pin.sym} 1020 200 0 1 {name=l56 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MT5 l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 1 {name=l57 lab=ITAIL}
+C {lab_pin.sym} 1180 200 0 0 {name=l58 lab=NREF}
+C {lab_pin.sym} 1220 230 0 1 {name=l59 lab=NFOOT}
+C {lab_pin.sym} 1220 200 0 1 {name=l60 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 200 470 0 1 {name=l61 lab=PBIAS}
+C {lab_pin.sym} 200 530 0 1 {name=l62 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 500 0 0 {name=C2 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 400 470 0 1 {name=l63 lab=NREF}
+C {lab_pin.sym} 400 530 0 1 {name=l64 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 600 470 0 1 {name=l65 lab=ITAIL}
+C {lab_pin.sym} 600 530 0 1 {name=l66 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MFOOT l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 470 0 1 {name=l901 lab=NFOOT}
+C {lab_pin.sym} 180 500 0 0 {name=l902 lab=EN}
+C {lab_pin.sym} 220 530 0 1 {name=l903 lab=VSS}
+C {lab_pin.sym} 220 500 0 1 {name=l904 lab=VSS}
