@@ -26,16 +26,18 @@ xlt itail itail vdd vdd sg13_lv_pmos w=60u l=2u ng=1 m=1
 
 .control
 set num_threads=1
-save v.xdut.vcore#branch v.xdut.vkick#branch
+* The core current is the M2 branch, read at its mirror diode, because the cascode bias branches
+* share the core's supply pin.
+save @n.xdut.xcore.xmp2.nsg13_lv_pmos[ids] v.xdut.vkick#branch
 
 * OPERATING POINT
 dc vsup $&vdd_c $&vdd_c 1
-let iop_dc = i(v.xdut.vcore) / 2
+let iop_dc = abs(@n.xdut.xcore.xmp2.nsg13_lv_pmos[ids])
 set iop_s = "$&iop_dc"
 
 * EDGE
 tran 1n $&tstop_c 0 2n
-let icore = i(v.xdut.vcore) / 2
+let icore = abs(@n.xdut.xcore.xmp2.nsg13_lv_pmos[ids])
 let iop = $iop_s
 let tcross = ten_c * 1e-6
 .include settle.inc

@@ -19,10 +19,16 @@ xlt itail itail vdd vdd sg13_lv_pmos w=60u l=2u ng=1 m=1
 
 .control
 set num_threads=1
-save v.xdut.vcore#branch
+
+* CORE CURRENT
+* The core current is the M2 branch, read at its mirror diode, because the cascode bias branches
+* share the core's supply pin.
+save @n.xdut.xcore.xmp2.nsg13_lv_pmos[ids]
 save @n.xdut.xcore.xmp1.nsg13_lv_pmos[vds] @n.xdut.xcore.xmp1.nsg13_lv_pmos[vdss]
+save @n.xdut.xcore.xmpc1.nsg13_lv_pmos[vds] @n.xdut.xcore.xmpc1.nsg13_lv_pmos[vdss]
 save @n.xdut.xcore.xmp2.nsg13_lv_pmos[vds] @n.xdut.xcore.xmp2.nsg13_lv_pmos[vdss]
 save @n.xdut.xcore.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xmc2.nsg13_lv_nmos[vds] @n.xdut.xcore.xmc2.nsg13_lv_nmos[vdss]
 save @n.xdut.xcore.xm2a.nsg13_lv_nmos[vds] @n.xdut.xcore.xm2a.nsg13_lv_nmos[vdss]
 save @n.xdut.xcore.xm2b.nsg13_lv_nmos[vds] @n.xdut.xcore.xm2b.nsg13_lv_nmos[vdss]
 save @n.xdut.xcore.xm2c.nsg13_lv_nmos[vds] @n.xdut.xcore.xm2c.nsg13_lv_nmos[vdss]
@@ -30,10 +36,14 @@ save @n.xdut.xcore.xm2d.nsg13_lv_nmos[vds] @n.xdut.xcore.xm2d.nsg13_lv_nmos[vdss
 
 * HEADROOM AT 1.08 V
 dc vsup 1.08 1.08 1
-let iop_dc = i(v.xdut.vcore) / 2
+let iop_dc = abs(@n.xdut.xcore.xmp2.nsg13_lv_pmos[ids])
 set iop_s = "$&iop_dc"
 let margin = 1
 let device_margin = abs(@n.xdut.xcore.xmp1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xmp1.nsg13_lv_pmos[vdss])
+if device_margin < margin
+  let margin = device_margin
+end
+let device_margin = abs(@n.xdut.xcore.xmpc1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xmpc1.nsg13_lv_pmos[vdss])
 if device_margin < margin
   let margin = device_margin
 end
@@ -42,6 +52,10 @@ if device_margin < margin
   let margin = device_margin
 end
 let device_margin = abs(@n.xdut.xcore.xm1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xm1.nsg13_lv_nmos[vdss])
+if device_margin < margin
+  let margin = device_margin
+end
+let device_margin = abs(@n.xdut.xcore.xmc2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xmc2.nsg13_lv_nmos[vdss])
 if device_margin < margin
   let margin = device_margin
 end
@@ -66,14 +80,14 @@ set margin_s = "$&core_margin_mv"
 
 * SUPPLY STEP
 dc vsup 1.08 1.32 0.01
-let isweep = i(v.xdut.vcore) / 2
+let isweep = abs(@n.xdut.xcore.xmp2.nsg13_lv_pmos[ids])
 let change = 100 * abs(isweep - isweep[0]) / isweep[0]
 let change_pct = vecmax(change)
 set change_s = "$&change_pct"
 
 * RAMP FROM REST
 tran 1n 8u 0 2n
-let icore = i(v.xdut.vcore) / 2
+let icore = abs(@n.xdut.xcore.xmp2.nsg13_lv_pmos[ids])
 let ifinal = icore[length(icore) - 1]
 let iop = $iop_s
 if ifinal > 1e-6

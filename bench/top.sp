@@ -47,8 +47,9 @@ let idd_op = -mean(i(vsup))
 set idd_op_s = "$&idd_op"
 
 * FROM REST: EN LOW, THEN HIGH, THEN THE STEP
+* The largest step is 0.5 ns because the 10-90% rise is near 8 ns; 2 ns read the bandwidth 7% high.
 save vsup#branch v(out)
-tran 1n 20u 0 2n
+tran 1n 20u 0 0.5n
 let isup = -i(vsup)
 meas tran idd_off avg isup from=3u to=4.5u
 meas tran idd_on avg isup from=13u to=14.5u

@@ -9,16 +9,16 @@ T {source, equal to the core mirror unit for 1:1} 360 -350 0 0 0.2 0.2 {}
 T {source, equal to the core mirror unit for 1:1} 560 -350 0 0 0.2 0.2 {}
 T {source, equal to the core mirror unit for 1:1} 760 -350 0 0 0.2 0.2 {}
 T {source, equal to the core mirror unit for 1:1} 960 -350 0 0 0.2 0.2 {}
-T {gm/ID 16 at 10 uA for a 0.15 V tail, 104 um2 for 0.6% sigma} 160 -50 0 0 0.2 0.2 {}
-T {sink unit, equal to MR} 360 -50 0 0 0.2 0.2 {}
-T {sink unit, equal to MR} 560 -50 0 0 0.2 0.2 {}
-T {sink unit, equal to MR} 760 -50 0 0 0.2 0.2 {}
-T {tail unit, one of six, equal to MR} 160 250 0 0 0.2 0.2 {}
-T {tail unit, one of six, equal to MR} 360 250 0 0 0.2 0.2 {}
-T {tail unit, one of six, equal to MR} 560 250 0 0 0.2 0.2 {}
-T {tail unit, one of six, equal to MR} 760 250 0 0 0.2 0.2 {}
-T {tail unit, one of six, equal to MR} 960 250 0 0 0.2 0.2 {}
-T {tail unit, one of six, equal to MR} 1160 250 0 0 0.2 0.2 {}
+T {split-length unit: the 26u/4u lower half (104 um2, 0.6% sigma, gm/ID 16) runs near triode under the 104u/1u upper half, which holds its drain still, so the tail current hardly follows the common mode} 160 -50 0 0 0.2 0.2 {}
+T {sink unit, equal to the reference} 360 -50 0 0 0.2 0.2 {}
+T {sink unit, equal to the reference} 560 -50 0 0 0.2 0.2 {}
+T {sink unit, equal to the reference} 760 -50 0 0 0.2 0.2 {}
+T {tail unit, one of six, equal to the reference} 160 250 0 0 0.2 0.2 {}
+T {tail unit, one of six, equal to the reference} 360 250 0 0 0.2 0.2 {}
+T {tail unit, one of six, equal to the reference} 560 250 0 0 0.2 0.2 {}
+T {tail unit, one of six, equal to the reference} 760 250 0 0 0.2 0.2 {}
+T {tail unit, one of six, equal to the reference} 960 250 0 0 0.2 0.2 {}
+T {tail unit, one of six, equal to the reference} 1160 250 0 0 0.2 0.2 {}
 T {PBIAS across the bank row} 160 550 0 0 0.2 0.2 {}
 T {NREF across the sink row} 360 550 0 0 0.2 0.2 {}
 T {ITAIL joining six units} 560 550 0 0 0.2 0.2 {}
@@ -35,80 +35,80 @@ C {opin.sym} 0 -160 0 0 {name=p8 lab=ISNK0}
 C {opin.sym} 0 -120 0 0 {name=p9 lab=ISNK1}
 C {opin.sym} 0 -80 0 0 {name=p10 lab=ISNK2}
 C {opin.sym} 0 -40 0 0 {name=p11 lab=ITAIL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MF l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MF l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=PBIAS}
 C {lab_pin.sym} 220 -370 0 1 {name=l3 lab=NREF}
 C {lab_pin.sym} 220 -400 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MS0 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MS0 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 380 -400 0 0 {name=l6 lab=PBIAS}
 C {lab_pin.sym} 420 -370 0 1 {name=l7 lab=ISRC0}
 C {lab_pin.sym} 420 -400 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MS1 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MS1 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 580 -400 0 0 {name=l10 lab=PBIAS}
 C {lab_pin.sym} 620 -370 0 1 {name=l11 lab=ISRC1}
 C {lab_pin.sym} 620 -400 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MS2 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MS2 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 780 -400 0 0 {name=l14 lab=PBIAS}
 C {lab_pin.sym} 820 -370 0 1 {name=l15 lab=ISRC2}
 C {lab_pin.sym} 820 -400 0 1 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MS3 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MS3 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 980 -400 0 0 {name=l18 lab=PBIAS}
 C {lab_pin.sym} 1020 -370 0 1 {name=l19 lab=ISRC3}
 C {lab_pin.sym} 1020 -400 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MR l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MRT l=1u w=104u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l21 lab=NREF}
 C {lab_pin.sym} 180 -100 0 0 {name=l22 lab=NREF}
-C {lab_pin.sym} 220 -70 0 1 {name=l23 lab=NFOOT}
+C {lab_pin.sym} 220 -70 0 1 {name=l23 lab=MR_MID}
 C {lab_pin.sym} 220 -100 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MK0 l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MK0T l=1u w=104u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l25 lab=ISNK0}
 C {lab_pin.sym} 380 -100 0 0 {name=l26 lab=NREF}
-C {lab_pin.sym} 420 -70 0 1 {name=l27 lab=NFOOT}
+C {lab_pin.sym} 420 -70 0 1 {name=l27 lab=MK0_MID}
 C {lab_pin.sym} 420 -100 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MK1 l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MK1T l=1u w=104u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l29 lab=ISNK1}
 C {lab_pin.sym} 580 -100 0 0 {name=l30 lab=NREF}
-C {lab_pin.sym} 620 -70 0 1 {name=l31 lab=NFOOT}
+C {lab_pin.sym} 620 -70 0 1 {name=l31 lab=MK1_MID}
 C {lab_pin.sym} 620 -100 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MK2 l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MK2T l=1u w=104u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l33 lab=ISNK2}
 C {lab_pin.sym} 780 -100 0 0 {name=l34 lab=NREF}
-C {lab_pin.sym} 820 -70 0 1 {name=l35 lab=NFOOT}
+C {lab_pin.sym} 820 -70 0 1 {name=l35 lab=MK2_MID}
 C {lab_pin.sym} 820 -100 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MT0 l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MT0T l=1u w=104u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l37 lab=ITAIL}
 C {lab_pin.sym} 180 200 0 0 {name=l38 lab=NREF}
-C {lab_pin.sym} 220 230 0 1 {name=l39 lab=NFOOT}
+C {lab_pin.sym} 220 230 0 1 {name=l39 lab=MT0_MID}
 C {lab_pin.sym} 220 200 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MT1 l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MT1T l=1u w=104u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l41 lab=ITAIL}
 C {lab_pin.sym} 380 200 0 0 {name=l42 lab=NREF}
-C {lab_pin.sym} 420 230 0 1 {name=l43 lab=NFOOT}
+C {lab_pin.sym} 420 230 0 1 {name=l43 lab=MT1_MID}
 C {lab_pin.sym} 420 200 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MT2 l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MT2T l=1u w=104u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l45 lab=ITAIL}
 C {lab_pin.sym} 580 200 0 0 {name=l46 lab=NREF}
-C {lab_pin.sym} 620 230 0 1 {name=l47 lab=NFOOT}
+C {lab_pin.sym} 620 230 0 1 {name=l47 lab=MT2_MID}
 C {lab_pin.sym} 620 200 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MT3 l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MT3T l=1u w=104u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l49 lab=ITAIL}
 C {lab_pin.sym} 780 200 0 0 {name=l50 lab=NREF}
-C {lab_pin.sym} 820 230 0 1 {name=l51 lab=NFOOT}
+C {lab_pin.sym} 820 230 0 1 {name=l51 lab=MT3_MID}
 C {lab_pin.sym} 820 200 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MT4 l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MT4T l=1u w=104u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l53 lab=ITAIL}
 C {lab_pin.sym} 980 200 0 0 {name=l54 lab=NREF}
-C {lab_pin.sym} 1020 230 0 1 {name=l55 lab=NFOOT}
+C {lab_pin.sym} 1020 230 0 1 {name=l55 lab=MT4_MID}
 C {lab_pin.sym} 1020 200 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MT5 l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MT5T l=1u w=104u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l57 lab=ITAIL}
 C {lab_pin.sym} 1180 200 0 0 {name=l58 lab=NREF}
-C {lab_pin.sym} 1220 230 0 1 {name=l59 lab=NFOOT}
+C {lab_pin.sym} 1220 230 0 1 {name=l59 lab=MT5_MID}
 C {lab_pin.sym} 1220 200 0 1 {name=l60 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 200 470 0 1 {name=l61 lab=PBIAS}
@@ -124,3 +124,53 @@ C {lab_pin.sym} 220 470 0 1 {name=l901 lab=NFOOT}
 C {lab_pin.sym} 180 500 0 0 {name=l902 lab=EN}
 C {lab_pin.sym} 220 530 0 1 {name=l903 lab=VSS}
 C {lab_pin.sym} 220 500 0 1 {name=l904 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MRB l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l1000 lab=MR_MID}
+C {lab_pin.sym} 180 0 0 0 {name=l1001 lab=NREF}
+C {lab_pin.sym} 220 30 0 1 {name=l1002 lab=NFOOT}
+C {lab_pin.sym} 220 0 0 1 {name=l1003 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MK0B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l1004 lab=MK0_MID}
+C {lab_pin.sym} 380 0 0 0 {name=l1005 lab=NREF}
+C {lab_pin.sym} 420 30 0 1 {name=l1006 lab=NFOOT}
+C {lab_pin.sym} 420 0 0 1 {name=l1007 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MK1B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l1008 lab=MK1_MID}
+C {lab_pin.sym} 580 0 0 0 {name=l1009 lab=NREF}
+C {lab_pin.sym} 620 30 0 1 {name=l1010 lab=NFOOT}
+C {lab_pin.sym} 620 0 0 1 {name=l1011 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MK2B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l1012 lab=MK2_MID}
+C {lab_pin.sym} 780 0 0 0 {name=l1013 lab=NREF}
+C {lab_pin.sym} 820 30 0 1 {name=l1014 lab=NFOOT}
+C {lab_pin.sym} 820 0 0 1 {name=l1015 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MT0B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 270 0 1 {name=l1016 lab=MT0_MID}
+C {lab_pin.sym} 180 300 0 0 {name=l1017 lab=NREF}
+C {lab_pin.sym} 220 330 0 1 {name=l1018 lab=NFOOT}
+C {lab_pin.sym} 220 300 0 1 {name=l1019 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MT1B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 1 {name=l1020 lab=MT1_MID}
+C {lab_pin.sym} 380 300 0 0 {name=l1021 lab=NREF}
+C {lab_pin.sym} 420 330 0 1 {name=l1022 lab=NFOOT}
+C {lab_pin.sym} 420 300 0 1 {name=l1023 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MT2B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l1024 lab=MT2_MID}
+C {lab_pin.sym} 580 300 0 0 {name=l1025 lab=NREF}
+C {lab_pin.sym} 620 330 0 1 {name=l1026 lab=NFOOT}
+C {lab_pin.sym} 620 300 0 1 {name=l1027 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MT3B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 1 {name=l1028 lab=MT3_MID}
+C {lab_pin.sym} 780 300 0 0 {name=l1029 lab=NREF}
+C {lab_pin.sym} 820 330 0 1 {name=l1030 lab=NFOOT}
+C {lab_pin.sym} 820 300 0 1 {name=l1031 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MT4B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 1 {name=l1032 lab=MT4_MID}
+C {lab_pin.sym} 980 300 0 0 {name=l1033 lab=NREF}
+C {lab_pin.sym} 1020 330 0 1 {name=l1034 lab=NFOOT}
+C {lab_pin.sym} 1020 300 0 1 {name=l1035 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MT5B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=l1036 lab=MT5_MID}
+C {lab_pin.sym} 1180 300 0 0 {name=l1037 lab=NREF}
+C {lab_pin.sym} 1220 330 0 1 {name=l1038 lab=NFOOT}
+C {lab_pin.sym} 1220 300 0 1 {name=l1039 lab=VSS}

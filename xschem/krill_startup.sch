@@ -10,7 +10,7 @@ C {ipin.sym} 0 -520 0 0 {name=p3 lab=EN}
 C {ipin.sym} 0 -480 0 0 {name=p4 lab=PBIAS}
 C {iopin.sym} 0 -440 0 0 {name=p5 lab=NBIAS}
 C {opin.sym} 0 -400 0 0 {name=p6 lab=ALIVE}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MS l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MS l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {sense copy, equal to the core mirror unit} 240 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -270 0 1 {name=l1 lab=SENSE}
 C {lab_pin.sym} 180 -300 0 0 {name=l2 lab=PBIAS}
@@ -70,13 +70,13 @@ C {lab_pin.sym} 1420 -30 0 1 {name=l37 lab=ENB}
 C {lab_pin.sym} 1380 0 0 0 {name=l38 lab=EN}
 C {lab_pin.sym} 1420 30 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1420 0 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=MK1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {injector gate, off with EN low} 1740 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=MK1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {injector gate, off with EN low; 2u/0.5u gives about 40 uA so NBIAS lifts VCN through MCS} 1740 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1720 -270 0 1 {name=l41 lab=KICK}
 C {lab_pin.sym} 1680 -300 0 0 {name=l42 lab=ENB}
 C {lab_pin.sym} 1720 -330 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 1720 -300 0 1 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MK2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MK2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {injector, off once ALIVE rises} 1740 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1720 30 0 1 {name=l45 lab=NBIAS}
 C {lab_pin.sym} 1680 0 0 0 {name=l46 lab=ALIVE}
