@@ -114,6 +114,8 @@ for the plan.
        output and the client's UGF.
      - high
      - A project row takes ota_ac with core, bank and OTA mismatch sampled at ss_cold and ff_hot and holds
-       the UGF to 25 MHz at mean - 3 sigma, and the spread at 3 sigma to 1.6.
+       the UGF to 25 MHz at mean - 3 sigma, and the spread at 3 sigma to 1.6. The core's matched devices
+       grew to 70 um2 (NMOS units) and 320 um2 (PMOS unit). The floor is met. The spread at 3 sigma is
+       not, because the untrimmed passives alone spread 1.49, and it is listed as pending.
      - Rows ugf_mismatch and ugf_mismatch_top and the goal ugf_spread_mismatch (bench ota_ac, 10 samples
        at each of ss_cold and ff_hot, both temperatures).

@@ -25,8 +25,12 @@ supply bench at every corner, against the 4% row and the 2% band that the 1 ms s
 kit's lv NMOS has an Early voltage of only 2 to 4 V at any length from 0.35 to 8 um at gm/ID 11 to 15, and
 M2's drain follows PBIAS, which follows the supply. Longer devices reached 7.9%, and split-length composites
 gain about 2x. A cascode diode stacked on M1 reached 1.8 to 3.1% but left no headroom at ss and 105 C,
-because two NMOS gate-source voltages do not fit in one branch at 1.08 V. The cascode over M2 therefore takes
-its gate from a low-voltage bias branch.
+because two NMOS gate-source voltages do not fit in one branch at 1.08 V. The fix is a cascode MC2 over the
+four M2 units whose gate VCN comes from a small bias branch (a PMOS copy at I/8 into the diode MNB, whose
+source sits on SRC so that VCN follows I*R), and a PMOS cascode MPC1 over MP1 with its gate VCP from MPD and
+MNP. The core then moves 0.42 to 0.75% over the supply range at every corner and temperature. The three core
+benches now read the core current as MP2's drain current (the branch that the bank copies), because the bias
+branches share the core's supply pin.
 
 ## Cascoded core did not start
 
@@ -72,3 +76,72 @@ ramp. The bench keeps them at 1 nH and 1 fF for the transient and raises them wi
 Once a symbol exists, xschem takes the subcircuit's ports from the symbol and exits with code 10 when the
 schematic has pins that the symbol lacks, so a new EN pin on the bank went missing from its netlist. The
 old symbol is removed before `make symbols` makes a new one, and the Makefile fails on xschem's exit code.
+
+## Core headroom at ss
+
+With the cascodes in, the smallest VDS - VDSAT at 1.08 V was 41 mV (M2 units at ss, -40 C) and 45 mV (MC2 at
+ss, 105 C). At 10 uA the M2 branch (VSG of MP2, I*R and two saturation voltages) left about 130 mV for both
+margins when hot, and a 1u/7u VCN diode rose 91 mV from -40 to 105 C where about 32 mV was needed. The PMOS
+mirror unit went from 80u/4u to 160u/2u (sixteen 10 um fingers, the same 320 um2 of gate), which lowers
+MP2's VSG by about 30 mV. MC2 doubled to 80u/1u, and MNB went to 0.6u/4.5u at the same I/8, so VCN now
+follows M2's saturation voltage over temperature. The smallest margin is 71 mV at every corner and
+temperature. Fingers stay near 10 um because the kit's PMOS threshold rises with finger width (one 80 um
+finger gave a VSG of 0.65 V against 0.47 V).
+
+## Start-up settling and the PBIAS load
+
+A 16 x 10u/4u mirror unit fixed the headroom but took startup_enable to 2.43 us at ss_cold, because the bank's
+five copies of the unit dominate the PBIAS load. A stronger injector or a wider start-up diode MCS did not
+recover it (best 1.80 us at ss, 105 C). The same W/L on the old gate area (10u/2u fingers) brings the worst
+settling back to 1.50 us.
+
+## Cascoded core did not start at ss, -40 C
+
+A 0.15u/2u MCS with a 6 uA injector left VCN at 0.2 V, and the core had not started after 8 us. MCS went to
+2u/0.5u and the injector to 2u/0.5u (about 40 uA while it runs).
+
+## UGF spread
+
+The spread is the largest UGF over the smallest across corners, supplies and temperatures, against 1.6. The
+runs below were made with `signoff sim ... ota_ac` at the three corners, and with the same decks in scratch
+copies where only device sizes changed.
+
+- First cut (core without cascodes, pair 1.3u/0.3u): 1.77. The core moved 11% with the supply.
+- Cascoded core, same pair: 1.85. The new long-channel core (M1 10u/7u) made the UGF rise 13% from -40 to
+  105 C, and the tail still followed the common mode.
+- Pair 5.2u/1.2u: 1.676, flat over temperature within 3%. What was left is a supply term of 5% (the tail
+  follows the window's centre, which moves up with the supply) and a process term of 1.57 to 1.59 at -40 C.
+- Split-length bank units (26u/4u under 104u/1u): 1.583 to 1.611 for the variants tried, with the supply
+  term down to 2.3 to 3.4%.
+- Pair 7u/2.4u with the headroom-fixed core: 1.583 in the scratch sweep. A PMOS cascode on the bank's feeder
+  was also tried and gained only 0.3% of supply term, so it was left out.
+
+The same spread with mismatch (the project's goal ugf_spread_mismatch, mean + 3 sigma at ff_hot over mean
+- 3 sigma at ss_cold, 10 samples at -40 and 105 C) was tried three times.
+
+- First cut (core M1 3u/2u, PMOS 10u/2u): 49.72 / 24.34 = 2.04 (signoff sim of ota_ac with 10 samples,
+  run folder build/sim/ota_mismatch). Core mismatch gave a UGF sigma near 2.6%.
+- Cascoded core with M1 and M2 units at 10u/7u and a 320 um2 PMOS unit: 48.5 / 24.97 = 1.94 (run folder
+  build/sim/core2_ota_mm_ff_hot, and a scratch rerun of the ss_cold samples). Sigma fell to 0.8%, and the
+  floor was then set by the nominal UGF.
+- Split-length bank, pair 7u/2.4u: 44.58 / 26.33 = 1.69 (signoff run of this configuration). Sigma is 1.1 to
+  1.2% at -40 C and 0.6% at 105 C.
+
+The untrimmed rppd and cap_cmim alone spread 1.49, and 3 sigma at both ends adds about 7%, so this goal would
+need a nominal spread near 1.50. Doubling the core's area again would give about 1.665. It stays unmet until
+the trimmed-resistor variant.
+
+The process term does not depend on the pair. It comes from M1 running in moderate inversion, where gm1*R
+lies between 1 (square law) and ln 4 (weak inversion) and moves with process.
+
+## Common-mode window measurement
+
+The lower window edge was first taken where the tail's d ln I/dV reached twice its smallest value in the
+sweep. That rule is relative, so a tail with a better output resistance was declared out of saturation
+earlier, and the split-length tail lost about 20 mV of window for being better. The edge is now taken where
+the tail loses more than 1% of its current for each 10 mV lower (d ln I/dV above 1 /V), which lies between
+the old threshold for the plain tail (0.66 /V) and the weak-inversion triode edge at 3 UT (about 2 /V). The
+sweep also failed to converge at its first point at ff, -40 C, because with the input at 0 V the pair is off
+and OUT, MIRROR and TAIL float. It now runs down from the supply, where every device conducts. A 1 TOhm shunt
+on every node (ngspice's rshunt, 1 pA per volt) lets the remaining -40 C operating points converge. It is far
+below the leakage of this circuit.
