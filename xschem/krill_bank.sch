@@ -9,16 +9,16 @@ T {source, equal to the core mirror unit for 1:1} 360 -350 0 0 0.2 0.2 {}
 T {source, equal to the core mirror unit for 1:1} 560 -350 0 0 0.2 0.2 {}
 T {source, equal to the core mirror unit for 1:1} 760 -350 0 0 0.2 0.2 {}
 T {source, equal to the core mirror unit for 1:1} 960 -350 0 0 0.2 0.2 {}
-T {split-length unit: the 26u/4u lower half (104 um2, 0.6% sigma, gm/ID 16) runs near triode under the 104u/1u upper half, which holds its drain still, so the tail current hardly follows the common mode} 160 -50 0 0 0.2 0.2 {}
-T {sink unit, equal to the reference} 360 -50 0 0 0.2 0.2 {}
-T {sink unit, equal to the reference} 560 -50 0 0 0.2 0.2 {}
-T {sink unit, equal to the reference} 760 -50 0 0 0.2 0.2 {}
-T {tail unit, one of six, equal to the reference} 160 250 0 0 0.2 0.2 {}
-T {tail unit, one of six, equal to the reference} 360 250 0 0 0.2 0.2 {}
-T {tail unit, one of six, equal to the reference} 560 250 0 0 0.2 0.2 {}
-T {tail unit, one of six, equal to the reference} 760 250 0 0 0.2 0.2 {}
-T {tail unit, one of six, equal to the reference} 960 250 0 0 0.2 0.2 {}
-T {tail unit, one of six, equal to the reference} 1160 250 0 0 0.2 0.2 {}
+T {upper half, 104u/1u in saturation: holds the lower half still, so the current hardly follows the drain} 160 -50 0 0 0.2 0.2 {}
+T {upper half of a sink unit, equal to the reference} 360 -50 0 0 0.2 0.2 {}
+T {upper half of a sink unit, equal to the reference} 560 -50 0 0 0.2 0.2 {}
+T {upper half of a sink unit, equal to the reference} 760 -50 0 0 0.2 0.2 {}
+T {upper half of a tail unit, one of six, equal to the reference} 160 250 0 0 0.2 0.2 {}
+T {upper half of a tail unit, one of six, equal to the reference} 360 250 0 0 0.2 0.2 {}
+T {upper half of a tail unit, one of six, equal to the reference} 560 250 0 0 0.2 0.2 {}
+T {upper half of a tail unit, one of six, equal to the reference} 760 250 0 0 0.2 0.2 {}
+T {upper half of a tail unit, one of six, equal to the reference} 960 250 0 0 0.2 0.2 {}
+T {upper half of a tail unit, one of six, equal to the reference} 1160 250 0 0 0.2 0.2 {}
 T {PBIAS across the bank row} 160 550 0 0 0.2 0.2 {}
 T {NREF across the sink row} 360 550 0 0 0.2 0.2 {}
 T {ITAIL joining six units} 560 550 0 0 0.2 0.2 {}
@@ -174,3 +174,13 @@ C {lab_pin.sym} 1220 270 0 1 {name=l1036 lab=MT5_MID}
 C {lab_pin.sym} 1180 300 0 0 {name=l1037 lab=NREF}
 C {lab_pin.sym} 1220 330 0 1 {name=l1038 lab=NFOOT}
 C {lab_pin.sym} 1220 300 0 1 {name=l1039 lab=VSS}
+T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 240 40 0 0 0.2 0.2 {}
+T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 440 40 0 0 0.2 0.2 {}
+T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 640 40 0 0 0.2 0.2 {}
+T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 840 40 0 0 0.2 0.2 {}
+T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 240 340 0 0 0.2 0.2 {}
+T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 440 340 0 0 0.2 0.2 {}
+T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 640 340 0 0 0.2 0.2 {}
+T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 840 340 0 0 0.2 0.2 {}
+T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 1040 340 0 0 0.2 0.2 {}
+T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 1240 340 0 0 0.2 0.2 {}

@@ -7,19 +7,18 @@ beta-multiplier core sets the transconductance of a matched device to a fixed mu
 circuit, an eight-output mirror bank and a five-transistor client OTA sit around it.
 
 ```
-            VDD ──────────┬──────────────────┬──────────────────────────┐
-                          │                  │                          │
-   EN ──┬──────────► ┌────┴─────┐  PBIAS ┌───┴──────────┐  ISRC0..3 ──►│ 10 uA sourced
-        │            │krill_core├───────►│  krill_bank  │  ISNK0..2 ◄──│ 10 uA sunk
-        │            │ K = 4,   │  NBIAS │ 4 PMOS srcs, │  ITAIL ◄──┐  │ 60 uA sunk
-        │            │ rppd R   │◄──┐    │ NMOS ref,    │           │  │
-        │            └────┬─────┘   │    │ 3 + 6 sinks  │      ┌────┴──┴──┐
-        │                 │ PBIAS   │    └───┬──────────┘      │krill_ota │ 5T OTA,
-        │            ┌────┴───────┐ │        │                 │ 1 pF     │ client
-        └──────────► │krill_startup├┘ kick   │                 └──────────┘
-   ALIVE ◄───────────┤ sense, hyst │          │
-                     └────┬───────┘          │
-            VSS ──────────┴──────────────────┴─────────────
+   EN ─────┬──────────────────────────────────┐
+           │                                  │
+           │   ┌──────────────┐   PBIAS   ┌───┴──────────┐
+           ├──►│  krill_core  ├─────┬────►│  krill_bank  ├──► ISRC0..3   10 uA sourced
+           │   │ K = 4, rppd, │     │     │ 4 sources,   ├──◄ ISNK0..2   10 uA sunk
+           │   │  cascodes    │     │     │ NMOS ref,    ├──◄ ITAIL      60 uA sunk
+           │   └───▲──────────┘     │     │ 3 + 6 sinks  │      ▲
+           │ NBIAS │ kick           │     │ EN footer    │      │ TAIL
+           │   ┌───┴──────────┐     │     └──────────────┘  ┌───┴──────┐
+           └──►│krill_startup │◄────┘ sense                 │krill_ota │ client: 5T OTA
+               │ sense, hyst  ├──► ALIVE                    │ on 1 pF  │ (not in krill_bias)
+               └──────────────┘                             └──────────┘
 ```
 
 krill_core, krill_startup, krill_bank and krill_ota are xschem schematics in `xschem/`. The IP's top,
