@@ -196,8 +196,7 @@ which holds every row not met and every part not built yet, with its reason.
 
 CI (`.ci/run`) installs what it uses, runs `make test` and prints `signoff/pending`. On a clean clone with
 an empty HOME it took 145 s of wall time on 8 cores (it prints its own wall time), against an aim of 30
-minutes. The 1 ms start-up ramps and the 30 mismatch samples of the bank take most of it, and on a 2-core
-machine the run should take about four times as long.
+minutes. It was not timed on a 2-core machine.
 
 ## Open work
 
