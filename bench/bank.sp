@@ -1,6 +1,5 @@
 Krill-Bias output bank: spread of the eight outputs from rest
 .include dut.inc
-.include ../spice/krill_bias.spice
 
 .param vdd=1.2
 

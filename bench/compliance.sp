@@ -1,6 +1,5 @@
 Krill-Bias output bank: output current against output voltage
 .include dut.inc
-.include ../spice/krill_bias.spice
 
 .param vdd=1.2
 

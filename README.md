@@ -38,8 +38,8 @@ The OTA is the client that the IP is judged by, and is not part of krill_bias.
 | PBIAS, NBIAS | probe | | core gate lines, for benches only |
 
 The outputs are constant-gm currents. They are 10 and 60 uA only at tt and 27 C. At tt the tail reads
-42.3 uA at -40 C and 91.7 uA at 105 C (-32% and +48%, ota_ac at 1.08 V), which is what keeps the client's gm
-constant.
+42.3 uA at -40 C and 91.7 uA at 105 C (-32% and +48%, ota_ac at 1.08 V in the drift run named below), which
+is what keeps the client's gm constant.
 
 ## Results
 
@@ -75,7 +75,7 @@ makes). Stretch rows gate nothing.
 The supply and mismatch rows are to be judged on the extracted layout, and ugf and ugf_spread on the
 extracted core as well. Until the layout exists they are judged on the schematic and the layout items stand
 in the pending list. Junction areas and perimeters are left to the kit's device wrappers, which derive them
-from W and the finger count. An operating point at tt, 1.2 V, 27 C showed them nonzero on every device that
+from W and the finger count. The same scratch operating point showed them nonzero on every device that
 was printed (for example as = 3.4 pm2 and ad = 1.9 pm2 on M1, 33.4 and 30.4 pm2 on the PMOS mirror unit).
 
 ## Design
@@ -95,7 +95,8 @@ The specification asks how the design departs from the textbook core, and the an
   a PMOS cascode MPC1. The channel lengths (7 um for M1 and M2, 2 um for the PMOS mirror) were then chosen
   for matching and headroom, and the core current moves at most 0.75% over the supply range.
 - **Body effect.** M2 stays on the substrate with its source at I*R, about 0.10 V at tt. Its threshold rise
-  lowers the effective strength ratio. At tt, 27 C the operating point gives gm1 = 91.9 uS and R = 9.90 kOhm,
+  lowers the effective strength ratio. At tt, 1.2 V, 27 C a scratch operating point of the ota_ac deck (device
+  operating points printed by name, not a bench figure) gives gm1 = 91.9 uS and R = 9.90 kOhm,
   so gm1*R = 0.91, which a square-law core would give with K = 3.4. R was sized for the 10 uA branch current
   with this ratio in it. The client's UGF is then set by the pair's own size, so gm1*R only needs to be
   stable, not exactly 1.
@@ -111,7 +112,8 @@ branch rests at zero current.
 ### Start-up, enable and ALIVE
 
 A sense copy of the PMOS mirror unit works against a long pull-down. While it sees no current, the injector
-(two series PMOS devices, gated by EN and by ALIVE) pushes about 40 uA into NBIAS, and an NMOS diode from
+(two series PMOS devices, gated by EN and by ALIVE) pushes current into NBIAS (about 40 uA in a scratch
+run of the cascoded core), and an NMOS diode from
 NBIAS lifts the cascode gate, which has no path up at rest. Once the sense copy's current overcomes the
 pull-down, ALIVE rises and releases the injector. A second pull-down, connected while ALIVE is low, gives the
 hysteresis. The trip points were set near 1.4 uA up and 1.0 uA down at tt (0.5 to 2.4 uA over the corners)

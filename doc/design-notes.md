@@ -21,7 +21,7 @@ as a list index, so device margins are written one line a device.
 ## Core current followed the supply
 
 The first core (M1 3u/2u, PMOS mirror 10u/2u, no cascode) moved 7.6 to 11.7% from 1.08 to 1.32 V in the
-supply bench at every corner, against the 4% row and the 2% band that the 1 ms start-up ramp needs. The
+supply bench at every corner (run folder build/sim/core_supply), against the 4% row and the 2% band that the 1 ms start-up ramp needs. The
 kit's lv NMOS has an Early voltage of only 2 to 4 V at any length from 0.35 to 8 um at gm/ID 11 to 15, and
 M2's drain follows PBIAS, which follows the supply. Longer devices reached 7.9%, and split-length composites
 gain about 2x. A cascode diode stacked on M1 reached 1.8 to 3.1% but left no headroom at ss and 105 C,
@@ -48,7 +48,7 @@ pull-down on the reference gate was tried as well and made things worse, because
 conducts backwards from the floating source node to the held gate. The footer leaks least at minimum length
 (40u/0.13u), because the lv NMOS has a reverse short-channel effect and long devices have the lower
 threshold. The whole IP then drew at most 0.61 uA with EN low over the three corners, both supplies and both
-temperatures (signoff sim of the top bench).
+temperatures (signoff sim of the top bench, run folder build/sim/top_x, with the first core).
 
 ## Bank sinks follow their drain voltage
 
@@ -142,6 +142,9 @@ earlier, and the split-length tail lost about 20 mV of window for being better. 
 the tail loses more than 1% of its current for each 10 mV lower (d ln I/dV above 1 /V), which lies between
 the old threshold for the plain tail (0.66 /V) and the weak-inversion triode edge at 3 UT (about 2 /V). The
 sweep also failed to converge at its first point at ff, -40 C, because with the input at 0 V the pair is off
-and OUT, MIRROR and TAIL float. It now runs down from the supply, where every device conducts. A 1 TOhm shunt
+and OUT, MIRROR and TAIL float. It now runs down from the supply, where every device conducts. The row ota_window was rerun with the old relative rule on
+the final design (a scratch copy of the tree, `signoff sim signoff/krill.toml ota_ac --corner
+tt,ss_cold,ff_hot --samples 0 --out build/sim/old_rule`), and reads 59.3 mV at ss_cold, 105 C, 1.08 V, so
+the row is met under either rule. A 1 TOhm shunt
 on every node (ngspice's rshunt, 1 pA per volt) lets the remaining -40 C operating points converge. It is far
 below the leakage of this circuit.
