@@ -46,8 +46,7 @@ is what keeps the client's gm constant.
 Every figure below is from the schematic netlists (no block is drawn yet), worst case over the row's corners
 (tt at 1.2 V and 27 C, ss_cold with wcs R and C at 1.08 V and -40 C, ff_hot with bcs R and C at 1.32 V and
 105 C) and its own supply and temperature points. They were printed by `signoff run signoff/krill.toml`
-in `.ci/run` on a clean clone of the commit that added the bank's size notes (the run that `make test`
-makes). Stretch rows gate nothing.
+in `.ci/run` on a clean clone of these sources (the run that `make test` makes). Stretch rows gate nothing.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -197,7 +196,7 @@ which holds every row not met and every part not built yet, with its reason.
     make test     # the measurement's own tests, then signoff run on every configuration in signoff/
 
 CI (`.ci/run`) installs what it uses, runs `make test` and prints `signoff/pending`. On a clean clone with
-an empty HOME it took 145 s of wall time on 8 cores (it prints its own wall time), against an aim of 30
+an empty HOME it took 145 s and 156 s of wall time in two runs on 8 cores (it prints its own wall time), against an aim of 30
 minutes. It was not timed on a 2-core machine.
 
 ## Open work
