@@ -11,8 +11,7 @@ xcore vdd 0 en pbias nbias krill_core
 xstartup vdd 0 en pbias nbias alive krill_startup
 
 * NEXT STAGE OF ALIVE
-xalive_p alive_b alive vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xalive_n alive_b alive 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+.include alive_load.inc
 
 .csparam t_settle_c = {t_settle}
 .csparam t_ramp_c = {t_ramp}
