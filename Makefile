@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist layout pictures drift symbols test test-measure signoff crossings clean
+.PHONY: all netlist layout pictures drift symbols test test-measure signoff crossings logic flow clean
 
 all: netlist
 	signoff sim signoff/krill.toml top --corner tt -j $(JOBS)
@@ -63,6 +63,13 @@ crossings: netlist
 	$(CROSSING_RUN) > build/crossings.log 2>&1 || true
 	python3 bench/crossings/table.py build/crossings.log --command "$(CROSSING_RUN)" \
 		--corners $(CROSSINGS) --benches ota_ac,startup_enable --runs 48 > doc/crossings.md
+
+# The controller's bench around the model with its reset test, and its place and route, in build/.
+logic:
+	bench/logic.sh
+
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

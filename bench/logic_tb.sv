@@ -1,0 +1,334 @@
+// Self-checking bench of krill_ctrl around the real-number model of the IP.
+module logic_tb;
+
+    // TIMING RULES IN NS
+    localparam real READY_NS = 2400.0;
+    localparam real TIMEOUT_NS = 4000.0;
+    localparam real RETRY_GAP_NS = 1000.0;     // EN low after a miss before FAULT
+    localparam real SLOW_GAP_NS = 60000.0;     // EN low after a miss once FAULT is up: 64 us period
+    localparam real LATENCY_NS = 250.0;        // two synchroniser flops, the output flop and a clock of phase
+    localparam real EDGE_NS = 30.0;            // timer edges land on clock edges
+
+    // BENCH STIMULI
+    // Supply-good at 1.00 V rising and 0.97 V falling, power-on reset released at 0.60 V and
+    // asserted below 0.50 V: stand-ins for the chip's supply monitor and power-on reset.
+    localparam real SUPPLY_OK_RISE = 1.00;
+    localparam real SUPPLY_OK_FALL = 0.97;
+    localparam real POR_RISE = 0.60;
+    localparam real POR_FALL = 0.50;
+
+    real vdd = 0.0;
+    real temp_c = 27.0;
+    logic clk = 1'b0;
+    logic por_n = 1'b0;
+    logic forced_reset = 1'b0;
+    logic supply_ok = 1'b0;
+    logic en_req = 1'b0;
+    logic hold_alive_low = 1'b0;
+
+    logic rst_n, model_alive, alive, en, ready, fault;
+    real i_core, i_src, i_snk, i_tail, gm_client, ugf_hz;
+
+    always #25ns clk = ~clk;
+
+    assign rst_n = por_n && !forced_reset;
+    assign alive = model_alive && !hold_alive_low;
+
+    krill_bias_model model (
+        .vdd(vdd), .temp_c(temp_c), .en(en), .alive(model_alive), .i_core(i_core), .i_src(i_src),
+        .i_snk(i_snk), .i_tail(i_tail), .gm_client(gm_client), .ugf_hz(ugf_hz));
+
+    krill_ctrl dut (
+        .clk(clk), .rst_n(rst_n), .en_req(en_req), .alive(alive), .supply_ok(supply_ok),
+        .en(en), .ready(ready), .fault(fault));
+
+    // FAILURES
+    int failures = 0;
+    string case_name = "start";
+
+    function automatic void fail(string message);
+        failures++;
+        $display("FAIL %0.3f us [%s] %s", $realtime / 1000.0, case_name, message);
+    endfunction
+
+    function automatic void expect_true(logic condition, string message);
+        if (condition !== 1'b1)
+            fail(message);
+    endfunction
+
+    // SUPPLY
+    task automatic set_vdd(real volts);
+        vdd = volts;
+        if (vdd >= SUPPLY_OK_RISE)
+            supply_ok = 1'b1;
+        else if (vdd < SUPPLY_OK_FALL)
+            supply_ok = 1'b0;
+        if (vdd >= POR_RISE)
+            por_n = 1'b1;
+        else if (vdd < POR_FALL)
+            por_n = 1'b0;
+    endtask
+
+    task automatic ramp(real volts, real duration_ns);
+        int steps = int'(duration_ns / 10.0);
+        real start = vdd;
+        for (int i = 1; i <= steps; i++) begin
+            #10ns;
+            set_vdd(start + (volts - start) * i / steps);
+        end
+    endtask
+
+    // Every case starts from a dead supply, off a clock edge.
+    task automatic power_off(string name);
+        case_name = name;
+        en_req = 1'b0;
+        hold_alive_low = 1'b0;
+        set_vdd(0.0);
+        #5000ns;
+        @(posedge clk);
+        #13ns;
+    endtask
+
+    // MONITOR
+    logic all_high;
+    assign all_high = rst_n && en_req && alive && supply_ok;
+
+    real t_all_high = 0.0, t_drop = 0.0;
+    real t_en_rise = 0.0, t_en_fall = 0.0, t_alive_rise = -1.0e9, t_alive_fall = -1.0e9;
+    real t_req_rise = 0.0, t_req_fall = 0.0, t_reset_end = 0.0, t_fault_event = 0.0;
+    int misses = 0;            // consecutive misses with SUPPLY_OK high, as the bench counts them
+    logic last_fall_missed = 1'b0;
+    int ready_rises = 0, fault_rises = 0, slow_retries = 0;
+    logic ready_flagged = 1'b0, en_flagged = 1'b0, fault_flagged = 1'b0, reset_flagged = 1'b0;
+
+    always @(posedge all_high) t_all_high = $realtime;
+    always @(negedge all_high) t_drop = $realtime;
+    always @(posedge en_req) t_req_rise = $realtime;
+    always @(posedge rst_n) t_reset_end = $realtime;
+    always @(posedge ready) ready_rises++;
+    always @(posedge fault) fault_rises++;
+
+    always @(negedge en_req) begin
+        t_req_fall = $realtime;
+        set_misses(0);
+    end
+
+    always @(negedge rst_n) set_misses(0);
+
+    always @(posedge alive) begin
+        t_alive_rise = $realtime;
+        set_misses(0);
+    end
+
+    always @(negedge alive)
+        if (en) t_alive_fall = $realtime;
+
+    function automatic void set_misses(int count);
+        if ((count >= 3) != (misses >= 3))
+            t_fault_event = $realtime;
+        misses = count;
+    endfunction
+
+    // EN rises only on request, at once or after the gap of its last miss.
+    always @(posedge en) begin
+        real gap, expected;
+        gap = $realtime - t_en_fall;
+        t_en_rise = $realtime;
+        if (!en_req || !rst_n)
+            fail("EN rose without EN_REQ");
+        else if (last_fall_missed && t_req_rise < t_en_fall && t_reset_end < t_en_fall) begin
+            expected = misses >= 3 ? SLOW_GAP_NS : RETRY_GAP_NS;
+            if (gap < expected - EDGE_NS || gap > expected + EDGE_NS)
+                fail($sformatf("EN low for %0.3f us after a miss, %0.3f us expected", gap / 1000.0,
+                               expected / 1000.0));
+            if (misses >= 3)
+                slow_retries++;
+        end else if ($realtime - t_req_rise > LATENCY_NS && $realtime - t_reset_end > LATENCY_NS
+                     && $realtime - t_en_fall > LATENCY_NS)
+            fail("EN rose late after EN_REQ");
+        last_fall_missed = 1'b0;
+    end
+
+    // EN falls with the request withdrawn, or on a miss 4 us after it rose or ALIVE was lost.
+    always @(negedge en) begin
+        real waited;
+        waited = $realtime - (t_alive_fall > t_en_rise ? t_alive_fall : t_en_rise);
+        t_en_fall = $realtime;
+        if (!rst_n || $realtime - t_req_fall < LATENCY_NS)
+            last_fall_missed = 1'b0;
+        else begin
+            last_fall_missed = 1'b1;
+            if (alive || (t_alive_rise > $realtime - waited && t_alive_rise < $realtime - LATENCY_NS))
+                fail("EN fell while ALIVE was present");
+            else if (waited < TIMEOUT_NS - EDGE_NS || waited > TIMEOUT_NS + LATENCY_NS)
+                fail($sformatf("miss after %0.3f us without ALIVE, 4 us expected", waited / 1000.0));
+            if (supply_ok)
+                set_misses(misses < 3 ? misses + 1 : 3);
+        end
+    end
+
+    always @(negedge clk) begin
+        real now;
+        now = $realtime;
+
+        if (!rst_n) begin
+            if ((en || ready || fault) !== 1'b0 && !reset_flagged) begin
+                fail("an output is not low in reset");
+                reset_flagged = 1'b1;
+            end
+        end else
+            reset_flagged = 1'b0;
+
+        // READY follows 2.4 us of ALIVE and SUPPLY_OK, and drops with either.
+        if (ready && !all_high && now - t_drop > LATENCY_NS) begin
+            if (!ready_flagged) fail("READY still high after ALIVE, SUPPLY_OK, EN_REQ or reset fell");
+            ready_flagged = 1'b1;
+        end else if (ready && all_high && now - t_all_high < READY_NS) begin
+            if (!ready_flagged)
+                fail($sformatf("READY after %0.3f us of ALIVE and SUPPLY_OK", (now - t_all_high) / 1000.0));
+            ready_flagged = 1'b1;
+        end else if (!ready && all_high && now - t_all_high > READY_NS + LATENCY_NS) begin
+            if (!ready_flagged) fail("READY missing after 2.4 us of ALIVE and SUPPLY_OK");
+            ready_flagged = 1'b1;
+        end else
+            ready_flagged = 1'b0;
+
+        // EN stays with the request, and no attempt outlasts its timeout.
+        if (en && !en_req && now - t_req_fall > LATENCY_NS) begin
+            if (!en_flagged) fail("EN still high after EN_REQ fell");
+            en_flagged = 1'b1;
+        end else if (en && !alive && rst_n
+                     && now - (t_alive_fall > t_en_rise ? t_alive_fall : t_en_rise) > TIMEOUT_NS + LATENCY_NS) begin
+            if (!en_flagged) fail("EN still high 4 us without ALIVE");
+            en_flagged = 1'b1;
+        end else if (!en && en_req && rst_n && now - t_req_rise > LATENCY_NS && now - t_reset_end > LATENCY_NS
+                     && now - t_en_fall > (last_fall_missed ? (misses >= 3 ? SLOW_GAP_NS : RETRY_GAP_NS) : 0.0)
+                                          + LATENCY_NS) begin
+            if (!en_flagged) fail("EN not raised again");
+            en_flagged = 1'b1;
+        end else
+            en_flagged = 1'b0;
+
+        // FAULT from the third miss with SUPPLY_OK high to the first ALIVE.
+        if (rst_n && fault !== (misses >= 3) && now - t_fault_event > LATENCY_NS) begin
+            if (!fault_flagged) fail($sformatf("FAULT is %b after %0d misses", fault, misses));
+            fault_flagged = 1'b1;
+        end else
+            fault_flagged = 1'b0;
+    end
+
+    // CASES
+    task automatic expect_running(string when);
+        expect_true(en && ready && !fault, $sformatf("EN, READY, FAULT = %b%b%b %s, 110 expected", en, ready,
+                                                     fault, when));
+    endtask
+
+    initial begin
+        int ready_before, fault_before, slow_before;
+        real dips[3];
+
+        // 1 us supply ramp
+        power_off("ramp_1us");
+        en_req = 1'b1;
+        ramp(1.2, 1000.0);
+        #10us;
+        expect_running("10 us after a 1 us ramp");
+
+        // 1 ms supply ramp
+        power_off("ramp_1ms");
+        en_req = 1'b1;
+        fault_before = fault_rises;
+        ramp(1.2, 1.0e6);
+        #20us;
+        expect_running("20 us after a 1 ms ramp");
+        expect_true(fault_rises == fault_before, "FAULT rose on a 1 ms ramp");
+
+        // ALIVE held low for 1 ms
+        power_off("alive_held_low");
+        ramp(1.2, 1000.0);
+        #5us;
+        hold_alive_low = 1'b1;
+        fault_before = fault_rises;
+        slow_before = slow_retries;
+        en_req = 1'b1;
+        #1ms;
+        expect_true(fault_rises == fault_before + 1 && fault, "FAULT not raised once and held with ALIVE held low");
+        expect_true(slow_retries - slow_before >= 14, $sformatf("%0d retries at the 64 us period in 1 ms, 14 expected",
+                                                                slow_retries - slow_before));
+        hold_alive_low = 1'b0;
+        #75us;
+        expect_running("75 us after ALIVE was let through");
+
+        // EN_REQ withdrawn with FAULT up
+        hold_alive_low = 1'b1;
+        en_req = 1'b0;
+        #2us;
+        en_req = 1'b1;
+        #20us;
+        expect_true(fault, "FAULT not raised after three misses");
+        en_req = 1'b0;
+        #2us;
+        expect_true(!en && !ready && !fault, "outputs not low with EN_REQ low");
+        hold_alive_low = 1'b0;
+        en_req = 1'b1;
+        #10us;
+        expect_running("10 us after EN_REQ returned");
+
+        // Brownouts: to 0.7 V, to 0.95 V (SUPPLY_OK alone) and to 0 V
+        power_off("brownout");
+        en_req = 1'b1;
+        ramp(1.2, 1000.0);
+        #10us;
+        dips = '{0.7, 0.95, 0.0};
+        foreach (dips[i]) begin
+            ready_before = ready_rises;
+            ramp(dips[i], 1000.0);
+            #5us;
+            expect_true(!ready, $sformatf("READY high in a dip to %0.2f V", dips[i]));
+            ramp(1.2, 1000.0);
+            #15us;
+            expect_running($sformatf("15 us after a dip to %0.2f V", dips[i]));
+            expect_true(ready_rises == ready_before + 1,
+                        $sformatf("READY did not restart after a dip to %0.2f V", dips[i]));
+        end
+
+        // EN_REQ toggled while counting
+        power_off("en_req_toggle");
+        ramp(1.2, 1000.0);
+        #5us;
+        en_req = 1'b1;
+        @(posedge alive);
+        #1000ns;
+        en_req = 1'b0;
+        #1000ns;
+        expect_true(!en && !ready && !fault, "outputs not low with EN_REQ low");
+        en_req = 1'b1;
+        @(posedge alive);
+        #1200ns;
+        en_req = 1'b0;
+        #300ns;
+        en_req = 1'b1;
+        #10us;
+        expect_running("10 us after EN_REQ returned");
+
+        // Reset in the middle of a count
+        power_off("reset_in_count");
+        ramp(1.2, 1000.0);
+        #5us;
+        en_req = 1'b1;
+        @(posedge alive);
+        #1200ns;
+        forced_reset = 1'b1;
+        #500ns;
+        expect_true(!en && !ready && !fault, "outputs not low in reset");
+        forced_reset = 1'b0;
+        #10us;
+        expect_running("10 us after the reset");
+
+        case_name = "end";
+        expect_true(ready_rises >= 9, $sformatf("READY rose %0d times, at least 9 expected", ready_rises));
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
