@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist layout pictures drift symbols test test-measure signoff crossings clean
+.PHONY: all netlist layout pictures drift symbols model test test-measure signoff crossings clean
 
 all: netlist
 	signoff sim signoff/krill.toml top --corner tt -j $(JOBS)
@@ -41,6 +41,19 @@ drift: netlist layout
 symbols:
 	for cell in $(CELLS); do rm -f xschem/$$cell.sym; xschem -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
 		--command 'xschem make_symbol; exit' xschem/$$cell.sch; done
+
+# Real-number model and its own bench, in Verilator.
+MODEL_SOURCES := model/krill_bias.sv model/krill_bias_tb.sv
+VERILATOR_FLAGS := --binary --timing --no-sched-zero-delay --timescale 1ns/1ps -j 2 --top-module krill_bias_tb
+
+build/model/krill_bias_tb: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator $(VERILATOR_FLAGS) --Mdir build/model -o krill_bias_tb $(MODEL_SOURCES) > build/model/build.log 2>&1 \
+		|| (cat build/model/build.log; exit 1)
+
+model: build/model/krill_bias_tb
+	build/model/krill_bias_tb | tee build/model/run.log
+	@grep -q '^model_failures = 0$$' build/model/run.log
 
 test: netlist layout test-measure signoff
 

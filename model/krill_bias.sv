@@ -1,0 +1,116 @@
+// Real-number model of krill_bias and its client OTA's transconductance.
+module krill_bias_model #(
+    // FITTED AT TT
+    // Defaults from the README's tail currents and UGF at tt, 1.08 V (ota_ac drift run), until the model bench's
+    // first fit replaces them.
+    parameter real I_REF = 9.83e-6,         // A, M2 branch at 27 C, 1.2 V
+    parameter real N_TEMP = 1.73,           // mobility exponent of the beta multiplier
+    parameter real SUPPLY_SLOPE = 0.015,    // 1/V, core current per volt about 1.2 V
+    parameter real K_GM = 1.81,             // client gm times R, from 33.29 MHz at tt
+
+    // CORNER
+    parameter real RSH = 260.0,             // ohm/sq, rppd: 234 bcs, 260 typ, 286 wcs
+    parameter real CAP_SCALE = 1.0,         // cap_cmim: 0.9 bcs, 1.1 wcs
+
+    // KIT AND DRAWING
+    parameter real RSH_TYP = 260.0,         // ohm/sq, rppd typical
+    parameter real SQUARES = 33.2,          // four rppd segments of 8.3u/1u
+    parameter real TC1 = 170e-6,            // 1/K, res_rppd
+    parameter real TC2 = 0.4e-6,            // 1/K^2, res_rppd
+    parameter real C_LOAD = 1e-12,          // F, client's cap_cmim
+    parameter real SOURCE_RATIO = 1.0,      // MS0..MS3 against the core's mirror unit
+    parameter real SINK_RATIO = 1.0,        // MK0..MK2 against the reference's unit
+    parameter real TAIL_RATIO = 6.0,        // MT0..MT5
+
+    // ALIVE
+    parameter real VDD_WORK = 1.08,         // V, lowest supply of every row; brownout counts from it
+    parameter real ALIVE_RISE_NS = 1670.0,  // slowest settling from EN, startup_enable at ss_cold (README)
+    parameter real ALIVE_FALL_NS = 50.0     // EN low pulls PBIAS to VDD through MPU at once
+) (
+    input  real  vdd,        // V
+    input  real  temp_c,     // C
+    input  logic en,
+    output logic alive,
+    output real  i_core,     // A, core M2 branch
+    output real  i_src,      // A, each of ISRC0..3
+    output real  i_snk,      // A, each of ISNK0..2
+    output real  i_tail,     // A
+    output real  gm_client,  // S
+    output real  ugf_hz
+);
+
+    localparam real T0 = 300.15;            // K, 27 C
+    localparam real PI = 3.14159265358979;
+
+    // RUN-TIME OVERRIDES
+    real i_ref = I_REF;
+    real n_temp = N_TEMP;
+    real supply_slope = SUPPLY_SLOPE;
+    real k_gm = K_GM;
+    real rsh = RSH;
+    real cap_scale = CAP_SCALE;
+
+    initial begin
+        void'($value$plusargs("krill_i_ref=%f", i_ref));
+        void'($value$plusargs("krill_n_temp=%f", n_temp));
+        void'($value$plusargs("krill_supply_slope=%f", supply_slope));
+        void'($value$plusargs("krill_k_gm=%f", k_gm));
+        void'($value$plusargs("krill_rsh=%f", rsh));
+        void'($value$plusargs("krill_cap_scale=%f", cap_scale));
+    end
+
+    // RESISTOR AND CORE
+    // Square law with mobility falling as T^-n: I = 2 (1 - 1/sqrt K)^2 / (mu Cox W/L R^2), so
+    // I follows T^n / R^2, and the fit takes n and I_REF from the transistors.
+    real dt;
+    real r_t;
+    real r_t0;
+    real i_on;
+
+    always_comb begin
+        dt = temp_c - 27.0;
+        r_t = rsh * SQUARES * (1.0 + TC1 * dt + TC2 * dt * dt);
+        r_t0 = RSH_TYP * SQUARES;
+        i_on = i_ref * ((temp_c + 273.15) / T0) ** n_temp * (r_t0 / r_t) ** 2
+            * (1.0 + supply_slope * (vdd - 1.2));
+    end
+
+    // OUTPUTS
+    // The currents are the core's only while ALIVE is high, and zero otherwise, so that nothing reads
+    // a current below the supply range or before the core has settled.
+    always_comb begin
+        if (alive) begin
+            i_core = i_on;
+            gm_client = k_gm / r_t;
+        end else begin
+            i_core = 0.0;
+            gm_client = 0.0;
+        end
+        i_src = SOURCE_RATIO * i_core;
+        i_snk = SINK_RATIO * i_core;
+        i_tail = TAIL_RATIO * i_core;
+        ugf_hz = gm_client / (2.0 * PI * C_LOAD * cap_scale);
+    end
+
+    // ALIVE
+    // Each change of power starts a new epoch, so a rise pending from an earlier epoch is dropped.
+    logic powered;
+    int unsigned epoch;
+
+    assign powered = en && vdd >= VDD_WORK;
+
+    initial alive = 1'b0;
+
+    always @(powered) begin
+        epoch = epoch + 1;
+        fork
+            automatic int unsigned started = epoch;
+            automatic logic rising = powered;
+            begin
+                #(rising ? ALIVE_RISE_NS : ALIVE_FALL_NS);
+                if (epoch == started) alive = rising;
+            end
+        join_none
+    end
+
+endmodule
