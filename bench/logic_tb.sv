@@ -17,6 +17,11 @@ module logic_tb;
     localparam real POR_RISE = 0.60;
     localparam real POR_FALL = 0.50;
 
+    // The model raises ALIVE at the core's working voltage. The transistors raise it far earlier, at
+    // 0.1 to 0.5 V on a 1 ms ramp, and hold it through short dips, so a second copy of the model
+    // with its ALIVE from 0.5 V stands for them in the cases that need ALIVE ahead of SUPPLY_OK.
+    localparam real EARLY_ALIVE_V = 0.5;
+
     real vdd = 0.0;
     real temp_c = 27.0;
     logic clk = 1'b0;
@@ -25,18 +30,22 @@ module logic_tb;
     logic supply_ok = 1'b0;
     logic en_req = 1'b0;
     logic hold_alive_low = 1'b0;
+    logic early_alive = 1'b0;
 
-    logic rst_n, model_alive, alive, en, ready, fault;
-    real i_core, i_src, i_snk, i_tail, gm_client, ugf_hz;
+    logic rst_n, model_alive, transistor_alive, alive, en, ready, fault;
 
     always #25ns clk = ~clk;
 
     assign rst_n = por_n && !forced_reset;
-    assign alive = model_alive && !hold_alive_low;
+    assign alive = (early_alive ? transistor_alive : model_alive) && !hold_alive_low;
 
     krill_bias_model model (
-        .vdd(vdd), .temp_c(temp_c), .en(en), .alive(model_alive), .i_core(i_core), .i_src(i_src),
-        .i_snk(i_snk), .i_tail(i_tail), .gm_client(gm_client), .ugf_hz(ugf_hz));
+        .vdd(vdd), .temp_c(temp_c), .en(en), .alive(model_alive), .i_core(), .i_src(), .i_snk(),
+        .i_tail(), .gm_client(), .ugf_hz());
+
+    krill_bias_model #(.VDD_WORK(EARLY_ALIVE_V)) early_model (
+        .vdd(vdd), .temp_c(temp_c), .en(en), .alive(transistor_alive), .i_core(), .i_src(), .i_snk(),
+        .i_tail(), .gm_client(), .ugf_hz());
 
     krill_ctrl dut (
         .clk(clk), .rst_n(rst_n), .en_req(en_req), .alive(alive), .supply_ok(supply_ok),
@@ -83,6 +92,7 @@ module logic_tb;
         case_name = name;
         en_req = 1'b0;
         hold_alive_low = 1'b0;
+        early_alive = 1'b0;
         set_vdd(0.0);
         #5000ns;
         @(posedge clk);
@@ -218,6 +228,14 @@ module logic_tb;
     end
 
     // CASES
+    // A bench that waits for an edge that never comes stops here, as a failure.
+    initial begin
+        #10ms;
+        fail("the cases did not finish within 10 ms");
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
     task automatic expect_running(string when);
         expect_true(en && ready && !fault, $sformatf("EN, READY, FAULT = %b%b%b %s, 110 expected", en, ready,
                                                      fault, when));
@@ -225,7 +243,7 @@ module logic_tb;
 
     initial begin
         int ready_before, fault_before, slow_before;
-        real dips[3];
+        real dips[4];
 
         // 1 us supply ramp
         power_off("ramp_1us");
@@ -234,14 +252,21 @@ module logic_tb;
         #10us;
         expect_running("10 us after a 1 us ramp");
 
-        // 1 ms supply ramp
+        // 1 ms supply ramp, with ALIVE from the model and from 0.5 V
         power_off("ramp_1ms");
+        en_req = 1'b1;
+        ramp(1.2, 1.0e6);
+        #20us;
+        expect_running("20 us after a 1 ms ramp");
+
+        power_off("ramp_1ms_early_alive");
+        early_alive = 1'b1;
         en_req = 1'b1;
         fault_before = fault_rises;
         ramp(1.2, 1.0e6);
         #20us;
         expect_running("20 us after a 1 ms ramp");
-        expect_true(fault_rises == fault_before, "FAULT rose on a 1 ms ramp");
+        expect_true(fault_rises == fault_before, "FAULT rose on a 1 ms ramp with ALIVE from 0.5 V");
 
         // ALIVE held low for 1 ms
         power_off("alive_held_low");
@@ -274,13 +299,16 @@ module logic_tb;
         #10us;
         expect_running("10 us after EN_REQ returned");
 
-        // Brownouts: to 0.7 V, to 0.95 V (SUPPLY_OK alone) and to 0 V
-        power_off("brownout");
-        en_req = 1'b1;
-        ramp(1.2, 1000.0);
-        #10us;
-        dips = '{0.7, 0.95, 0.0};
+        // Brownouts to 0.7 and 0 V, then to 0.95 and 0.7 V with ALIVE from 0.5 V riding through
+        dips = '{0.7, 0.0, 0.95, 0.7};
         foreach (dips[i]) begin
+            if (i == 0 || i == 2) begin
+                power_off(i == 0 ? "brownout" : "brownout_early_alive");
+                early_alive = i == 2;
+                en_req = 1'b1;
+                ramp(1.2, 1000.0);
+                #10us;
+            end
             ready_before = ready_rises;
             ramp(dips[i], 1000.0);
             #5us;
@@ -326,7 +354,7 @@ module logic_tb;
         expect_running("10 us after the reset");
 
         case_name = "end";
-        expect_true(ready_rises >= 9, $sformatf("READY rose %0d times, at least 9 expected", ready_rises));
+        expect_true(ready_rises == 13, $sformatf("READY rose %0d times, 13 expected", ready_rises));
         $display("failures = %0d", failures);
         $finish;
     end
