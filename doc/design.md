@@ -161,3 +161,98 @@ systematic error (`bank_figures.inc`), the common-mode window and its held VCM (
 The configuration krill_headroom keeps every block as schematic, because device operating points exist
 only there. Every other row runs on the drawn blocks' extracted netlists, with the client OTA as a
 schematic, since it is not part of the IP.
+
+## Controller
+
+krill_ctrl (`rtl/krill_ctrl.sv`) sequences the IP's power-up on a 20 MHz clock. The chip's power-on reset
+clears it asynchronously. EN_REQ, ALIVE and SUPPLY_OK each pass two synchroniser flops, and EN, READY and
+FAULT come straight from flops. The reset's release needs no synchroniser of its own, because the request
+comes through a synchroniser that the reset cleared, so every flop holds its reset value for two more clocks.
+
+| state | EN | what it waits for |
+|---|---|---|
+| IDLE | low | EN_REQ, then EN rises on the next clock |
+| WAIT | high | ALIVE, for at most 4 us from the EN rise or from the loss of ALIVE |
+| OFF | low | the end of the attempt's period after a miss, then EN rises again |
+| RUN | high | 2.4 us of ALIVE and SUPPLY_OK together, then READY rises |
+
+| timing | clocks of 50 ns | us |
+|---|---|---|
+| ALIVE and SUPPLY_OK before READY | 48 | 2.4 |
+| ALIVE after EN rises, before a miss | 80 | 4.0 |
+| attempt period before FAULT (EN low after a miss) | 100 (20) | 5.0 (1.0) |
+| attempt period once FAULT is up (EN low after a miss) | 1280 (1200) | 64 (60) |
+| misses that raise FAULT | 3 | |
+| input latency of the synchronisers | 2 to 3 | 0.10 to 0.15 |
+
+The third miss raises FAULT, and the attempts then go on every 64 us, because a 1 ms supply ramp reaches
+the core's working voltage hundreds of microseconds after the logic works. The first ALIVE clears FAULT and
+the miss count. While READY is up, losing SUPPLY_OK clears the count and READY, and losing ALIVE does the
+same and goes back to WAIT with a fresh 4 us timeout, so a brownout restarts the count.
+
+We settled the cases that the requirements leave open as follows.
+
+- EN_REQ low returns to IDLE at once, with EN, READY and FAULT low and the miss count cleared. A fault
+  report about a withdrawn request would be stale.
+- A miss while SUPPLY_OK is low is retried at the 5 us period but not counted towards FAULT, because the
+  core is not expected to run below the supply's good level. The transistors raise ALIVE at 0.1 to 0.5 V,
+  well before SUPPLY_OK, so a slow ramp never raises FAULT.
+- The 64 us is a period from one EN rise to the next, like the 5 us before FAULT.
+- ALIVE seen in OFF is ignored, since EN is low there and the core is powered down.
+
+### Logic bench
+
+`bench/logic.sh` (bench `logic`) builds two tests in the run's own folder. The first is a Verilator
+testbench (`bench/logic_tb.sv`) that puts the controller around the real-number model, `krill_bias_model`
+in `model/krill_bias.sv`. It drives VDD as a real, derives SUPPLY_OK from it at 1.00 V rising and 0.97 V
+falling and the power-on reset at 0.60 V rising and 0.50 V falling, and feeds the model's EN from the
+controller and the controller's ALIVE from the model through a gate that can hold it low. The model raises
+ALIVE only at the core's working voltage (1.08 V), after SUPPLY_OK. A second copy of the model with its
+ALIVE from 0.5 V stands for the transistors, which raise ALIVE long before the supply is good and hold it
+through short dips.
+
+The bench checks every output against the rules above with its own timed checks, in nanoseconds rather
+than clocks, with 250 ns allowed for the synchronisers. It also checks each case's end state and counts
+READY rises and slow retries. Each broken rule prints one line and adds one to `failures`.
+
+| case | what it shows |
+|---|---|
+| ramp_1us | READY 2.4 us after ALIVE and SUPPLY_OK on a 1 us ramp |
+| ramp_1ms | fast retries below SUPPLY_OK, and with the model's late ALIVE, FAULT and the 64 us retries until ALIVE clears it |
+| ramp_1ms_early_alive | ALIVE from 0.5 V: READY waits for SUPPLY_OK, and FAULT never rises |
+| alive_held_low | ALIVE held low for 1 ms: three misses, FAULT, retries every 64 us, FAULT cleared by the first ALIVE, and EN_REQ withdrawn with FAULT up |
+| brownout | dips to 0.7 and 0 V: READY drops and the count restarts |
+| brownout_early_alive | dips to 0.95 and 0.7 V with ALIVE held: SUPPLY_OK alone drops READY |
+| en_req_toggle | EN_REQ low for 1 us and for 300 ns in the middle of a count |
+| reset_in_count | a 500 ns reset in the middle of a count |
+
+The second is a reset test in Icarus (`bench/logic_reset_tb.sv`). It holds the reset with the inputs unknown,
+high and low, releases it with the inputs driven, and resets again with the inputs lost, and counts each
+output that is X or Z at eleven sampled points (`reset_unknowns`). A failed build, a test that stops early
+or a missing count fails the bench. The planted fault `tests/faults/ready_ignores_supply_ok.patch` lets
+READY count on ALIVE alone, and the bench finds 8 failures with it.
+
+`signoff sim signoff/krill.toml logic` printed failures = 0 and reset_unknowns = 0 in 10 s.
+
+### Place and route
+
+`flow/run.sh` (bench `flow`, `make flow`) runs the kit's stock OpenROAD flow from `flow/config.mk` with
+`flow/krill_ctrl.sdc`. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
+with a hold margin of 0.1 ns. The SDC sets the 50 ns clock, 0.25 ns of uncertainty, a 5% derate and 10 ns
+budgets on every port. The core is held at 5% utilisation so that the power straps fit. The script then
+reads 6_final.odb, the SDC and the SPEF into OpenSTA with the clock propagated. The flow extracts one
+SPEF, which both corners read. Violations add up the detailed router's DRC errors, its antenna nets, the
+filler step's violations and the final slew, capacitance and fanout checks.
+
+| figure | value |
+|---|---|
+| setup slack, slow corner | 38.66 ns |
+| hold slack, fast corner | 0.096 ns |
+| violations | 0 |
+| cells after synthesis | 127 (26 flip-flops), 2264 um2 |
+| cells placed, besides fill | 187, with 54 repair buffers and 5 clock buffers |
+| die | 61410 um2 |
+| wall time on 2 cores | 85 s in the flow, 87 s for the bench |
+
+These figures come from `signoff sim signoff/krill.toml flow`. The kit's KLayout DRC is not run on the
+routed block.
