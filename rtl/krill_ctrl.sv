@@ -1,4 +1,4 @@
-// Power-up sequencer of the Krill-Bias core: EN, READY and FAULT from ALIVE and SUPPLY_OK.
+// Power-up sequencer that drives EN, READY and FAULT of the Krill-Bias core.
 module krill_ctrl (
     input  logic clk,        // 20 MHz
     input  logic rst_n,      // chip power-on reset
@@ -10,11 +10,12 @@ module krill_ctrl (
     output logic fault
 );
 
-    // TIMINGS IN CLOCKS OF 50 NS
-    localparam int READY_CLOCKS = 48;     // 2.4 us of ALIVE and SUPPLY_OK
-    localparam int TIMEOUT_CLOCKS = 80;   // 4 us for ALIVE after EN rises
-    localparam int RETRY_CLOCKS = 100;    // attempt period before FAULT, 1 us of EN low
-    localparam int SLOW_CLOCKS = 1280;    // attempt period after FAULT, 64 us
+    // TIMINGS IN CLOCKS
+    localparam int CLOCK_NS = 50;
+    localparam int READY_CLOCKS = 2400 / CLOCK_NS;     // 48: ALIVE and SUPPLY_OK before READY
+    localparam int TIMEOUT_CLOCKS = 4000 / CLOCK_NS;   // 80: ALIVE after EN rises
+    localparam int RETRY_CLOCKS = 5000 / CLOCK_NS;     // 100: attempt period before FAULT, EN low for 1 us
+    localparam int SLOW_CLOCKS = 64000 / CLOCK_NS;     // 1280: attempt period once FAULT is up
     localparam int FAULT_MISSES = 3;
 
     localparam int TIMER_BITS = $clog2(SLOW_CLOCKS);
