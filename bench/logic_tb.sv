@@ -32,19 +32,19 @@ module logic_tb;
     logic hold_alive_low = 1'b0;
     logic early_alive = 1'b0;
 
-    logic rst_n, model_alive, transistor_alive, alive, en, ready, fault;
+    logic rst_n, model_alive, early_model_alive, alive, en, ready, fault;
 
     always #25ns clk = ~clk;
 
     assign rst_n = por_n && !forced_reset;
-    assign alive = (early_alive ? transistor_alive : model_alive) && !hold_alive_low;
+    assign alive = (early_alive ? early_model_alive : model_alive) && !hold_alive_low;
 
     krill_bias_model model (
         .vdd(vdd), .temp_c(temp_c), .en(en), .alive(model_alive), .i_core(), .i_src(), .i_snk(),
         .i_tail(), .gm_client(), .ugf_hz());
 
     krill_bias_model #(.VDD_WORK(EARLY_ALIVE_V)) early_model (
-        .vdd(vdd), .temp_c(temp_c), .en(en), .alive(transistor_alive), .i_core(), .i_src(), .i_snk(),
+        .vdd(vdd), .temp_c(temp_c), .en(en), .alive(early_model_alive), .i_core(), .i_src(), .i_snk(),
         .i_tail(), .gm_client(), .ugf_hz());
 
     krill_ctrl dut (
