@@ -237,7 +237,7 @@ module logic_tb;
     end
 
     task automatic expect_running(string when);
-        expect_true(en && ready && !fault, $sformatf("EN, READY, FAULT = %b%b%b %s, 110 expected", en, ready,
+        expect_true(en && ready && !fault, $sformatf("EN, READY, FAULT read %b%b%b %s, 110 expected", en, ready,
                                                      fault, when));
     endtask
 

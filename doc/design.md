@@ -252,7 +252,7 @@ filler step's violations and the final slew, capacitance and fanout checks.
 | cells after synthesis | 127 (26 flip-flops), 2264 um2 |
 | cells placed, besides fill | 187, with 54 repair buffers and 5 clock buffers |
 | die | 61410 um2 |
-| wall time on 2 cores | 75 to 85 s in the flow, 77 to 87 s for the bench, over three runs |
+| wall time on 2 cores | 75 to 85 s in the flow, 76 to 87 s for the whole bench, over three runs |
 
 These figures come from `signoff sim signoff/krill.toml flow`. The kit's KLayout DRC is not run on the
 routed block.
