@@ -4,189 +4,289 @@ K {}
 V {}
 S {}
 E {}
-T {feeder, the core mirror unit, so the reference sees the core current} 160 -350 0 0 0.2 0.2 {}
-T {source, equal to the core mirror unit for 1:1} 360 -350 0 0 0.2 0.2 {}
-T {source, equal to the core mirror unit for 1:1} 560 -350 0 0 0.2 0.2 {}
-T {source, equal to the core mirror unit for 1:1} 760 -350 0 0 0.2 0.2 {}
-T {source, equal to the core mirror unit for 1:1} 960 -350 0 0 0.2 0.2 {}
-T {upper half of the reference's high half, half a unit with its drain at NF: the two halves put the reference's drains at about 0.27 and 0.75 V, so their sum matches outputs near 0.5 V} 160 -50 0 0 0.2 0.2 {}
-T {upper half of a sink unit, 208u/1u in 16 fingers of 13 um: the width lifts the lower half's drain to about 0.1 V, where it follows this half's DIBL less} 360 -50 0 0 0.2 0.2 {}
-T {upper half of a sink unit, 208u/1u in 16 fingers of 13 um: the width lifts the lower half's drain to about 0.1 V, where it follows this half's DIBL less} 560 -50 0 0 0.2 0.2 {}
-T {upper half of a sink unit, 208u/1u in 16 fingers of 13 um: the width lifts the lower half's drain to about 0.1 V, where it follows this half's DIBL less} 760 -50 0 0 0.2 0.2 {}
-T {upper half of a tail unit, one of six, equal to a sink unit} 160 250 0 0 0.2 0.2 {}
-T {upper half of a tail unit, one of six, equal to a sink unit} 360 250 0 0 0.2 0.2 {}
-T {upper half of a tail unit, one of six, equal to a sink unit} 560 250 0 0 0.2 0.2 {}
-T {upper half of a tail unit, one of six, equal to a sink unit} 760 250 0 0 0.2 0.2 {}
-T {upper half of a tail unit, one of six, equal to a sink unit} 960 250 0 0 0.2 0.2 {}
-T {upper half of a tail unit, one of six, equal to a sink unit} 1160 250 0 0 0.2 0.2 {}
-T {EN footer under every NMOS unit, minimum length: the short device has the highest threshold, so it leaks least when off and drops a few mV when on} 160 550 0 0 0.2 0.2 {}
-C {iopin.sym} 0 -440 0 0 {name=p1 lab=VDD}
-C {iopin.sym} 0 -400 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -120 -380 0 0 {name=p12 lab=EN}
-C {ipin.sym} 0 -360 0 0 {name=p3 lab=PBIAS}
-C {opin.sym} 0 -320 0 0 {name=p4 lab=ISRC0}
-C {opin.sym} 0 -280 0 0 {name=p5 lab=ISRC1}
-C {opin.sym} 0 -240 0 0 {name=p6 lab=ISRC2}
-C {opin.sym} 0 -200 0 0 {name=p7 lab=ISRC3}
-C {opin.sym} 0 -160 0 0 {name=p8 lab=ISNK0}
-C {opin.sym} 0 -120 0 0 {name=p9 lab=ISNK1}
-C {opin.sym} 0 -80 0 0 {name=p10 lab=ISNK2}
-C {opin.sym} 0 -40 0 0 {name=p11 lab=ITAIL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MF l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=PBIAS}
-C {lab_pin.sym} 220 -370 0 1 {name=l3 lab=NF}
-C {lab_pin.sym} 220 -400 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=MFC l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {feeder drop, a PMOS diode in series that feeds the reference's diode half: NF sits one VSG above NREF, which holds the feeder's VSD near the core diode's 0.36 V at 1.2 V} 240 -310 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 -280 0 1 {name=l1040 lab=NF}
-C {lab_pin.sym} 180 -250 0 0 {name=l1041 lab=NREF}
-C {lab_pin.sym} 220 -220 0 1 {name=l1042 lab=NREF}
-C {lab_pin.sym} 220 -250 0 1 {name=l1043 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MS0 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -430 0 1 {name=l5 lab=VDD}
-C {lab_pin.sym} 380 -400 0 0 {name=l6 lab=PBIAS}
-C {lab_pin.sym} 420 -370 0 1 {name=l7 lab=ISRC0}
-C {lab_pin.sym} 420 -400 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MS1 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -430 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 580 -400 0 0 {name=l10 lab=PBIAS}
-C {lab_pin.sym} 620 -370 0 1 {name=l11 lab=ISRC1}
-C {lab_pin.sym} 620 -400 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MS2 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -430 0 1 {name=l13 lab=VDD}
-C {lab_pin.sym} 780 -400 0 0 {name=l14 lab=PBIAS}
-C {lab_pin.sym} 820 -370 0 1 {name=l15 lab=ISRC2}
-C {lab_pin.sym} 820 -400 0 1 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MS3 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -430 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 980 -400 0 0 {name=l18 lab=PBIAS}
-C {lab_pin.sym} 1020 -370 0 1 {name=l19 lab=ISRC3}
-C {lab_pin.sym} 1020 -400 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MRAT l=1u w=104u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -130 0 1 {name=l21 lab=NF}
-C {lab_pin.sym} 180 -100 0 0 {name=l22 lab=NREF}
-C {lab_pin.sym} 220 -70 0 1 {name=l23 lab=MRA_MID}
-C {lab_pin.sym} 220 -100 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=MRBT l=1u w=104u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {upper half of the reference's diode half, drain at NREF} 60 -150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 120 -130 0 1 {name=l1044 lab=NREF}
-C {lab_pin.sym} 80 -100 0 0 {name=l1045 lab=NREF}
-C {lab_pin.sym} 120 -70 0 1 {name=l1046 lab=MRB_MID}
-C {lab_pin.sym} 120 -100 0 1 {name=l1047 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MK0T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -130 0 1 {name=l25 lab=ISNK0}
-C {lab_pin.sym} 380 -100 0 0 {name=l26 lab=NREF}
-C {lab_pin.sym} 420 -70 0 1 {name=l27 lab=MK0_MID}
-C {lab_pin.sym} 420 -100 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MK1T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -130 0 1 {name=l29 lab=ISNK1}
-C {lab_pin.sym} 580 -100 0 0 {name=l30 lab=NREF}
-C {lab_pin.sym} 620 -70 0 1 {name=l31 lab=MK1_MID}
-C {lab_pin.sym} 620 -100 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MK2T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -130 0 1 {name=l33 lab=ISNK2}
-C {lab_pin.sym} 780 -100 0 0 {name=l34 lab=NREF}
-C {lab_pin.sym} 820 -70 0 1 {name=l35 lab=MK2_MID}
-C {lab_pin.sym} 820 -100 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MT0T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 170 0 1 {name=l37 lab=ITAIL}
-C {lab_pin.sym} 180 200 0 0 {name=l38 lab=NREF}
-C {lab_pin.sym} 220 230 0 1 {name=l39 lab=MT0_MID}
-C {lab_pin.sym} 220 200 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MT1T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 1 {name=l41 lab=ITAIL}
-C {lab_pin.sym} 380 200 0 0 {name=l42 lab=NREF}
-C {lab_pin.sym} 420 230 0 1 {name=l43 lab=MT1_MID}
-C {lab_pin.sym} 420 200 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MT2T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 170 0 1 {name=l45 lab=ITAIL}
-C {lab_pin.sym} 580 200 0 0 {name=l46 lab=NREF}
-C {lab_pin.sym} 620 230 0 1 {name=l47 lab=MT2_MID}
-C {lab_pin.sym} 620 200 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MT3T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 170 0 1 {name=l49 lab=ITAIL}
-C {lab_pin.sym} 780 200 0 0 {name=l50 lab=NREF}
-C {lab_pin.sym} 820 230 0 1 {name=l51 lab=MT3_MID}
-C {lab_pin.sym} 820 200 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MT4T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 1 {name=l53 lab=ITAIL}
-C {lab_pin.sym} 980 200 0 0 {name=l54 lab=NREF}
-C {lab_pin.sym} 1020 230 0 1 {name=l55 lab=MT4_MID}
-C {lab_pin.sym} 1020 200 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MT5T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=l57 lab=ITAIL}
-C {lab_pin.sym} 1180 200 0 0 {name=l58 lab=NREF}
-C {lab_pin.sym} 1220 230 0 1 {name=l59 lab=MT5_MID}
-C {lab_pin.sym} 1220 200 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MFOOT l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 470 0 1 {name=l901 lab=NFOOT}
-C {lab_pin.sym} 180 500 0 0 {name=l902 lab=EN}
-C {lab_pin.sym} 220 530 0 1 {name=l903 lab=VSS}
-C {lab_pin.sym} 220 500 0 1 {name=l904 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MRAB l=4u w=13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=l1000 lab=MRA_MID}
-C {lab_pin.sym} 180 0 0 0 {name=l1001 lab=NREF}
-C {lab_pin.sym} 220 30 0 1 {name=l1002 lab=NFOOT}
-C {lab_pin.sym} 220 0 0 1 {name=l1003 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MRBB l=4u w=13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {lower half of the reference's diode half, one finger of a sink unit} 60 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 120 -30 0 1 {name=l1048 lab=MRB_MID}
-C {lab_pin.sym} 80 0 0 0 {name=l1049 lab=NREF}
-C {lab_pin.sym} 120 30 0 1 {name=l1050 lab=NFOOT}
-C {lab_pin.sym} 120 0 0 1 {name=l1051 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MK0B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l1004 lab=MK0_MID}
-C {lab_pin.sym} 380 0 0 0 {name=l1005 lab=NREF}
-C {lab_pin.sym} 420 30 0 1 {name=l1006 lab=NFOOT}
-C {lab_pin.sym} 420 0 0 1 {name=l1007 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MK1B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l1008 lab=MK1_MID}
-C {lab_pin.sym} 580 0 0 0 {name=l1009 lab=NREF}
-C {lab_pin.sym} 620 30 0 1 {name=l1010 lab=NFOOT}
-C {lab_pin.sym} 620 0 0 1 {name=l1011 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MK2B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l1012 lab=MK2_MID}
-C {lab_pin.sym} 780 0 0 0 {name=l1013 lab=NREF}
-C {lab_pin.sym} 820 30 0 1 {name=l1014 lab=NFOOT}
-C {lab_pin.sym} 820 0 0 1 {name=l1015 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MT0B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 270 0 1 {name=l1016 lab=MT0_MID}
-C {lab_pin.sym} 180 300 0 0 {name=l1017 lab=NREF}
-C {lab_pin.sym} 220 330 0 1 {name=l1018 lab=NFOOT}
-C {lab_pin.sym} 220 300 0 1 {name=l1019 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MT1B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 270 0 1 {name=l1020 lab=MT1_MID}
-C {lab_pin.sym} 380 300 0 0 {name=l1021 lab=NREF}
-C {lab_pin.sym} 420 330 0 1 {name=l1022 lab=NFOOT}
-C {lab_pin.sym} 420 300 0 1 {name=l1023 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MT2B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 270 0 1 {name=l1024 lab=MT2_MID}
-C {lab_pin.sym} 580 300 0 0 {name=l1025 lab=NREF}
-C {lab_pin.sym} 620 330 0 1 {name=l1026 lab=NFOOT}
-C {lab_pin.sym} 620 300 0 1 {name=l1027 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MT3B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 270 0 1 {name=l1028 lab=MT3_MID}
-C {lab_pin.sym} 780 300 0 0 {name=l1029 lab=NREF}
-C {lab_pin.sym} 820 330 0 1 {name=l1030 lab=NFOOT}
-C {lab_pin.sym} 820 300 0 1 {name=l1031 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MT4B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 1 {name=l1032 lab=MT4_MID}
-C {lab_pin.sym} 980 300 0 0 {name=l1033 lab=NREF}
-C {lab_pin.sym} 1020 330 0 1 {name=l1034 lab=NFOOT}
-C {lab_pin.sym} 1020 300 0 1 {name=l1035 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MT5B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l1036 lab=MT5_MID}
-C {lab_pin.sym} 1180 300 0 0 {name=l1037 lab=NREF}
-C {lab_pin.sym} 1220 330 0 1 {name=l1038 lab=NFOOT}
-C {lab_pin.sym} 1220 300 0 1 {name=l1039 lab=VSS}
-T {lower half of the reference's high half, one finger of a sink unit; the two lower halves add up to a unit's 104 um2} 240 40 0 0 0.2 0.2 {}
-T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 440 40 0 0 0.2 0.2 {}
-T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 640 40 0 0 0.2 0.2 {}
-T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 840 40 0 0 0.2 0.2 {}
-T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 240 340 0 0 0.2 0.2 {}
-T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 440 340 0 0 0.2 0.2 {}
-T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 640 340 0 0 0.2 0.2 {}
-T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 840 340 0 0 0.2 0.2 {}
-T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 1040 340 0 0 0.2 0.2 {}
-T {lower half, 26u/4u: 104 um2 sets the 0.6% matching, runs near triode} 1240 340 0 0 0.2 0.2 {}
+C {iopin.sym} -500 -760 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -500 -720 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -500 -680 0 0 {name=p3 lab=EN}
+C {ipin.sym} -500 -640 0 0 {name=p4 lab=PBIAS}
+C {opin.sym} -500 -600 0 0 {name=p5 lab=ISRC0}
+C {opin.sym} -500 -560 0 0 {name=p6 lab=ISRC1}
+C {opin.sym} -500 -520 0 0 {name=p7 lab=ISRC2}
+C {opin.sym} -500 -480 0 0 {name=p8 lab=ISRC3}
+C {opin.sym} -500 -440 0 0 {name=p9 lab=ISNK0}
+C {opin.sym} -500 -400 0 0 {name=p10 lab=ISNK1}
+C {opin.sym} -500 -360 0 0 {name=p11 lab=ISNK2}
+C {opin.sym} -500 -320 0 0 {name=p12 lab=ITAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -700 0 0 {name=MF l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -730 0 1 {name=l1 lab=VDD}
+N 120 -700 120 -730 {}
+T {feeder, the core mirror unit,
+so the reference sees the core
+current} -250 -740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -560 0 0 {name=MFC l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -560 0 1 {name=l2 lab=VDD}
+T {feeder drop, a PMOS diode in
+series that feeds the reference's
+diode half: NF sits one VSG above
+NREF, which holds the feeder's VSD
+near the core diode's 0.36 V at
+1.2 V} 380 -600 0 0 0.2 0.2 {}
+N 120 -670 120 -620 {}
+N 120 -620 120 -330 {}
+N 120 -620 320 -620 {}
+N 320 -620 320 -590 {}
+C {lab_pin.sym} 120 -450 0 0 {name=l3 lab=NF}
+N 320 -530 320 -500 {}
+N 320 -500 320 -400 {}
+N 320 -400 320 -330 {}
+N 320 -500 260 -500 {}
+N 260 -500 260 -560 {}
+N 260 -560 280 -560 {}
+C {lab_pin.sym} 320 -370 0 1 {name=l4 lab=NREF}
+N 320 -400 240 -400 {}
+N 240 -400 240 -200 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -700 0 0 {name=MS0 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -730 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 720 -670 0 1 {name=l6 lab=ISRC0}
+N 720 -700 720 -730 {}
+T {source, equal to the core
+mirror unit for 1:1} 740 -800 0 0 0.2 0.2 {}
+N 680 -700 680 -780 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=MS1 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -730 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 920 -670 0 1 {name=l8 lab=ISRC1}
+N 920 -700 920 -730 {}
+T {source, equal to the core
+mirror unit for 1:1} 940 -800 0 0 0.2 0.2 {}
+N 880 -700 880 -780 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -700 0 0 {name=MS2 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -730 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 1120 -670 0 1 {name=l10 lab=ISRC2}
+N 1120 -700 1120 -730 {}
+T {source, equal to the core
+mirror unit for 1:1} 1140 -800 0 0 0.2 0.2 {}
+N 1080 -700 1080 -780 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=MS3 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -730 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 1320 -670 0 1 {name=l12 lab=ISRC3}
+N 1320 -700 1320 -730 {}
+T {source, equal to the core
+mirror unit for 1:1} 1340 -800 0 0 0.2 0.2 {}
+N 1280 -700 1280 -780 {}
+N 80 -700 80 -780 {}
+N 80 -780 1280 -780 {}
+C {lab_pin.sym} 400 -780 0 1 {name=l13 lab=PBIAS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -300 0 0 {name=MRAT l=1u w=104u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -300 0 1 {name=l14 lab=VSS}
+T {upper half of the reference's
+high half, half a unit with
+its drain at NF: the two
+halves put the reference's
+drains at about 0.27 and 0.75
+V, so their sum matches
+outputs near 0.5 V} -250 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=MRAB l=4u w=13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -100 0 1 {name=l15 lab=VSS}
+T {lower half of the reference's
+high half, one finger of a
+sink unit; the two lower
+halves add up to a unit's 104
+um2} -250 -140 0 0 0.2 0.2 {}
+N 80 -300 80 -200 {}
+N 80 -200 80 -100 {}
+N 120 -270 120 -130 {}
+C {lab_pin.sym} 120 -240 0 1 {name=l16 lab=MRA_MID}
+N 120 -70 120 20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MRBT l=1u w=104u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -300 0 1 {name=l17 lab=VSS}
+T {upper half of the
+reference's diode half,
+drain at NREF} 330 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MRBB l=4u w=13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -100 0 1 {name=l18 lab=VSS}
+T {lower half of the
+reference's diode half,
+one finger of a sink unit} 330 -60 0 0 0.2 0.2 {}
+N 280 -300 280 -200 {}
+N 280 -200 280 -100 {}
+N 320 -270 320 -130 {}
+C {lab_pin.sym} 320 -240 0 1 {name=l19 lab=MRB_MID}
+N 320 -70 320 20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=MK0T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -300 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 520 -330 0 1 {name=l21 lab=ISNK0}
+T {upper half of a sink unit,
+208u/1u in 16 fingers of
+13 um: the width lifts the
+lower half's drain to
+about 0.1 V, where it
+follows this half's DIBL
+less} 530 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=MK0B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -100 0 1 {name=l22 lab=VSS}
+T {lower half, 26u/4u: 104
+um2 sets the 0.6%
+matching, runs near
+triode} 530 -60 0 0 0.2 0.2 {}
+N 480 -300 480 -200 {}
+N 480 -200 480 -100 {}
+N 520 -270 520 -130 {}
+C {lab_pin.sym} 520 -240 0 1 {name=l23 lab=MK0_MID}
+N 520 -70 520 20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MK1T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -300 0 1 {name=l24 lab=VSS}
+C {lab_pin.sym} 720 -330 0 1 {name=l25 lab=ISNK1}
+T {upper half of a sink unit,
+208u/1u in 16 fingers of
+13 um: the width lifts the
+lower half's drain to
+about 0.1 V, where it
+follows this half's DIBL
+less} 730 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=MK1B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -100 0 1 {name=l26 lab=VSS}
+T {lower half, 26u/4u: 104
+um2 sets the 0.6%
+matching, runs near
+triode} 730 -60 0 0 0.2 0.2 {}
+N 680 -300 680 -200 {}
+N 680 -200 680 -100 {}
+N 720 -270 720 -130 {}
+C {lab_pin.sym} 720 -240 0 1 {name=l27 lab=MK1_MID}
+N 720 -70 720 20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MK2T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -300 0 1 {name=l28 lab=VSS}
+C {lab_pin.sym} 920 -330 0 1 {name=l29 lab=ISNK2}
+T {upper half of a sink unit,
+208u/1u in 16 fingers of
+13 um: the width lifts the
+lower half's drain to
+about 0.1 V, where it
+follows this half's DIBL
+less} 930 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=MK2B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -100 0 1 {name=l30 lab=VSS}
+T {lower half, 26u/4u: 104
+um2 sets the 0.6%
+matching, runs near
+triode} 930 -60 0 0 0.2 0.2 {}
+N 880 -300 880 -200 {}
+N 880 -200 880 -100 {}
+N 920 -270 920 -130 {}
+C {lab_pin.sym} 920 -240 0 1 {name=l31 lab=MK2_MID}
+N 920 -70 920 20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=MT0T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -300 0 1 {name=l32 lab=VSS}
+T {upper half of a tail unit,
+one of six, equal to a
+sink unit} 1130 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=MT0B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -100 0 1 {name=l33 lab=VSS}
+T {lower half, 26u/4u: 104
+um2 sets the 0.6%
+matching, runs near
+triode} 1130 -60 0 0 0.2 0.2 {}
+N 1080 -300 1080 -200 {}
+N 1080 -200 1080 -100 {}
+N 1120 -270 1120 -130 {}
+C {lab_pin.sym} 1120 -240 0 1 {name=l34 lab=MT0_MID}
+N 1120 -70 1120 20 {}
+N 1120 -330 1120 -360 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -300 0 0 {name=MT1T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -300 0 1 {name=l35 lab=VSS}
+T {upper half of a tail unit,
+one of six, equal to a
+sink unit} 1330 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=MT1B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -100 0 1 {name=l36 lab=VSS}
+T {lower half, 26u/4u: 104
+um2 sets the 0.6%
+matching, runs near
+triode} 1330 -60 0 0 0.2 0.2 {}
+N 1280 -300 1280 -200 {}
+N 1280 -200 1280 -100 {}
+N 1320 -270 1320 -130 {}
+C {lab_pin.sym} 1320 -240 0 1 {name=l37 lab=MT1_MID}
+N 1320 -70 1320 20 {}
+N 1320 -330 1320 -360 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=MT2T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -300 0 1 {name=l38 lab=VSS}
+T {upper half of a tail unit,
+one of six, equal to a
+sink unit} 1530 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=MT2B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -100 0 1 {name=l39 lab=VSS}
+T {lower half, 26u/4u: 104
+um2 sets the 0.6%
+matching, runs near
+triode} 1530 -60 0 0 0.2 0.2 {}
+N 1480 -300 1480 -200 {}
+N 1480 -200 1480 -100 {}
+N 1520 -270 1520 -130 {}
+C {lab_pin.sym} 1520 -240 0 1 {name=l40 lab=MT2_MID}
+N 1520 -70 1520 20 {}
+N 1520 -330 1520 -360 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -300 0 0 {name=MT3T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -300 0 1 {name=l41 lab=VSS}
+T {upper half of a tail unit,
+one of six, equal to a
+sink unit} 1730 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=MT3B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -100 0 1 {name=l42 lab=VSS}
+T {lower half, 26u/4u: 104
+um2 sets the 0.6%
+matching, runs near
+triode} 1730 -60 0 0 0.2 0.2 {}
+N 1680 -300 1680 -200 {}
+N 1680 -200 1680 -100 {}
+N 1720 -270 1720 -130 {}
+C {lab_pin.sym} 1720 -240 0 1 {name=l43 lab=MT3_MID}
+N 1720 -70 1720 20 {}
+N 1720 -330 1720 -360 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -300 0 0 {name=MT4T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -300 0 1 {name=l44 lab=VSS}
+T {upper half of a tail unit,
+one of six, equal to a
+sink unit} 1930 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -100 0 0 {name=MT4B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -100 0 1 {name=l45 lab=VSS}
+T {lower half, 26u/4u: 104
+um2 sets the 0.6%
+matching, runs near
+triode} 1930 -60 0 0 0.2 0.2 {}
+N 1880 -300 1880 -200 {}
+N 1880 -200 1880 -100 {}
+N 1920 -270 1920 -130 {}
+C {lab_pin.sym} 1920 -240 0 1 {name=l46 lab=MT4_MID}
+N 1920 -70 1920 20 {}
+N 1920 -330 1920 -360 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -300 0 0 {name=MT5T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -300 0 1 {name=l47 lab=VSS}
+T {upper half of a tail unit,
+one of six, equal to a
+sink unit} 2130 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=MT5B l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -100 0 1 {name=l48 lab=VSS}
+T {lower half, 26u/4u: 104
+um2 sets the 0.6%
+matching, runs near
+triode} 2130 -60 0 0 0.2 0.2 {}
+N 2080 -300 2080 -200 {}
+N 2080 -200 2080 -100 {}
+N 2120 -270 2120 -130 {}
+C {lab_pin.sym} 2120 -240 0 1 {name=l49 lab=MT5_MID}
+N 2120 -70 2120 20 {}
+N 2120 -330 2120 -360 {}
+N 80 -200 2080 -200 {}
+N 1120 -360 2120 -360 {}
+C {lab_pin.sym} 1600 -360 0 1 {name=l50 lab=ITAIL}
+N 120 20 2120 20 {}
+C {lab_pin.sym} 1600 20 0 1 {name=l51 lab=NFOOT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MFOOT l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 180 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 280 150 0 0 {name=l53 lab=EN}
+N 320 150 320 180 {}
+T {EN footer under every NMOS unit, minimum
+length: the short device has the highest
+threshold, so it leaks least when off
+and drops a few mV when on} 430 130 0 0 0.2 0.2 {}
+N 320 120 320 20 {}

@@ -9,139 +9,195 @@ C {iopin.sym} 0 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 -520 0 0 {name=p3 lab=EN}
 C {iopin.sym} 0 -480 0 0 {name=p4 lab=PBIAS}
 C {iopin.sym} 0 -440 0 0 {name=p5 lab=NBIAS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MP1 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {mirror unit, feeds M1; 16 fingers of 10u/2u give a low VSG for the M2 branch's headroom on a 320 um2 gate, since the bank's copies load PBIAS and set the settling; wide fingers raise the PMOS threshold} 240 -360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 -330 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 180 -300 0 0 {name=l2 lab=PBIAS}
-C {lab_pin.sym} 220 -270 0 1 {name=l3 lab=DP1}
-C {lab_pin.sym} 220 -300 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MP2 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {mirror diode on the M2 branch, equal to MP1} 540 -360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 520 -330 0 1 {name=l5 lab=VDD}
-C {lab_pin.sym} 480 -300 0 0 {name=l6 lab=PBIAS}
-C {lab_pin.sym} 520 -270 0 1 {name=l7 lab=PBIAS}
-C {lab_pin.sym} 520 -300 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -150 0 0 {name=MPC1 l=1u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cascode on MP1, holds its VSD against the supply; 32 fingers of 2u/1u keep it in weak inversion, for the lowest VSG under VCP and the least VDSAT over NBIAS} 240 -210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 -180 0 1 {name=l9 lab=DP1}
-C {lab_pin.sym} 180 -150 0 0 {name=l10 lab=VCP}
-C {lab_pin.sym} 220 -120 0 1 {name=l11 lab=NBIAS}
-C {lab_pin.sym} 220 -150 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=7u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {unit, gm/ID 9 at 10 uA, 70 um2 for 1% current sigma} 240 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 -30 0 1 {name=l13 lab=NBIAS}
-C {lab_pin.sym} 180 0 0 0 {name=l14 lab=NBIAS}
-C {lab_pin.sym} 220 30 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 220 0 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -150 0 0 {name=MC2 l=1u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode on M2, weak inversion for the least VDSAT and VGS; 10 um fingers keep every N+ area within 15 um of a substrate tie, and sixteen of them hold the VGS that 20 um fingers had, which keeps M2 saturated at ss, -40 C} 540 -210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 520 -180 0 1 {name=l17 lab=PBIAS}
-C {lab_pin.sym} 480 -150 0 0 {name=l18 lab=VCN}
-C {lab_pin.sym} 520 -120 0 1 {name=l19 lab=D2}
-C {lab_pin.sym} 520 -150 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2A l=7u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one of four units of M1, K = 4} 540 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 520 -30 0 1 {name=l21 lab=D2}
-C {lab_pin.sym} 480 0 0 0 {name=l22 lab=NBIAS}
-C {lab_pin.sym} 520 30 0 1 {name=l23 lab=SRC}
-C {lab_pin.sym} 520 0 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M2B l=7u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one of four units of M1, K = 4} 740 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 720 -30 0 1 {name=l25 lab=D2}
-C {lab_pin.sym} 680 0 0 0 {name=l26 lab=NBIAS}
-C {lab_pin.sym} 720 30 0 1 {name=l27 lab=SRC}
-C {lab_pin.sym} 720 0 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M2C l=7u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one of four units of M1, K = 4} 940 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 -30 0 1 {name=l29 lab=D2}
-C {lab_pin.sym} 880 0 0 0 {name=l30 lab=NBIAS}
-C {lab_pin.sym} 920 30 0 1 {name=l31 lab=SRC}
-C {lab_pin.sym} 920 0 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M2D l=7u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one of four units of M1, K = 4} 1140 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1120 -30 0 1 {name=l33 lab=D2}
-C {lab_pin.sym} 1080 0 0 0 {name=l34 lab=NBIAS}
-C {lab_pin.sym} 1120 30 0 1 {name=l35 lab=SRC}
-C {lab_pin.sym} 1120 0 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/rppd.sym} 500 300 0 0 {name=R1 w=1u l=8.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {segment of R; four in series set the 10 uA branch current at tt, 27 C with M2 body effect in the loop, so gm1 R sits below 1} 530 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 500 270 0 1 {name=l37 lab=SRC}
-C {lab_pin.sym} 500 330 0 1 {name=l38 lab=R1}
-C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=R2 w=1u l=8.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {segment of R; four in series set the 10 uA branch current at tt, 27 C with M2 body effect in the loop, so gm1 R sits below 1} 730 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 700 270 0 1 {name=l39 lab=R1}
-C {lab_pin.sym} 700 330 0 1 {name=l40 lab=R2}
-C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=R3 w=1u l=8.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {segment of R; four in series set the 10 uA branch current at tt, 27 C with M2 body effect in the loop, so gm1 R sits below 1} 930 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 270 0 1 {name=l41 lab=R2}
-C {lab_pin.sym} 900 330 0 1 {name=l42 lab=R3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 1 {name=MP1 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -630 0 0 {name=l1 lab=VDD}
+N 580 -600 580 -630 {}
+T {mirror unit, feeds M1; 16 fingers of 10u/2u
+give a low VSG for the M2 branch's headroom
+on a 320 um2 gate, since the bank's copies
+load PBIAS and set the settling; wide
+fingers raise the PMOS threshold} 290 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -440 0 1 {name=MPC1 l=1u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -440 0 0 {name=l2 lab=VDD}
+C {lab_pin.sym} 620 -440 0 1 {name=l3 lab=VCP}
+T {cascode on MP1, holds its VSD against the
+supply; 32 fingers of 2u/1u keep it in weak
+inversion, for the lowest VSG under VCP and
+the least VDSAT over NBIAS} 290 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 1 {name=M1 l=7u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -170 0 0 {name=l4 lab=VSS}
+N 580 -200 580 -170 {}
+T {unit, gm/ID 9 at 10 uA, 70 um2 for 1%
+current sigma} 290 -240 0 0 0.2 0.2 {}
+N 580 -570 580 -470 {}
+C {lab_pin.sym} 580 -520 0 0 {name=l5 lab=DP1}
+N 580 -410 580 -260 {}
+N 580 -260 580 -230 {}
+C {lab_pin.sym} 580 -320 0 0 {name=l6 lab=NBIAS}
+N 580 -260 620 -260 {}
+N 620 -260 620 -200 {}
+N 620 -200 620 -120 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -600 0 0 {name=MP2 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -630 0 1 {name=l7 lab=VDD}
+N 720 -600 720 -630 {}
+T {mirror diode on the M2 branch, equal to MP1} 780 -650 0 0 0.2 0.2 {}
+N 620 -600 680 -600 {}
+N 720 -570 720 -540 {}
+N 720 -540 650 -540 {}
+N 650 -540 650 -600 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -390 0 0 {name=MC2 l=1u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -390 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} 680 -390 0 0 {name=l9 lab=VCN}
+T {cascode on M2, weak inversion for the least VDSAT
+and VGS; 10 um fingers keep every N+ area within
+15 um of a substrate tie, and sixteen of them hold
+the VGS that 20 um fingers had, which keeps M2
+saturated at ss, -40 C} 780 -470 0 0 0.2 0.2 {}
+N 720 -540 720 -420 {}
+C {lab_pin.sym} 720 -480 0 1 {name=l10 lab=PBIAS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=M2A l=7u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -200 0 1 {name=l11 lab=VSS}
+T {one of four units of M1, K = 4} 740 -262 0 0 0.2 0.2 {}
+N 720 -230 720 -280 {}
+N 720 -170 720 -140 {}
+N 680 -200 680 -120 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -200 0 0 {name=M2B l=7u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -200 0 1 {name=l12 lab=VSS}
+T {one of four units of M1, K = 4} 1000 -262 0 0 0.2 0.2 {}
+N 980 -230 980 -280 {}
+N 980 -170 980 -140 {}
+N 940 -200 940 -120 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -200 0 0 {name=M2C l=7u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1240 -200 0 1 {name=l13 lab=VSS}
+T {one of four units of M1, K = 4} 1260 -262 0 0 0.2 0.2 {}
+N 1240 -230 1240 -280 {}
+N 1240 -170 1240 -140 {}
+N 1200 -200 1200 -120 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -200 0 0 {name=M2D l=7u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 -200 0 1 {name=l14 lab=VSS}
+T {one of four units of M1, K = 4} 1520 -262 0 0 0.2 0.2 {}
+N 1500 -230 1500 -280 {}
+N 1500 -170 1500 -140 {}
+N 1460 -200 1460 -120 {}
+N 720 -360 720 -280 {}
+N 720 -280 1500 -280 {}
+C {lab_pin.sym} 1360 -280 0 1 {name=l15 lab=D2}
+N 620 -120 1460 -120 {}
+N 720 -140 1500 -140 {}
+N 1100 -140 1100 -60 {}
+C {lab_pin.sym} 1300 -140 0 1 {name=l16 lab=SRC}
+C {sg13g2_pr/rppd.sym} 1100 -30 0 0 {name=R1 w=1u l=8.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {segment of R; four in series set the 10 uA
+branch current at tt, 27 C with M2 body effect
+in the loop, so gm1 R sits below 1} 1240 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 80 0 0 {name=R2 w=1u l=8.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {segment of R; four in series set the 10 uA
+branch current at tt, 27 C with M2 body effect
+in the loop, so gm1 R sits below 1} 1240 40 0 0 0.2 0.2 {}
+N 1100 0 1100 50 {}
+C {lab_pin.sym} 1100 25 0 1 {name=l17 lab=R1}
+C {sg13g2_pr/rppd.sym} 1100 190 0 0 {name=R3 w=1u l=8.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {segment of R; four in series set the 10 uA
+branch current at tt, 27 C with M2 body effect
+in the loop, so gm1 R sits below 1} 1240 150 0 0 0.2 0.2 {}
+N 1100 110 1100 160 {}
+C {lab_pin.sym} 1100 135 0 1 {name=l18 lab=R2}
 C {sg13g2_pr/rppd.sym} 1100 300 0 0 {name=R4 w=1u l=8.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {segment of R; four in series set the 10 uA branch current at tt, 27 C with M2 body effect in the loop, so gm1 R sits below 1} 1130 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1100 270 0 1 {name=l43 lab=R3}
-C {lab_pin.sym} 1100 330 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=MPB l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {two fingers of the mirror unit, I/8 for the VCN diode; no cascode, because VCN only sets MC2's gate and a 2% move of I/8 shifts D2 by about 1 mV} 1440 -360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 -330 0 1 {name=l45 lab=VDD}
-C {lab_pin.sym} 1380 -300 0 0 {name=l46 lab=PBIAS}
-C {lab_pin.sym} 1420 -270 0 1 {name=l47 lab=VCN}
-C {lab_pin.sym} 1420 -300 0 1 {name=l48 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MNB l=3.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {VCN diode on SRC, so VCN tracks I R; its inversion level makes VDS(M2) follow VDSAT(M2) from -40 to 105 C} 1440 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 -30 0 1 {name=l53 lab=VCN}
-C {lab_pin.sym} 1380 0 0 0 {name=l54 lab=VCN}
-C {lab_pin.sym} 1420 30 0 1 {name=l55 lab=SRC}
-C {lab_pin.sym} 1420 0 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=MPD l=0.25u w=0.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {VCP diode: its VSG sets VSD(MP1) + VSG(MPC1); the short channel keeps that VSG between 0.55 and 0.68 V over the corners and -40 to 105 C, so MP1 and MNP both stay saturated at 1.08 V} 1740 -360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1720 -330 0 1 {name=l57 lab=VDD}
-C {lab_pin.sym} 1680 -300 0 0 {name=l58 lab=VCP}
-C {lab_pin.sym} 1720 -270 0 1 {name=l59 lab=VCP}
-C {lab_pin.sym} 1720 -300 0 1 {name=l60 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=MNP l=5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {VCP sink at about I/2 on NBIAS; 5 um long so its current follows M1's over temperature and its VDSAT stays under VCP at 105 C} 1740 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1720 -30 0 1 {name=l61 lab=VCP}
-C {lab_pin.sym} 1680 0 0 0 {name=l62 lab=NBIAS}
-C {lab_pin.sym} 1720 30 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 1720 0 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MCS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {start-up path: NBIAS injection lifts VCN, off once VCN sits above NBIAS} 1740 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1720 270 0 1 {name=l65 lab=NBIAS}
-C {lab_pin.sym} 1680 300 0 0 {name=l66 lab=NBIAS}
-C {lab_pin.sym} 1720 330 0 1 {name=l67 lab=VCN}
-C {lab_pin.sym} 1720 300 0 1 {name=l68 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=MPU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {EN low: PBIAS to VDD} 240 -660 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 -630 0 1 {name=l69 lab=VDD}
-C {lab_pin.sym} 180 -600 0 0 {name=l70 lab=EN}
-C {lab_pin.sym} 220 -570 0 1 {name=l71 lab=PBIAS}
-C {lab_pin.sym} 220 -600 0 1 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -600 0 0 {name=MPUC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {EN low: VCP to VDD} 1440 -660 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 -630 0 1 {name=l73 lab=VDD}
-C {lab_pin.sym} 1380 -600 0 0 {name=l74 lab=EN}
-C {lab_pin.sym} 1420 -570 0 1 {name=l75 lab=VCP}
-C {lab_pin.sym} 1420 -600 0 1 {name=l76 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MND l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {EN low: NBIAS to VSS} 240 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 270 0 1 {name=l77 lab=NBIAS}
-C {lab_pin.sym} 180 300 0 0 {name=l78 lab=ENB}
-C {lab_pin.sym} 220 330 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 220 300 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MNDC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {EN low: VCN to VSS} 1440 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 270 0 1 {name=l81 lab=VCN}
-C {lab_pin.sym} 1380 300 0 0 {name=l82 lab=ENB}
-C {lab_pin.sym} 1420 330 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 1420 300 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -600 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {enable inverter, minimum} 540 -660 0 0 0.2 0.2 {}
-C {lab_pin.sym} 520 -630 0 1 {name=l85 lab=VDD}
-C {lab_pin.sym} 480 -600 0 0 {name=l86 lab=EN}
-C {lab_pin.sym} 520 -570 0 1 {name=l87 lab=ENB}
-C {lab_pin.sym} 520 -600 0 1 {name=l88 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -600 0 0 {name=MIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {enable inverter, minimum} 740 -660 0 0 0.2 0.2 {}
-C {lab_pin.sym} 720 -630 0 1 {name=l89 lab=ENB}
-C {lab_pin.sym} 680 -600 0 0 {name=l90 lab=EN}
-C {lab_pin.sym} 720 -570 0 1 {name=l91 lab=VSS}
-C {lab_pin.sym} 720 -600 0 1 {name=l92 lab=VSS}
+T {segment of R; four in series set the 10 uA
+branch current at tt, 27 C with M2 body effect
+in the loop, so gm1 R sits below 1} 1240 260 0 0 0.2 0.2 {}
+N 1100 220 1100 270 {}
+C {lab_pin.sym} 1100 245 0 1 {name=l19 lab=R3}
+C {lab_pin.sym} 1100 330 0 1 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -600 0 0 {name=MPB l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 -630 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 1730 -600 0 0 {name=l22 lab=PBIAS}
+N 1770 -600 1770 -630 {}
+T {two fingers of the mirror unit, I/8 for the
+VCN diode; no cascode, because VCN only sets
+MC2's gate and a 2% move of I/8 shifts D2 by
+about 1 mV} 1810 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -200 0 0 {name=MNB l=3.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 -200 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 1770 -170 0 1 {name=l24 lab=SRC}
+T {VCN diode on SRC, so VCN tracks I R; its
+inversion level makes VDS(M2) follow VDSAT(M2)
+from -40 to 105 C} 1810 -140 0 0 0.2 0.2 {}
+N 1770 -570 1770 -230 {}
+C {lab_pin.sym} 1770 -480 0 1 {name=l25 lab=VCN}
+N 1770 -300 1710 -300 {}
+N 1710 -300 1710 -200 {}
+N 1710 -200 1730 -200 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 -330 0 0 {name=MCS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2170 -330 0 1 {name=l26 lab=VSS}
+T {start-up path: NBIAS injection lifts
+VCN, off once VCN sits above NBIAS} 2250 -400 0 0 0.2 0.2 {}
+N 2170 -360 2170 -380 {}
+N 2170 -380 2110 -380 {}
+N 2110 -380 2110 -330 {}
+N 2110 -330 2130 -330 {}
+C {lab_pin.sym} 2170 -380 0 1 {name=l27 lab=NBIAS}
+N 2170 -300 2170 -260 {}
+N 2170 -260 1770 -260 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 -600 0 0 {name=MPD l=0.25u w=0.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2570 -630 0 1 {name=l28 lab=VDD}
+N 2570 -600 2570 -630 {}
+T {VCP diode: its VSG sets VSD(MP1) + VSG(MPC1);
+the short channel keeps that VSG between 0.55
+and 0.68 V over the corners and -40 to 105 C,
+so MP1 and MNP both stay saturated at 1.08 V} 2610 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 -200 0 0 {name=MNP l=5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2570 -170 0 1 {name=l29 lab=VSS}
+C {lab_pin.sym} 2530 -200 0 0 {name=l30 lab=NBIAS}
+N 2570 -200 2570 -170 {}
+T {VCP sink at about I/2 on NBIAS; 5 um long so
+its current follows M1's over temperature and
+its VDSAT stays under VCP at 105 C} 2610 -260 0 0 0.2 0.2 {}
+N 2570 -570 2570 -230 {}
+C {lab_pin.sym} 2570 -400 0 1 {name=l31 lab=VCP}
+N 2570 -520 2510 -520 {}
+N 2510 -520 2510 -600 {}
+N 2510 -600 2530 -600 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 450 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 420 0 1 {name=l32 lab=VDD}
+N 620 450 620 420 {}
+T {enable inverter, minimum} 640 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 550 0 0 {name=MIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 580 0 1 {name=l33 lab=VSS}
+N 620 550 620 580 {}
+T {enable inverter, minimum} 640 590 0 0 0.2 0.2 {}
+N 620 480 620 520 {}
+N 580 450 560 450 {}
+N 560 450 560 550 {}
+N 560 550 580 550 {}
+N 560 500 520 500 {}
+C {lab_pin.sym} 520 500 0 0 {name=l34 lab=EN}
+N 620 500 760 500 {}
+N 760 500 760 550 {}
+N 760 550 780 550 {}
+N 760 500 1020 500 {}
+N 1020 500 1020 550 {}
+N 1020 550 1040 550 {}
+C {lab_pin.sym} 700 500 0 1 {name=l35 lab=ENB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 550 0 0 {name=MND l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 520 0 1 {name=l36 lab=NBIAS}
+C {lab_pin.sym} 820 580 0 1 {name=l37 lab=VSS}
+N 820 550 820 580 {}
+T {EN low: NBIAS to VSS} 840 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 550 0 0 {name=MNDC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 520 0 1 {name=l38 lab=VCN}
+C {lab_pin.sym} 1080 580 0 1 {name=l39 lab=VSS}
+N 1080 550 1080 580 {}
+T {EN low: VCN to VSS} 1100 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 550 0 0 {name=MPU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 580 0 1 {name=l40 lab=PBIAS}
+C {lab_pin.sym} 1420 520 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 1380 550 0 0 {name=l42 lab=EN}
+N 1420 550 1420 520 {}
+T {EN low: PBIAS to VDD} 1440 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 550 0 0 {name=MPUC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 580 0 1 {name=l43 lab=VCP}
+C {lab_pin.sym} 1680 520 0 1 {name=l44 lab=VDD}
+C {lab_pin.sym} 1640 550 0 0 {name=l45 lab=EN}
+N 1680 550 1680 520 {}
+T {EN low: VCP to VDD} 1700 600 0 0 0.2 0.2 {}
