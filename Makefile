@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist layout pictures drift symbols test test-measure signoff crossings clean
+.PHONY: all netlist layout pictures schematics plots drift symbols test test-measure signoff crossings clean
 
 all: netlist
 	signoff sim signoff/krill.toml top --corner tt -j $(JOBS)
@@ -27,6 +27,12 @@ layout:
 
 pictures: layout
 	$(PYTHON_EXE) layout/draw.py --out build/gds --png doc
+
+# Schematic PNGs in doc/, outside CI. xschem prints SVG without a display; rsvg-convert (Debian's
+# librsvg2-bin) renders it and Pillow trims it.
+schematics:
+	@mkdir -p $${HOME:-/tmp}/.xschem
+	python3 doc/schematics.py doc $(CELLS:%=xschem/%.sch)
 
 # UGF over temperature at every corner, outside CI; needs matplotlib.
 DRIFT_RUN := signoff sim signoff/krill.toml ota_ac --corner tt,ss_cold,ff_hot --samples 0 --at temp=-40,27,105 \
