@@ -53,5 +53,12 @@ else
     print change_pct
   end
 end
+
+* DATASHEET WAVEFORM
+setplot tran1
+let wave_first = v(vdd)
+let wave_second = v(xcore.src)
+set wave_file = core_supply_wave.txt
+.include waveform.inc
 .endc
 .end

@@ -22,7 +22,7 @@ xlt itail itail vdd vdd sg13_lv_pmos w=60u l=2u ng=1 m=1
 set num_threads=1
 * The core current is read as V(SRC) over R at tt (8.81 kOhm), which extraction keeps. It holds the
 * M2 branch and the VCN bias branch (I/8), and R's corner spread is far inside the 1 uA floor.
-save v(xdut.xcore.src)
+save v(xdut.xcore.src) v(en)
 
 * OPERATING POINT
 dc vsup $&vdd_c $&vdd_c 1
@@ -35,5 +35,11 @@ let icore = abs(v(xdut.xcore.src)) / 8.81e3
 let iop = $iop_s
 let tcross = ten_c * 1e-6
 .include settle.inc
+
+* DATASHEET WAVEFORM
+let wave_first = v(en)
+let wave_second = icore
+set wave_file = startup_wave.txt
+.include waveform.inc
 .endc
 .end
