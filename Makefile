@@ -42,6 +42,13 @@ drift: netlist layout
 	$(DRIFT_RUN) > build/drift.log
 	python3 doc/plots.py build/drift/spec/values.csv doc/ugf_drift.png "$(DRIFT_RUN)"
 
+# Datasheet plots and results table from a whole CI run's build/signoff, outside CI; needs matplotlib.
+RUN ?= build
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+plots:
+	python3 doc/datasheet_plots.py $(RUN)/signoff --commit $(COMMIT)
+
 # Symbols are made by xschem from each schematic's pins, and committed. xschem keeps an
 # existing symbol's pins, so the old one is removed first.
 symbols:

@@ -1,0 +1,180 @@
+# Krill-Bias datasheet
+
+Krill-Bias is a constant-gm bias generator for the analog front end of a 1.2 V chip on IHP SG13G2. A
+beta-multiplier core sets the transconductance of a matched device to a fixed multiple of 1/R, and an
+output bank copies its current to four sources, three sinks and a tail. A client amplifier biased from the
+tail keeps its unity-gain frequency (UGF) over process, supply and temperature, while the currents
+themselves move with temperature. The outputs are 10 and 60 uA only at tt and 27 C.
+
+## Blocks
+
+| cell | view | function |
+|---|---|---|
+| krill_core | xschem, drawn | beta multiplier with K = 4 and an rppd R of 8.81 kOhm under M2, NMOS and PMOS cascodes, EN switches on every gate line |
+| krill_startup | xschem, drawn | sense copy of the mirror against a pull-down with hysteresis, injector into NBIAS while the core rests, ALIVE flag |
+| krill_bank | xschem, drawn | feeder and four PMOS sources from PBIAS, split NMOS reference, three 10 uA sinks and a six-unit 60 uA tail, EN footer |
+| krill_bias | SPICE, hand-written | the IP's top: core, start-up and bank |
+| krill_ota | xschem, schematic only | the client, a five-transistor NMOS-input OTA on 1 pF cap_cmim, not part of the IP |
+
+EN drives the core, the start-up and the bank's footer. The core's PBIAS feeds the bank and the
+start-up's sense copy, and the injector lifts NBIAS until the sense copy sees current. The tail ITAIL
+biases the client.
+
+## Ports of krill_bias
+
+| port | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | one supply, substrate at VSS |
+| EN | in | CMOS | high runs the core, low powers every branch down |
+| ALIVE | out | CMOS | high while the core carries current above the trip |
+| ISRC0..ISRC3 | out | VSS + 0.25 V to VDD - 0.25 V | 10 uA sourced at tt, 27 C |
+| ISNK0..ISNK2 | out | 0.25 V to VDD | 10 uA sunk at tt, 27 C |
+| ITAIL | out | 0.25 V up | 60 uA sunk at tt, 27 C, the client's tail |
+| PBIAS, NBIAS | probe | | core gate lines, for benches only |
+
+ALIVE is no supply monitor. On a slow supply ramp it rises before the core's current is valid, so a
+controller must also wait for the chip's own supply-good signal.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -40 to 105 C |
+| process corners | tt at 1.2 V and 27 C, ss_cold (ss MOS, wcs R and C, 1.08 V, -40 C), ff_hot (ff MOS, bcs R and C, 1.32 V, 105 C), each also at the row's own supply and temperature points |
+| trim | none |
+| EN drive | through 1 kOhm with 100 ps edges |
+| source loads | NMOS diode 4u/2u on each ISRC |
+| sink loads | PMOS diode 10u/2u on each ISNK |
+| tail load | the client OTA, or a PMOS diode 60u/2u |
+
+## Typical figures
+
+| figure | value | condition | netlist | run |
+|---|---|---|---|---|
+| M2 branch current | 9.95 uA | tt, 1.2 V, 27 C | schematic | scratch operating point of the headroom deck |
+| tail current | 40.1, 59.0 and 88.1 uA at -40, 27 and 105 C | tt, 1.08 V | extracted blocks | `make drift` (ota_ac) |
+| client UGF | 33.29 MHz | tt, 1.08 V, 27 C | extracted blocks, client OTA schematic | `make drift` (ota_ac) |
+| follower bandwidth | 49.9 MHz | tt | extracted blocks, client OTA schematic | bench top in CI |
+| ALIVE rise trip | 0.74 to 2.38 uA of sense current | all corners and points | extracted start-up | startup_release in CI |
+| ALIVE fall trip | 0.46 to 1.80 uA of sense current | all corners and points | extracted start-up | startup_release in CI |
+| area | 11220, 2306 and 29832 um2 | core, start-up, bank | drawn | LVS in CI |
+
+## Results
+
+Every row below is judged by `signoff run` on each configuration in signoff/, with the core, start-up and
+bank drawn and simulated as their extracted netlists. The client OTA is never drawn, so rows that hold it
+read "extracted blocks, client OTA schematic". core_headroom reads device operating points, which exist
+only in the schematic, so it runs in the configuration krill_headroom, where every block stays a
+schematic. Worst means the least value against a floor and the greatest against a ceiling, over the
+row's corners and points. Stretch rows gate nothing. `make plots RUN=build` rewrites the table below from
+the spec/values.csv of each configuration under build/signoff after a whole CI run.
+
+<!-- results: written by doc/datasheet_plots.py -->
+
+Typed from the README's results table, which the CI run of commit 943aecf printed.
+
+| row | limit | worst | where | netlist | run | status |
+|---|---|---|---|---|---|---|
+| ugf | at least 25 MHz | 27.13 MHz | ss_cold temp=-40 vdd=1.08 | extracted blocks, client OTA schematic | krill | met |
+| ugf_top (stretch) | at most 40 MHz | 41.12 MHz | ff_hot temp=105 vdd=1.32 | extracted blocks, client OTA schematic | krill | missed |
+| phase_margin | at least 60 deg | 76.6 deg | ff_hot temp=-40 vdd=1.32 | extracted blocks, client OTA schematic | krill | met |
+| startup_ramp | at most 2 us | 1.48 us | ff_hot ramp_us=1 temp=105 vdd=1.08 | extracted | krill | met |
+| startup_enable | at most 2 us | 1.67 us | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
+| supply | at most 4 % | 0.42 % | ss_cold temp=-40 | extracted | krill | met |
+| mismatch | at most 1.5 % | 0.57 % | tt, mean of 30 samples | extracted | krill | met |
+| compliance (stretch) | at most 5 % | 5.84 % | ss_cold temp=-40 | extracted | krill | missed |
+| supply_current | at most 320 uA | 167.8 uA | tt | extracted blocks, client OTA schematic | krill | met |
+| function_typical | at least 25 MHz | 33.67 MHz | tt | extracted blocks, client OTA schematic | krill | met |
+| function | at least 25 MHz | 27.13 MHz | ss_cold temp=-40 vdd=1.08 | extracted blocks, client OTA schematic | krill | met |
+| model | at most 3 % | | | | krill | pending: the real-number SystemVerilog model and its bench are not built yet |
+| logic_bench | at most 0 | | | | krill | pending: krill_ctrl is not built yet |
+| logic_reset | at most 0 | | | | krill | pending: krill_ctrl is not built yet |
+| logic_setup_slack | at least 0 ns | | | | krill | pending: krill_ctrl and its flow script are not built yet |
+| logic_hold_slack | at least 0 ns | | | | krill | pending: krill_ctrl and its flow script are not built yet |
+| logic_route | at most 0 | | | | krill | pending: krill_ctrl and its flow script are not built yet |
+| ota_window | at least 50 mV | 130.4 mV | ss_cold temp=105 vdd=1.08 | extracted blocks, client OTA schematic | krill | met |
+| brownout | at most 2 us | 1.45 us | ff_hot vdip=0 temp=105 | extracted | krill | met |
+| bank_error | at most 3 % | 1.99 % | tt | extracted | krill | met |
+| power_down | at least 0, at most 1 uA | 0.68 uA | ff_hot temp=105 vdd=1.32 | extracted blocks, client OTA schematic | krill | met |
+| loop_ugf (stretch) | at least 25 MHz | 25.37 MHz | ss_cold temp=-40 vdd=1.08 | extracted blocks, client OTA schematic | krill | met |
+| loop_ugf_top (stretch) | at most 40 MHz | 37.56 MHz | ff_hot temp=105 vdd=1.32 | extracted blocks, client OTA schematic | krill | met |
+| ugf_mismatch | at least 25 MHz | 26.34 MHz | ss_cold temp=-40, mean - 3 sigma of 10 | extracted blocks, client OTA schematic | krill | met |
+| ugf_mismatch_top (stretch) | at most 40 MHz | 41.44 MHz | ff_hot temp=105, mean + 3 sigma of 10 | extracted blocks, client OTA schematic | krill | missed |
+| ugf_spread (goal) | at most 1.6 | 1.516 | spec.ugf_top / spec.ugf | | krill | met |
+| loop_ugf_spread (goal) | at most 1.6 | 1.48 | spec.loop_ugf_top / spec.loop_ugf | | krill | met |
+| ugf_spread_mismatch (goal) | at most 1.6 | 1.573 | spec.ugf_mismatch_top / spec.ugf_mismatch | | krill | met |
+| core_supply | at most 4 % | 0.43 % | ss_cold temp=-40 | extracted | krill_core | met |
+| startup_release | at least 0, at most 20 nA | 1.29 nA | ff_hot temp=105 vdd=1.32 | extracted | krill_startup | met |
+| alive_trip | at least 0, at most 3 uA | 2.38 uA | ff_hot temp=-40 vdd=1.32 | extracted | krill_startup | met |
+| alive_trip_fall | at least 0.3 uA | 0.46 uA | ss_cold temp=105 vdd=1.08 | extracted | krill_startup | met |
+| bank_mismatch | at most 1.5 % | 0.52 % | tt, mean of 30 samples | extracted | krill_bank | met |
+| core_headroom | at least 50 mV | 68.4 mV | ss_cold temp=-40 | schematic | krill_headroom | met |
+
+<!-- end of results -->
+
+The controller krill_ctrl, its flow and the real-number model are not built yet, so their rows stand
+pending, each with its reason from signoff/pending.
+
+## Plots
+
+The plots are drawn by `make plots RUN=build` (doc/datasheet_plots.py) from the run folders that a
+`signoff run` of each configuration leaves under build/signoff. Each plot names the command and the commit
+of its run at its foot. The plots committed here come from `signoff sim` runs of the same benches at -j 2
+into build/sheet_run, as their captions say, and are redrawn from the CI run's folder when the table is
+refreshed.
+
+![UGF over temperature](plot_ugf_temperature.png)
+
+The client's open-loop UGF over temperature at each corner and supply, from ota_ac with VCM held at each
+corner. Only the rows' temperatures -40 and 105 C are run in CI. `make drift` adds 27 C (ugf_drift.png).
+
+![Core current over supply](plot_core_supply.png)
+
+The core current (V(SRC) across R) on the slow supply ramp of core_supply, as a change from its value at
+1.08 V, at every corner and temperature. Where the model bench has written model_supply.csv, the model's
+curve at tt is drawn beside it.
+
+![Start-up](plot_startup.png)
+
+The core current from a 1 us supply ramp from rest and from the EN edge with the supply up, at tt and the
+rows' supply and temperature points. The settling rows count from the supply crossing 1.08 V and from the
+EN edge.
+
+![Bank mismatch](plot_bank_mismatch.png)
+
+The spread of the eight outputs about their group means in each of the 30 fixed-seed mismatch samples at
+tt, in the whole IP (bank) and, where the krill_bank run is present, in the bank alone (bank_match).
+
+The model against the transistors over temperature (plot_model_temperature.png) is drawn once the model
+bench writes model_temp.csv into its run folder. That bench is not built yet.
+
+## Schematics
+
+`make schematics` prints these from the xschem schematics. Every device carries the reason for its size
+beside it.
+
+![krill_core](schematic_krill_core.png)
+
+![krill_startup](schematic_krill_startup.png)
+
+![krill_bank](schematic_krill_bank.png)
+
+![krill_ota](schematic_krill_ota.png)
+
+## Layout
+
+`make pictures` draws these from the GDS that `make layout` writes. Each block passes the kit's DRC deck and
+LVS against its schematic in its own configuration.
+
+| block | area |
+|---|---|
+| krill_core | 11220 um2 |
+| krill_startup | 2306 um2 |
+| krill_bank | 29832 um2 |
+
+![krill_core layout](layout_krill_core.png)
+
+![krill_startup layout](layout_krill_startup.png)
+
+![krill_bank layout](layout_krill_bank.png)
