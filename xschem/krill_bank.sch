@@ -17,7 +17,8 @@ C {opin.sym} -500 -400 0 0 {name=p10 lab=ISNK1}
 C {opin.sym} -500 -360 0 0 {name=p11 lab=ISNK2}
 C {opin.sym} -500 -320 0 0 {name=p12 lab=ITAIL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -700 0 0 {name=MF l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -730 0 1 {name=l1 lab=VDD}
+N 120 -730 120 -750 {}
+C {lab_pin.sym} 120 -750 0 1 {name=l1 lab=VDD}
 N 120 -700 120 -730 {}
 T {feeder, the core mirror unit,
 so the reference sees the core
@@ -45,29 +46,37 @@ C {lab_pin.sym} 320 -370 0 1 {name=l4 lab=NREF}
 N 320 -400 240 -400 {}
 N 240 -400 240 -200 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -700 0 0 {name=MS0 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -730 0 1 {name=l5 lab=VDD}
-C {lab_pin.sym} 720 -670 0 1 {name=l6 lab=ISRC0}
+N 720 -730 720 -750 {}
+C {lab_pin.sym} 720 -750 0 1 {name=l5 lab=VDD}
+N 720 -670 720 -650 {}
+C {lab_pin.sym} 720 -650 0 1 {name=l6 lab=ISRC0}
 N 720 -700 720 -730 {}
 T {source, equal to the core
 mirror unit for 1:1} 740 -800 0 0 0.2 0.2 {}
 N 680 -700 680 -780 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=MS1 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -730 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 920 -670 0 1 {name=l8 lab=ISRC1}
+N 920 -730 920 -750 {}
+C {lab_pin.sym} 920 -750 0 1 {name=l7 lab=VDD}
+N 920 -670 920 -650 {}
+C {lab_pin.sym} 920 -650 0 1 {name=l8 lab=ISRC1}
 N 920 -700 920 -730 {}
 T {source, equal to the core
 mirror unit for 1:1} 940 -800 0 0 0.2 0.2 {}
 N 880 -700 880 -780 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -700 0 0 {name=MS2 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -730 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 1120 -670 0 1 {name=l10 lab=ISRC2}
+N 1120 -730 1120 -750 {}
+C {lab_pin.sym} 1120 -750 0 1 {name=l9 lab=VDD}
+N 1120 -670 1120 -650 {}
+C {lab_pin.sym} 1120 -650 0 1 {name=l10 lab=ISRC2}
 N 1120 -700 1120 -730 {}
 T {source, equal to the core
 mirror unit for 1:1} 1140 -800 0 0 0.2 0.2 {}
 N 1080 -700 1080 -780 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=MS3 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -730 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} 1320 -670 0 1 {name=l12 lab=ISRC3}
+N 1320 -730 1320 -750 {}
+C {lab_pin.sym} 1320 -750 0 1 {name=l11 lab=VDD}
+N 1320 -670 1320 -650 {}
+C {lab_pin.sym} 1320 -650 0 1 {name=l12 lab=ISRC3}
 N 1320 -700 1320 -730 {}
 T {source, equal to the core
 mirror unit for 1:1} 1340 -800 0 0 0.2 0.2 {}
@@ -113,7 +122,8 @@ C {lab_pin.sym} 320 -240 0 1 {name=l19 lab=MRB_MID}
 N 320 -70 320 20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=MK0T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -300 0 1 {name=l20 lab=VSS}
-C {lab_pin.sym} 520 -330 0 1 {name=l21 lab=ISNK0}
+N 520 -330 520 -350 {}
+C {lab_pin.sym} 520 -350 0 1 {name=l21 lab=ISNK0}
 T {upper half of a sink unit,
 208u/1u in 16 fingers of
 13 um: the width lifts the
@@ -134,7 +144,8 @@ C {lab_pin.sym} 520 -240 0 1 {name=l23 lab=MK0_MID}
 N 520 -70 520 20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MK1T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -300 0 1 {name=l24 lab=VSS}
-C {lab_pin.sym} 720 -330 0 1 {name=l25 lab=ISNK1}
+N 720 -330 720 -350 {}
+C {lab_pin.sym} 720 -350 0 1 {name=l25 lab=ISNK1}
 T {upper half of a sink unit,
 208u/1u in 16 fingers of
 13 um: the width lifts the
@@ -155,7 +166,8 @@ C {lab_pin.sym} 720 -240 0 1 {name=l27 lab=MK1_MID}
 N 720 -70 720 20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MK2T l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -300 0 1 {name=l28 lab=VSS}
-C {lab_pin.sym} 920 -330 0 1 {name=l29 lab=ISNK2}
+N 920 -330 920 -350 {}
+C {lab_pin.sym} 920 -350 0 1 {name=l29 lab=ISNK2}
 T {upper half of a sink unit,
 208u/1u in 16 fingers of
 13 um: the width lifts the
@@ -282,7 +294,8 @@ C {lab_pin.sym} 1600 -360 0 1 {name=l50 lab=ITAIL}
 N 120 20 2120 20 {}
 C {lab_pin.sym} 1600 20 0 1 {name=l51 lab=NFOOT}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MFOOT l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 180 0 1 {name=l52 lab=VSS}
+N 320 180 320 200 {}
+C {lab_pin.sym} 320 200 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} 280 150 0 0 {name=l53 lab=EN}
 N 320 150 320 180 {}
 T {EN footer under every NMOS unit, minimum

@@ -10,7 +10,8 @@ C {ipin.sym} 0 -520 0 0 {name=p3 lab=EN}
 C {iopin.sym} 0 -480 0 0 {name=p4 lab=PBIAS}
 C {iopin.sym} 0 -440 0 0 {name=p5 lab=NBIAS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 1 {name=MP1 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -630 0 0 {name=l1 lab=VDD}
+N 580 -630 580 -650 {}
+C {lab_pin.sym} 580 -650 0 0 {name=l1 lab=VDD}
 N 580 -600 580 -630 {}
 T {mirror unit, feeds M1; 16 fingers of 10u/2u
 give a low VSG for the M2 branch's headroom
@@ -25,7 +26,8 @@ supply; 32 fingers of 2u/1u keep it in weak
 inversion, for the lowest VSG under VCP and
 the least VDSAT over NBIAS} 290 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 1 {name=M1 l=7u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -170 0 0 {name=l4 lab=VSS}
+N 580 -170 580 -150 {}
+C {lab_pin.sym} 580 -150 0 0 {name=l4 lab=VSS}
 N 580 -200 580 -170 {}
 T {unit, gm/ID 9 at 10 uA, 70 um2 for 1%
 current sigma} 290 -240 0 0 0.2 0.2 {}
@@ -38,7 +40,8 @@ N 580 -260 620 -260 {}
 N 620 -260 620 -200 {}
 N 620 -200 620 -120 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -600 0 0 {name=MP2 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -630 0 1 {name=l7 lab=VDD}
+N 720 -630 720 -650 {}
+C {lab_pin.sym} 720 -650 0 1 {name=l7 lab=VDD}
 N 720 -600 720 -630 {}
 T {mirror diode on the M2 branch, equal to MP1} 780 -650 0 0 0.2 0.2 {}
 N 620 -600 680 -600 {}
@@ -108,18 +111,21 @@ branch current at tt, 27 C with M2 body effect
 in the loop, so gm1 R sits below 1} 1240 260 0 0 0.2 0.2 {}
 N 1100 220 1100 270 {}
 C {lab_pin.sym} 1100 245 0 1 {name=l19 lab=R3}
-C {lab_pin.sym} 1100 330 0 1 {name=l20 lab=VSS}
+N 1100 330 1100 350 {}
+C {lab_pin.sym} 1100 350 0 1 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -600 0 0 {name=MPB l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1770 -630 0 1 {name=l21 lab=VDD}
+N 1770 -630 1770 -650 {}
+C {lab_pin.sym} 1770 -650 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1730 -600 0 0 {name=l22 lab=PBIAS}
 N 1770 -600 1770 -630 {}
 T {two fingers of the mirror unit, I/8 for the
 VCN diode; no cascode, because VCN only sets
 MC2's gate and a 2% move of I/8 shifts D2 by
-about 1 mV} 1810 -660 0 0 0.2 0.2 {}
+about 1 mV} 1850 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -200 0 0 {name=MNB l=3.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 -200 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 1770 -170 0 1 {name=l24 lab=SRC}
+N 1770 -170 1770 -150 {}
+C {lab_pin.sym} 1770 -150 0 1 {name=l24 lab=SRC}
 T {VCN diode on SRC, so VCN tracks I R; its
 inversion level makes VDS(M2) follow VDSAT(M2)
 from -40 to 105 C} 1810 -140 0 0 0.2 0.2 {}
@@ -140,14 +146,16 @@ C {lab_pin.sym} 2170 -380 0 1 {name=l27 lab=NBIAS}
 N 2170 -300 2170 -260 {}
 N 2170 -260 1770 -260 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2550 -600 0 0 {name=MPD l=0.25u w=0.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2570 -630 0 1 {name=l28 lab=VDD}
+N 2570 -630 2570 -650 {}
+C {lab_pin.sym} 2570 -650 0 1 {name=l28 lab=VDD}
 N 2570 -600 2570 -630 {}
 T {VCP diode: its VSG sets VSD(MP1) + VSG(MPC1);
 the short channel keeps that VSG between 0.55
 and 0.68 V over the corners and -40 to 105 C,
-so MP1 and MNP both stay saturated at 1.08 V} 2610 -660 0 0 0.2 0.2 {}
+so MP1 and MNP both stay saturated at 1.08 V} 2650 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2550 -200 0 0 {name=MNP l=5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2570 -170 0 1 {name=l29 lab=VSS}
+N 2570 -170 2570 -150 {}
+C {lab_pin.sym} 2570 -150 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 2530 -200 0 0 {name=l30 lab=NBIAS}
 N 2570 -200 2570 -170 {}
 T {VCP sink at about I/2 on NBIAS; 5 um long so
@@ -159,13 +167,15 @@ N 2570 -520 2510 -520 {}
 N 2510 -520 2510 -600 {}
 N 2510 -600 2530 -600 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 450 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 420 0 1 {name=l32 lab=VDD}
+N 620 420 620 400 {}
+C {lab_pin.sym} 620 400 0 1 {name=l32 lab=VDD}
 N 620 450 620 420 {}
-T {enable inverter, minimum} 640 390 0 0 0.2 0.2 {}
+T {enable inverter, minimum} 680 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 550 0 0 {name=MIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 580 0 1 {name=l33 lab=VSS}
+N 620 580 620 600 {}
+C {lab_pin.sym} 620 600 0 1 {name=l33 lab=VSS}
 N 620 550 620 580 {}
-T {enable inverter, minimum} 640 590 0 0 0.2 0.2 {}
+T {enable inverter, minimum} 680 600 0 0 0.2 0.2 {}
 N 620 480 620 520 {}
 N 580 450 560 450 {}
 N 560 450 560 550 {}
@@ -173,31 +183,39 @@ N 560 550 580 550 {}
 N 560 500 520 500 {}
 C {lab_pin.sym} 520 500 0 0 {name=l34 lab=EN}
 N 620 500 760 500 {}
-N 760 500 760 550 {}
-N 760 550 780 550 {}
+N 760 500 760 580 {}
+N 760 580 780 580 {}
 N 760 500 1020 500 {}
-N 1020 500 1020 550 {}
-N 1020 550 1040 550 {}
+N 1020 500 1020 580 {}
+N 1020 580 1040 580 {}
 C {lab_pin.sym} 700 500 0 1 {name=l35 lab=ENB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 550 0 0 {name=MND l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 520 0 1 {name=l36 lab=NBIAS}
-C {lab_pin.sym} 820 580 0 1 {name=l37 lab=VSS}
-N 820 550 820 580 {}
-T {EN low: NBIAS to VSS} 840 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 550 0 0 {name=MNDC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 520 0 1 {name=l38 lab=VCN}
-C {lab_pin.sym} 1080 580 0 1 {name=l39 lab=VSS}
-N 1080 550 1080 580 {}
-T {EN low: VCN to VSS} 1100 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 580 0 0 {name=MND l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 820 550 820 530 {}
+C {lab_pin.sym} 820 530 0 1 {name=l36 lab=NBIAS}
+N 820 610 820 630 {}
+C {lab_pin.sym} 820 630 0 1 {name=l37 lab=VSS}
+N 820 580 820 610 {}
+T {EN low: NBIAS to VSS} 840 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 580 0 0 {name=MNDC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1080 550 1080 530 {}
+C {lab_pin.sym} 1080 530 0 1 {name=l38 lab=VCN}
+N 1080 610 1080 630 {}
+C {lab_pin.sym} 1080 630 0 1 {name=l39 lab=VSS}
+N 1080 580 1080 610 {}
+T {EN low: VCN to VSS} 1100 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 550 0 0 {name=MPU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 580 0 1 {name=l40 lab=PBIAS}
-C {lab_pin.sym} 1420 520 0 1 {name=l41 lab=VDD}
+N 1420 580 1420 600 {}
+C {lab_pin.sym} 1420 600 0 1 {name=l40 lab=PBIAS}
+N 1420 520 1420 500 {}
+C {lab_pin.sym} 1420 500 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 1380 550 0 0 {name=l42 lab=EN}
 N 1420 550 1420 520 {}
-T {EN low: PBIAS to VDD} 1440 600 0 0 0.2 0.2 {}
+T {EN low: PBIAS to VDD} 1440 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 550 0 0 {name=MPUC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 580 0 1 {name=l43 lab=VCP}
-C {lab_pin.sym} 1680 520 0 1 {name=l44 lab=VDD}
+N 1680 580 1680 600 {}
+C {lab_pin.sym} 1680 600 0 1 {name=l43 lab=VCP}
+N 1680 520 1680 500 {}
+C {lab_pin.sym} 1680 500 0 1 {name=l44 lab=VDD}
 C {lab_pin.sym} 1640 550 0 0 {name=l45 lab=EN}
 N 1680 550 1680 520 {}
-T {EN low: VCP to VDD} 1700 600 0 0 0.2 0.2 {}
+T {EN low: VCP to VDD} 1700 610 0 0 0.2 0.2 {}

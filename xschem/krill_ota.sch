@@ -11,7 +11,8 @@ C {ipin.sym} -300 -280 0 0 {name=p4 lab=INN}
 C {opin.sym} -300 -240 0 0 {name=p5 lab=OUT}
 C {iopin.sym} -300 -200 0 0 {name=p6 lab=TAIL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 1 {name=M3 l=1u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 -330 0 0 {name=l1 lab=VDD}
+N 280 -330 280 -350 {}
+C {lab_pin.sym} 280 -350 0 0 {name=l1 lab=VDD}
 N 280 -300 280 -330 {}
 T {load diode, 5 um fingers, wide so VSG
 stays near VTP and the top of the window
@@ -19,7 +20,8 @@ stays open at ss, 105 C; L = 1 um keeps
 the mirror's drain-voltage error from
 scaling the UGF with supply and process} -20 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M4 l=1u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -330 0 1 {name=l2 lab=VDD}
+N 520 -330 520 -350 {}
+C {lab_pin.sym} 520 -350 0 1 {name=l2 lab=VDD}
 N 520 -300 520 -330 {}
 T {copy of M3} 560 -370 0 0 0.2 0.2 {}
 N 320 -300 480 -300 {}
@@ -47,20 +49,24 @@ N 400 -40 520 -40 {}
 N 520 -40 520 -70 {}
 C {lab_pin.sym} 460 -40 0 1 {name=l7 lab=TAIL}
 C {sg13g2_pr/cap_cpara.sym} 150 -170 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 150 -140 0 1 {name=l8 lab=VSS}
+N 150 -140 150 -120 {}
+C {lab_pin.sym} 150 -120 0 1 {name=l8 lab=VSS}
 T {MIRROR wire estimate} 20 -120 0 0 0.2 0.2 {}
 N 150 -200 280 -200 {}
 C {lab_pin.sym} 220 -200 0 1 {name=l9 lab=MIRROR}
 C {sg13g2_pr/cap_cpara.sym} 400 10 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 40 0 1 {name=l10 lab=VSS}
-T {TAIL wire estimate} 430 60 0 0 0.2 0.2 {}
+N 400 40 400 60 {}
+C {lab_pin.sym} 400 60 0 1 {name=l10 lab=VSS}
+T {TAIL wire estimate} 440 -5 0 0 0.2 0.2 {}
 N 400 -40 400 -20 {}
 C {sg13g2_pr/cap_cmim.sym} 720 -170 0 0 {name=C1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 -140 0 1 {name=l11 lab=VSS}
+N 720 -140 720 -120 {}
+C {lab_pin.sym} 720 -120 0 1 {name=l11 lab=VSS}
 T {1 pF load, 25.8 um
 square at 1.5 fF/um2} 700 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 -170 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 -140 0 1 {name=l12 lab=VSS}
+N 900 -140 900 -120 {}
+C {lab_pin.sym} 900 -120 0 1 {name=l12 lab=VSS}
 T {OUT wire estimate} 900 -100 0 0 0.2 0.2 {}
 N 520 -200 720 -200 {}
 N 720 -200 900 -200 {}
