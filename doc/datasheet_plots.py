@@ -11,6 +11,7 @@ import json
 import os
 import re
 import sys
+import textwrap
 import tomllib
 from collections import defaultdict
 
@@ -79,8 +80,10 @@ def point(folder):
 
 
 def save(figure, run, target, extra=""):
-    figure.text(0.01, 0.01, run.caption() + extra, fontsize=6, color="grey")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    width = round(figure.get_figwidth() * 20)
+    footnote = textwrap.wrap(run.caption() + extra, width)
+    figure.text(0.01, 0.01, "\n".join(footnote), fontsize=6, color="grey")
+    figure.tight_layout(rect=(0, 0.035 * len(footnote) + 0.01, 1, 1))
     figure.savefig(target)
     plt.close(figure)
     print(f"{target}: {os.path.getsize(target) // 1024} kB")
@@ -132,7 +135,8 @@ def plot_core_supply(run, model, target):
 
 def plot_startup(run, target):
     figure, (ramp_axes, enable_axes) = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=100, sharey=True)
-    ramps = [folder for folder in run.runs("startup_ramp", "tt_*") if point(folder)[1].get("ramp_us") == "1"]
+    ramps = [folder for folder in run.runs("startup_ramp", "tt_*")
+             if float(point(folder)[1].get("ramp_us", "nan")) == 1]
     enables = run.runs("startup_enable", "tt_*")
     if not ramps or not enables:
         fail(f"no tt runs of startup_ramp at ramp_us 1 or of startup_enable under {run.folder}")
@@ -383,7 +387,8 @@ def main():
     root = options.run
     if not os.path.isdir(os.path.join(root, "krill")):
         fail(f"no krill run under {root}")
-    krill, core, bank = (Run(root, name, options.commit, options.label) for name in ("krill", "krill_core", "krill_bank"))
+    krill, core, bank = (Run(root, name, options.commit, options.label)
+                         for name in ("krill", "krill_core", "krill_bank"))
     temperature_model = read_model(krill.runs("model", "*/model_temp.csv"), ["temp_c", "transistor_a", "model_a"])
     supply_model = read_model(krill.runs("model", "*/model_supply.csv"), ["vdd_v", "transistor_a", "model_a"])
 

@@ -156,7 +156,9 @@ is held at PBIAS, which carries MP2's own current.
 The shared measurements are product code with their own tests in `tests/cases/` (`make test-measure`):
 settling (`settle.inc`, also used by brownout), the ALIVE trips (`trip.inc`), the bank's spread and
 systematic error (`bank_figures.inc`), the common-mode window and its held VCM (`window.inc`,
-`window_overlap.inc`) and the loop-gain crossover (`loop.inc`).
+`window_overlap.inc`) and the loop-gain crossover (`loop.inc`). The benches startup_ramp,
+startup_enable and core_supply also write a 200-point waveform into their run folder for the datasheet's
+plots (`waveform.inc`, with its own tests), which no row reads.
 
 The configuration krill_headroom keeps every block as schematic, because device operating points exist
 only there. Every other row runs on the drawn blocks' extracted netlists, with the client OTA as a
