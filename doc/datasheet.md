@@ -52,13 +52,18 @@ controller must also wait for the chip's own supply-good signal.
 
 | figure | value | condition | netlist | run |
 |---|---|---|---|---|
-| M2 branch current | 9.95 uA | tt, 1.2 V, 27 C | schematic | scratch operating point of the headroom deck |
+| M2 branch current | 9.970 uA | tt, 1.2 V, 27 C | extracted | bank, run A |
+| source and sink currents | 10.17 and 10.08 uA, group means | tt, 1.2 V, 27 C | extracted | bank, run A |
+| start-up from a 1 us ramp | 0.48 to 0.87 us after the supply crosses 1.08 V | tt, 1.08 and 1.32 V, -40 and 105 C | extracted | startup_ramp, run A |
+| start-up from EN | 0.30 to 1.10 us after the EN edge | tt, 1.08 and 1.32 V, -40 and 105 C | extracted | startup_enable, run A |
 | tail current | 40.1, 59.0 and 88.1 uA at -40, 27 and 105 C | tt, 1.08 V | extracted blocks | `make drift` (ota_ac) |
 | client UGF | 33.29 MHz | tt, 1.08 V, 27 C | extracted blocks, client OTA schematic | `make drift` (ota_ac) |
 | follower bandwidth | 49.9 MHz | tt | extracted blocks, client OTA schematic | bench top in CI |
 | ALIVE rise trip | 0.74 to 2.38 uA of sense current | all corners and points | extracted start-up | startup_release in CI |
 | ALIVE fall trip | 0.46 to 1.80 uA of sense current | all corners and points | extracted start-up | startup_release in CI |
-| area | 11220, 2306 and 29832 um2 | core, start-up, bank | drawn | LVS in CI |
+
+Run A is the set of `signoff sim` runs listed under Plots, at commit 01f0853. The drift run is `make drift`
+and the CI run is the one behind the README's results (commit 943aecf).
 
 ## Results
 
@@ -120,9 +125,20 @@ pending, each with its reason from signoff/pending.
 
 The plots are drawn by `make plots RUN=build` (doc/datasheet_plots.py) from the run folders that a
 `signoff run` of each configuration leaves under build/signoff. Each plot names the command and the commit
-of its run at its foot. The plots committed here come from `signoff sim` runs of the same benches at -j 2
-into build/sheet_run, as their captions say, and are redrawn from the CI run's folder when the table is
-refreshed.
+of its run at its foot, and `COMMIT=` names the run's commit when the checkout has moved on. The plots
+committed here come from these `signoff sim` runs (run A), at commit 01f0853, laid out as build/signoff
+would hold them.
+
+| plot | command |
+|---|---|
+| UGF over temperature | `signoff sim signoff/krill.toml ota_ac --corner tt,ss_cold,ff_hot --samples 0 -j 2` |
+| core current over supply | `signoff sim signoff/krill_core.toml core_supply --corner tt,ss_cold,ff_hot -j 2` |
+| start-up | `signoff sim signoff/krill.toml startup_ramp --corner tt --at ramp_us=1 -j 2` and `signoff sim signoff/krill.toml startup_enable --corner tt -j 2` |
+| bank mismatch | `signoff sim signoff/krill.toml bank --corner tt -j 2` and `signoff sim signoff/krill_bank.toml bank_match --corner tt -j 2` |
+
+The benches startup_ramp, startup_enable and core_supply write the waveforms for these plots into their
+run folders (startup_wave.txt and core_supply_wave.txt, 200 points each). The UGF and bank plots read
+spec/values.csv and each mismatch sample's run.log.
 
 ![UGF over temperature](plot_ugf_temperature.png)
 
