@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots and writes its results table from what signoff run leaves in
-build/signoff/NAME/ for each configuration in signoff/.
-
-Run as: python3 doc/datasheet_plots.py build/signoff --commit HASH
-"""
 import argparse
 import csv
 import glob
@@ -363,7 +358,7 @@ def results_table(root, commit, label):
 def write_table(root, commit, label, document):
     lines, verdicts = results_table(root, commit, label)
     note = (f"Written by doc/datasheet_plots.py from spec/values.csv of each configuration's "
-            f"`{label}` in {root}, commit {commit}. Verdicts in report.json: " + ", ".join(verdicts) + ".")
+            f"`{label.format(name='NAME')}` in {root}, commit {commit}. Verdicts in report.json: " + ", ".join(verdicts) + ".")
     with open(document) as stream:
         text = stream.read()
     if TABLE_BEGIN not in text or TABLE_END not in text:

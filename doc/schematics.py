@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Draws a PNG of each xschem schematic: xschem prints an SVG of the drawing's extent in batch, without a
-display, and rsvg-convert renders it.
-
-Run as: python3 doc/schematics.py OUTDIR xschem/krill_core.sch ...
-"""
 import os
 import re
 import subprocess
