@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist layout pictures drift symbols model test test-measure signoff crossings logic flow clean
+.PHONY: all netlist layout pictures schematics plots drift symbols model test test-measure signoff crossings logic flow clean
 
 all: netlist
 	signoff sim signoff/krill.toml top --corner tt -j $(JOBS)
@@ -28,6 +28,12 @@ layout:
 pictures: layout
 	$(PYTHON_EXE) layout/draw.py --out build/gds --png doc
 
+# Schematic PNGs in doc/, outside CI. xschem prints SVG without a display; rsvg-convert (Debian's
+# librsvg2-bin) renders it and Pillow trims it.
+schematics:
+	@mkdir -p $${HOME:-/tmp}/.xschem
+	python3 doc/schematics.py doc $(CELLS:%=xschem/%.sch)
+
 # UGF over temperature at every corner, outside CI; needs matplotlib.
 DRIFT_RUN := signoff sim signoff/krill.toml ota_ac --corner tt,ss_cold,ff_hot --samples 0 --at temp=-40,27,105 \
 	-j $(JOBS) --out build/drift
@@ -35,6 +41,13 @@ DRIFT_RUN := signoff sim signoff/krill.toml ota_ac --corner tt,ss_cold,ff_hot --
 drift: netlist layout
 	$(DRIFT_RUN) > build/drift.log
 	python3 doc/plots.py build/drift/spec/values.csv doc/ugf_drift.png "$(DRIFT_RUN)"
+
+# Datasheet plots and results table from a whole CI run's build/signoff, outside CI; needs matplotlib.
+RUN ?= build
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+plots:
+	python3 doc/datasheet_plots.py $(RUN)/signoff --commit $(COMMIT)
 
 # Symbols are made by xschem from each schematic's pins, and committed. xschem keeps an
 # existing symbol's pins, so the old one is removed first.
