@@ -50,12 +50,12 @@ ngspice -b cosim.sp > cosim.log 2>&1 || fail "the run under the controller faile
 grep -q '^Error' cosim.log && fail "ngspice errors in the run under the controller (cosim.log)"
 
 # FIGURES
-for name in cm_margin_mv client_ugf_mhz client_ugf_pm_deg; do
+for name in cm_margin_mv client_bw_mhz client_ugf_mhz client_ugf_pm_deg; do
     value=$(figure $name window.log)
     [ -n "$value" ] || fail "no $name (window.log)"
     echo "$name = $value"
 done
-for name in idd_ua idd_off_ua client_bw_mhz ready_us ready_error_pct; do
+for name in idd_ua idd_off_ua ready_us ready_error_pct; do
     value=$(figure $name cosim.log)
     [ -n "$value" ] || fail "no $name (cosim.log)"
     echo "$name = $value"

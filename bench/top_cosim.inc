@@ -2,8 +2,7 @@
 * d_cosim. Included by bench/top.sh after the run's header, cells, krill_bias, the held common mode
 * (held_vcm), the operating point's supply current (idd_op_ua) and the controller's model line.
 
-.param t_step=15u
-.param t_request_off=20u
+.param t_request_off=12u
 .csparam vdd_c = {vdd}
 .csparam idd_op_c = {idd_op_ua}
 .csparam t_off_c = {t_request_off}
@@ -36,40 +35,32 @@ xbias vdd 0 en alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias
 .include alive_load.inc
 
 * CLIENT FOLLOWER
-* A 10 mV step through 1 kOhm with a 100 ps edge, on top of the held common mode.
 vtail itail tail 0
 xota vdd 0 inp inn out tail krill_ota
 vcm cm 0 dc {held_vcm} pwl(0 0 1u {held_vcm})
-vstep step cm dc 0 pwl(0 0 {t_step} 0 {t_step + 100p} 10m)
-rin step inp 1k
+rin cm inp 1k
 lout out inn 1n
 
 .control
 set num_threads=1
 
 * FROM REST UNDER THE CONTROLLER
-* The largest step is 0.5 ns because the follower's 10-90% rise is near 8 ns.
-* The core current is read as V(SRC) over R at tt (8.81 kOhm); only its ratio to the final value
-* is used.
-save vsup#branch v(out) v(vdd) v(ready) v(fault) v(xbias.xcore.src)
-let tstop = t_off_c + 5u
-tran 1n $&tstop 0 0.5n
+* READY comes about 5 us after the supply at the slowest corner. EN_REQ falls at 12 us, and the
+* supply current with EN low is read 2 us later, while the core's nodes still discharge, so it reads
+* above the settled current (30 nA against 10 nA at tt, -40 C, 1.08 V, 10 us later). The core current is read as V(SRC) over R at tt
+* (8.81 kOhm); only its ratio to the final value is used.
+save vsup#branch v(vdd) v(ready) v(fault) v(xbias.xcore.src)
+let tstop = t_off_c + 3.5u
+tran 1n $&tstop 0 5n
 let isup = -i(vsup)
 let icore = abs(v(xbias.xcore.src)) / 8.81e3
-meas tran idd_on avg isup from=13u to=14.5u
-meas tran idd_off avg isup from=23u to=24.5u
-meas tran icore_final avg icore from=18u to=19.9u
+meas tran idd_on avg isup from=8u to=11.9u
+meas tran idd_off avg isup from=14u to=15.5u
+meas tran icore_final avg icore from=10u to=11.9u
 meas tran fault_peak max v(fault)
-meas tran out_base avg v(out) from=14u to=14.9u
-meas tran out_final avg v(out) from=19u to=20u
 meas tran t_supply_ok when v(vdd)=1.0 rise=1
 let ready_level = vdd_c / 2
 meas tran t_ready when v(ready)=$&ready_level rise=1
-let rise = out_final - out_base
-let out_low = out_base + 0.1 * rise
-let out_high = out_base + 0.9 * rise
-meas tran t_low when v(out)=$&out_low rise=1 from=14.9u
-meas tran t_high when v(out)=$&out_high rise=1 from=14.9u
 
 * READY AGAINST THE CORE CURRENT
 let ready_high = v(ready) gt ready_level
@@ -85,15 +76,10 @@ else
   if abs(idd_on - idd_op) > 0.01 * idd_op
     echo top: transient and operating point disagree on the supply current, no figure
   else
-    if (rise < 5m) | (rise > 15m)
-      echo top: the follower did not follow the step, no figure
-    else
-      let idd_ua = 1e6 * idd_on
-      let idd_off_ua = 1e6 * idd_off
-      let client_bw_mhz = 0.35 / (t_high - t_low) / 1e6
-      let ready_us = 1e6 * (t_ready - t_supply_ok)
-      print idd_ua idd_off_ua client_bw_mhz ready_us ready_error_pct
-    end
+    let idd_ua = 1e6 * idd_on
+    let idd_off_ua = 1e6 * idd_off
+    let ready_us = 1e6 * (t_ready - t_supply_ok)
+    print idd_ua idd_off_ua ready_us ready_error_pct
   end
 end
 .endc
