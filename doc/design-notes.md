@@ -226,3 +226,47 @@ tt,ss_cold,ff_hot --samples 0`), and reads 59.3 mV at ss_cold, 105 C, 1.08 V, so
 the row is met under either rule. A 1 TOhm shunt
 on every node (ngspice's rshunt, 1 pA per volt) lets the remaining -40 C operating points converge. It is far
 below the leakage of this circuit.
+
+## Icarus runs once in an ngspice session
+
+The top bench first ran the window sweeps, the operating point and the transient in one deck with the
+controller in d_cosim. The first `dc` sweep started the Icarus simulation, and every later analysis
+printed "This VVP simulation has already run and can not be reused", so the transient ran with EN, READY
+and FAULT stuck at zero. ngspice's `reset` does not restart it. The bench is now a script that runs two
+ngspice sessions: the window, the operating point, the follower's step and the open-loop gain with EN held
+high, then the transient from rest under the controller at the held common mode. The second session
+checks its supply current against the first one's operating point.
+
+## Top run under the controller was slow
+
+With the 10 mV step inside the run from rest, the transient needed its 0.5 ns step limit for 25 us and
+took about six minutes a point on the extracted blocks. The step now starts from the operating point in the
+first session (1.2 us at 0.5 ns), and the run from rest takes 15.5 us at a 5 ns limit, so a point takes
+about a minute. The supply current with EN low is read 2 us after EN falls, while nodes still discharge,
+so it reads above the settled value (30 nA against 10 nA at tt, -40 C, 1.08 V).
+
+## Schematic wires joined the wrong nets
+
+Redrawing the schematics with wires, a label stub put NBIAS on MND's ENB drain wire, because xschem joins
+any wire end or pin that lands on another wire's interior, and wires that ended short of a gate line left
+SENSE, ENB and ALIVE on unnamed nets. A comparison of the sorted netlists before and after caught both. MND
+and MNDC moved down and the wires were closed, and LVS against the drawn blocks matched afterwards.
+
+## Waveforms for the datasheet
+
+`wrdata` writes the time column of the plot that holds a vector, so a decimated vector left in the
+transient plot was written against the wrong times. waveform.inc copies the picked points into a plot of
+its own with its own time scale. core_supply ends in its `dc` plot, so it selects `tran1` first.
+
+## Controller bench
+
+- Verilator stops on the model's computed delay (ZERODLY is fatal by default). The builds pass
+  `--no-sched-zero-delay`.
+- The brownout cases all dipped to 0 V, because an edit dropped the assignment of the dip array and an
+  unassigned real array reads 0.0. A controller that kept its count through a SUPPLY_OK loss passed.
+  The assignment was restored and every hand-made RTL slip was run again.
+- A controller that ignores EN_REQ hung the bench on `@(posedge alive)` while the clock kept time running.
+  A stop at 10 ms of simulated time now counts as a failure.
+- The model raised ALIVE only at 1.08 V, after SUPPLY_OK at 1.0 V, so no case reached a state where ALIVE
+  stands and SUPPLY_OK does not, and a READY that ignored SUPPLY_OK passed. The bench now also runs a copy
+  of the model whose ALIVE comes at 0.5 V, as the transistors' does on a slow ramp.
