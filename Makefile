@@ -46,19 +46,21 @@ symbols:
 MODEL_SOURCES := model/krill_bias.sv model/krill_bias_tb.sv
 VERILATOR_FLAGS := --binary --timing --no-sched-zero-delay --timescale 1ns/1ps -j 2 --top-module krill_bias_tb
 
-build/model/krill_bias_tb: $(MODEL_SOURCES)
-	@mkdir -p build/model
-	verilator $(VERILATOR_FLAGS) --Mdir build/model -o krill_bias_tb $(MODEL_SOURCES) > build/model/build.log 2>&1 \
-		|| (cat build/model/build.log; exit 1)
+MODEL_DIR ?= build/model
 
-model: build/model/krill_bias_tb
-	build/model/krill_bias_tb | tee build/model/run.log
-	@grep -q '^model_failures = 0$$' build/model/run.log
+$(MODEL_DIR)/krill_bias_tb: $(MODEL_SOURCES)
+	@mkdir -p $(MODEL_DIR)
+	verilator $(VERILATOR_FLAGS) --Mdir $(MODEL_DIR) -o krill_bias_tb $(MODEL_SOURCES) > $(MODEL_DIR)/build.log 2>&1 \
+		|| (cat $(MODEL_DIR)/build.log; exit 1)
+
+model: $(MODEL_DIR)/krill_bias_tb
+	$(MODEL_DIR)/krill_bias_tb | tee $(MODEL_DIR)/run.log
+	@grep -q '^model_failures = 0$$' $(MODEL_DIR)/run.log
 
 test: netlist layout test-measure signoff
 
 test-measure:
-	tests/run_measure_tests
+	@status=0; tests/run_measure_tests || status=1; tests/run_model_tests || status=1; exit $$status
 
 signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do \

@@ -1,5 +1,5 @@
 # Rows of each drawn block, top down. A MOS is (name, total W, L, fingers, drain, gate, source) in um,
-# an rppd segment is ("rppd", name, W, L, bottom net, top net). Sizes follow the schematics.
+# a resistor segment is (PCell, name, W, L, bottom net, top net). Sizes follow the schematics.
 
 STARTUP = {
     "name": "krill_startup",

@@ -161,10 +161,10 @@ def mos(canvas, device, x, row_y, flip):
 
 
 def resistor(canvas, device, x, row_y):
-    """One rppd segment upright, its first terminal at the bottom pad and its second at the top."""
+    """One resistor segment upright, its first terminal at the bottom pad and its second at the top."""
     layout = canvas.layout
-    _, name, w, l, first, second = device
-    pcell = layout.create_cell("rppd", "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "b": 0})
+    kind, name, w, l, first, second = device
+    pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "b": 0})
     pads = shapes_of(pcell, layout.layer(*METAL1))
     pads = sorted({(box[1], box[3]): box for box in pads}.values(), key=lambda box: box[1])
     body = shapes_of(pcell, layout.layer(*GATPOLY))

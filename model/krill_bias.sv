@@ -1,12 +1,13 @@
 // Real-number model of krill_bias and its client OTA's transconductance.
 module krill_bias_model #(
     // FITTED AT TT
-    // Defaults from the README's tail currents and UGF at tt, 1.08 V (ota_ac drift run), until the model bench's
-    // first fit replaces them.
-    parameter real I_REF = 9.83e-6,         // A, M2 branch at 27 C, 1.2 V
-    parameter real N_TEMP = 1.73,           // mobility exponent of the beta multiplier
-    parameter real SUPPLY_SLOPE = 0.015,    // 1/V, core current per volt about 1.2 V
-    parameter real K_GM = 1.81,             // client gm times R, from 33.29 MHz at tt
+    // From the model bench on the extracted core, start-up and bank
+    // (signoff sim signoff/krill.toml model --corner tt).
+    parameter real I_REF = 10.162e-6,       // A, M2 branch at 27 C, 1.2 V, typical R
+    parameter real N_TEMP = 1.722,          // exponent of T
+    parameter real SUPPLY_SLOPE = 0.00987,  // 1/V, core current per volt about 1.2 V
+    parameter real K_GM = 2.380,            // client gm times R
+    parameter real C_PARASITIC = 306.4e-15, // F, client output beside its cap_cmim
 
     // CORNER
     parameter real RSH = 260.0,             // ohm/sq, rppd: 234 bcs, 260 typ, 286 wcs
@@ -25,7 +26,7 @@ module krill_bias_model #(
     // ALIVE
     parameter real VDD_WORK = 1.08,         // V, lowest supply of every row; brownout counts from it
     parameter real ALIVE_RISE_NS = 1670.0,  // slowest settling from EN, startup_enable at ss_cold (README)
-    parameter real ALIVE_FALL_NS = 50.0     // EN low pulls PBIAS to VDD through MPU at once
+    parameter real ALIVE_FALL_NS = 170.0    // slowest fall after EN low, tt at 105 C, extracted; no bench prints it
 ) (
     input  real  vdd,        // V
     input  real  temp_c,     // C
@@ -47,6 +48,7 @@ module krill_bias_model #(
     real n_temp = N_TEMP;
     real supply_slope = SUPPLY_SLOPE;
     real k_gm = K_GM;
+    real c_parasitic = C_PARASITIC;
     real rsh = RSH;
     real cap_scale = CAP_SCALE;
 
@@ -55,6 +57,7 @@ module krill_bias_model #(
         void'($value$plusargs("krill_n_temp=%f", n_temp));
         void'($value$plusargs("krill_supply_slope=%f", supply_slope));
         void'($value$plusargs("krill_k_gm=%f", k_gm));
+        void'($value$plusargs("krill_c_parasitic=%f", c_parasitic));
         void'($value$plusargs("krill_rsh=%f", rsh));
         void'($value$plusargs("krill_cap_scale=%f", cap_scale));
     end
@@ -89,7 +92,7 @@ module krill_bias_model #(
         i_src = SOURCE_RATIO * i_core;
         i_snk = SINK_RATIO * i_core;
         i_tail = TAIL_RATIO * i_core;
-        ugf_hz = gm_client / (2.0 * PI * C_LOAD * cap_scale);
+        ugf_hz = gm_client / (2.0 * PI * (C_LOAD * cap_scale + c_parasitic));
     end
 
     // ALIVE

@@ -1,0 +1,200 @@
+import concurrent.futures
+import math
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_fit as fit  # noqa: E402
+
+# The fit takes temperatures off the 15 C grid, so that every compared point is one the fit never saw.
+FIT_TEMPS = (-35.0, 27.0, 100.0)
+GRID_TEMPS = tuple(-40.0 + 15.0 * step for step in range(10))
+SUPPLY_POINTS = (1.08, 1.14, 1.2, 1.26, 1.32)
+VCM = 0.76                      # V, the client's held common mode (README, drift run)
+PARALLEL = 2
+
+DECK = """Krill-Bias model fit: core current and client gm and UGF at {temp} C, {vdd} V
+.include {header}
+.include {netlist}
+.include {root}/spice/krill_bias.spice
+
+* SUPPLY AND ENABLE
+vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+ren vdd en 1k
+
+xdut vdd 0 en alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+
+* NEXT STAGES
+.include {root}/bench/loads.inc
+xota vdd 0 inp inn out itail krill_ota
+vcm cm 0 dc {vcm} pwl(0 0 1u {vcm})
+rcm cm inp 1k
+
+* CLIENT LOOP BREAK
+* The follower is closed through lbreak and opened for AC by raising lbreak and cbreak after the
+* operating point, as in the ota_ac bench.
+lbreak out inn 1n
+cbreak inn drive 1f
+vdrive drive 0 dc 0 ac 1
+
+* M2 BRANCH
+* A bench copy of the mirror unit, its drain held at PBIAS, carries MP2's own current and leaves
+* PBIAS unloaded. It reads the same on an extracted core, where MP2 has no name.
+xpref dref pbias vdd vdd sg13_lv_pmos w=160u l=2u ng=16 m=1
+vref dref dhold 0
+ehold dhold 0 pbias 0 1
+
+.control
+set num_threads=1
+option temp={temp}
+save vref#branch
+
+* RAMP FROM REST
+tran 2n 20u 0 10n
+let core_end = vref#branch[length(time) - 1]
+set core_tran_s = "$&core_end"
+
+* OPERATING POINT
+op
+let core_op_a = vref#branch
+let gm_op_s = (@n.xota.xm1.nsg13_lv_nmos[gm] + @n.xota.xm2.nsg13_lv_nmos[gm]) / 2
+let core_tran_a = $core_tran_s
+print core_op_a core_tran_a gm_op_s
+
+* CLIENT UGF
+alter lbreak = 1e3
+alter cbreak = 1
+save v(out) v(inn)
+ac dec 50 100k 1g
+let loop_gain = -v(out) / v(inn)
+set loop_name = ugf
+.include {root}/bench/loop.inc
+.endc
+.end
+"""
+
+
+def point_name(temp, vdd):
+    return "t%+04.0f_v%.2f" % (temp, vdd)
+
+
+def simulate(work, environment, temp, vdd):
+    name = point_name(temp, vdd)
+    deck = os.path.join(work, name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(DECK.format(temp=temp, vdd=vdd, vcm=VCM, root=os.getcwd(),
+                                 header=environment["SIGNOFF_HEADER"],
+                                 netlist=environment["SIGNOFF_NETLIST"]))
+    result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(work, name + ".log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise fit.FitError("%s: ngspice exited with %d" % (name, result.returncode))
+    try:
+        return fit.read_run(log)
+    except fit.FitError as error:
+        raise fit.FitError("%s: %s" % (name, error))
+
+
+def run_model(work, parameters, points):
+    """Builds the Verilator bench and returns its core current and client UGF at each (temp, vdd)."""
+    model_dir = os.path.join(work, "model")
+    build = subprocess.run(["make", "-s", "MODEL_DIR=" + model_dir, model_dir + "/krill_bias_tb"],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise fit.FitError("model build failed:\n" + build.stdout + build.stderr)
+    point_file = os.path.join(model_dir, "points.txt")
+    with open(point_file, "w") as handle:
+        for temp, vdd in points:
+            handle.write("%g %g\n" % (temp, vdd))
+    arguments = ["+krill_%s=%.9e" % item for item in parameters.items()]
+    result = subprocess.run([model_dir + "/krill_bias_tb", "+points=" + point_file] + arguments,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(model_dir, "run.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise fit.FitError("model bench exited with %d" % result.returncode)
+    currents = fit.read_model_points(log)
+    missing = [point for point in points if point not in currents]
+    if missing:
+        raise fit.FitError("model printed no current at %s" % missing)
+    return currents
+
+
+def netlist_kind(netlist, cells):
+    with open(netlist) as handle:
+        text = handle.read()
+    kinds = []
+    for cell in cells:
+        kinds.append("%s %s" % ("extracted" if "* %s, extracted" % cell in text else "schematic", cell))
+    return ", ".join(kinds)
+
+
+def write_csv(path, header, rows):
+    with open(path, "w") as handle:
+        handle.write(header + "\n")
+        for row in rows:
+            handle.write(",".join("%.6g" % value for value in row) + "\n")
+
+
+def main():
+    environment = os.environ
+    work = environment["SIGNOFF_DIR"]
+    vdd = float(environment["SIGNOFF_VDD"])
+    temp = float(environment["SIGNOFF_TEMP"])
+    rsh = fit.RSH_CORNER[environment.get("SIGNOFF_RES", "typ")]
+    cap_scale = fit.CAP_CORNER[environment.get("SIGNOFF_CAP", "typ")]
+
+    # TRANSISTOR RUNS
+    temp_points = [(t, vdd) for t in FIT_TEMPS + GRID_TEMPS]
+    supply_points = [(temp, v) for v in SUPPLY_POINTS]
+    points = list(dict.fromkeys(temp_points + supply_points))
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        futures = {point: pool.submit(simulate, work, environment, *point) for point in points}
+    results = {}
+    for point, future in futures.items():
+        results[point] = future.result()
+
+    # FIT
+    slope = fit.fit_supply([(v, results[(temp, v)][0]) for v in SUPPLY_POINTS])
+    i_ref, exponent = fit.fit_temperature([(t, results[(t, vdd)][0]) for t in FIT_TEMPS], vdd, slope, rsh)
+    k_gm = fit.fit_gm([(t, results[(t, vdd)][1]) for t in FIT_TEMPS], rsh)
+    c_parasitic = fit.fit_parasitic([results[(t, vdd)][1:] for t in FIT_TEMPS], cap_scale)
+    parameters = {"i_ref": i_ref, "n_temp": exponent, "supply_slope": slope, "k_gm": k_gm,
+                  "c_parasitic": c_parasitic, "rsh": rsh, "cap_scale": cap_scale}
+
+    # MODEL AGAINST THE TRANSISTORS
+    grid = [(t, vdd) for t in GRID_TEMPS]
+    model = run_model(work, parameters, grid + supply_points)
+    error, worst = fit.largest_error([(point, results[point][0], model[point][0]) for point in grid])
+    ugf_error, _ = fit.largest_error([(point, results[point][2], model[point][1]) for point in grid])
+
+    write_csv(os.path.join(work, "model_temp.csv"), "temp_c,transistor_a,model_a",
+              [(t, results[(t, v)][0], model[(t, v)][0]) for t, v in grid])
+    write_csv(os.path.join(work, "model_supply.csv"), "vdd,transistor_a,model_a",
+              [(v, results[(t, v)][0], model[(t, v)][0]) for t, v in supply_points])
+
+    print("i_ref_ua = %.5f" % (1e6 * i_ref))
+    print("n_temp = %.5f" % exponent)
+    print("supply_slope_per_v = %.5f" % slope)
+    print("k_gm = %.5f" % k_gm)
+    print("c_parasitic_ff = %.2f" % (1e15 * c_parasitic))
+    print("worst_temp_c = %g" % worst[0])
+    print("ugf_error_pct = %.4f" % ugf_error)
+    print("temp_error_pct = %.4f" % error)
+    print("temp_error_pct compares the real-number model in Verilator with the transistors of the %s"
+          % netlist_kind(environment["SIGNOFF_NETLIST"], ("krill_core", "krill_startup", "krill_bank")))
+    if not math.isfinite(error):
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (fit.FitError, KeyError, OSError) as error:
+        print("model: %s" % error, file=sys.stderr)
+        sys.exit(1)
