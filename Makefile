@@ -44,7 +44,7 @@ symbols:
 
 # Real-number model and its own bench, in Verilator.
 MODEL_SOURCES := model/krill_bias.sv model/krill_bias_tb.sv
-VERILATOR_FLAGS := --binary --timing --no-sched-zero-delay --timescale 1ns/1ps -j 2 --top-module krill_bias_tb
+VERILATOR_FLAGS := --binary --timing --timescale 1ns/1ps -j 2 --top-module krill_bias_tb
 
 MODEL_DIR ?= build/model
 

@@ -110,7 +110,8 @@ module krill_bias_model #(
             automatic int unsigned started = epoch;
             automatic logic rising = powered;
             begin
-                #(rising ? ALIVE_RISE_NS : ALIVE_FALL_NS);
+                if (rising) #(ALIVE_RISE_NS);
+                else #(ALIVE_FALL_NS);
                 if (epoch == started) alive = rising;
             end
         join_none
