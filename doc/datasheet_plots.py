@@ -385,7 +385,7 @@ def main():
     krill, core, bank = (Run(root, name, options.commit, options.label)
                          for name in ("krill", "krill_core", "krill_bank"))
     temperature_model = read_model(krill.runs("model", "*/model_temp.csv"), ["temp_c", "transistor_a", "model_a"])
-    supply_model = read_model(krill.runs("model", "*/model_supply.csv"), ["vdd_v", "transistor_a", "model_a"])
+    supply_model = read_model(krill.runs("model", "*/model_supply.csv"), ["vdd", "transistor_a", "model_a"])
 
     plot_ugf(krill, os.path.join(options.out, "plot_ugf_temperature.png"))
     plot_core_supply(core, supply_model, os.path.join(options.out, "plot_core_supply.png"))
