@@ -35,6 +35,27 @@ biases the client.
 ALIVE is no supply monitor. On a slow supply ramp it rises before the core's current is valid, so a
 controller must also wait for the chip's own supply-good signal.
 
+## Controller krill_ctrl
+
+krill_ctrl (`rtl/krill_ctrl.sv`) is the IP's power-up sequencer in the chip's logic. It raises EN on a
+request, waits for ALIVE, and raises READY after 2.4 us of ALIVE and SUPPLY_OK together. A missing ALIVE
+drops EN for 1 us and retries every 5 us, and after three misses FAULT rises and the attempts go on every
+64 us until the first ALIVE clears it.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 20 MHz |
+| rst_n | in | the chip's power-on reset, asynchronous, active low |
+| en_req | in | request to run the bias, synchronised in two flops |
+| alive | in | krill_bias's ALIVE, synchronised in two flops |
+| supply_ok | in | the chip's supply monitor (threshold between 0.90 and 1.08 V), synchronised in two flops |
+| en | out | to krill_bias's EN, from a flop |
+| ready | out | the bias currents are within 2% of their final value, from a flop |
+| fault | out | three attempts without ALIVE, from a flop |
+
+The timings, states and the settled corner cases are in the Controller section of the design notes
+(doc/design.md).
+
 ## Operating conditions
 
 | condition | value |
@@ -118,9 +139,6 @@ Typed from the README's results table, which the CI run of commit 943aecf printe
 
 <!-- end of results -->
 
-The controller krill_ctrl, its flow and the real-number model are not built yet, so their rows stand
-pending, each with its reason from signoff/pending.
-
 ## Plots
 
 The plots are drawn by `make plots RUN=build` (doc/datasheet_plots.py) from the run folders that a
@@ -162,8 +180,10 @@ EN edge.
 The spread of the eight outputs about their group means in each of the 30 fixed-seed mismatch samples at
 tt, in the whole IP (bank) and, where the krill_bank run is present, in the bank alone (bank_match).
 
-The model against the transistors over temperature (plot_model_temperature.png) is drawn once the model
-bench writes model_temp.csv into its run folder. That bench is not built yet.
+![Model against transistors](plot_model_temperature.png)
+
+The real-number model's core current against the transistors' over temperature at tt, from the model bench
+(model_temp.csv), with the difference below. The fit used -35, 27 and 100 C, none of the points drawn.
 
 ## Schematics
 

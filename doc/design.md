@@ -129,7 +129,8 @@ read the core current across R on the extracted core.
 
 ## Benches
 
-Every bench is a plain ngspice deck in `bench/`. Each ramps the supply from all nodes at zero in a
+Every analog bench is a plain ngspice deck in `bench/`, except top and model, which are scripts that run
+their own decks on the header and cells that signoff supplies. Each ramps the supply from all nodes at zero in a
 transient, takes the operating point at the final supply, and prints its figures only when both agree within
 1%, so no figure comes from the zero-current state. No bench uses .nodeset or an initial condition. Signals
 go through a real source impedance with real edges (EN through 1 kOhm with 100 ps edges), and every output
@@ -147,7 +148,10 @@ is held at PBIAS, which carries MP2's own current.
 | krill | supply | change_pct | supply |
 | krill | bank | sigma_pct, bank_error_pct | mismatch, bank_error |
 | krill | compliance | change_pct | compliance |
-| krill | top | idd_ua, client_ugf_mhz, client_bw_mhz, idd_off_ua | supply_current, function_typical, function, power_down |
+| krill | top | idd_ua, client_ugf_mhz, client_bw_mhz, idd_off_ua, ready_us, ready_error_pct | supply_current, function_typical, function, power_down, ready_settled |
+| krill | model | temp_error_pct | model |
+| krill | logic | failures, reset_unknowns | logic_bench, logic_reset |
+| krill | flow | setup_slack_ns, hold_slack_ns, violations | logic_setup_slack, logic_hold_slack, logic_route |
 | krill_headroom | headroom | core_margin_mv | core_headroom |
 | krill_core | core_supply | change_pct | core_supply |
 | krill_startup | startup_release | kick_na, alive_rise_ua, alive_fall_ua | startup_release, alive_trip, alive_trip_fall |
@@ -160,9 +164,65 @@ systematic error (`bank_figures.inc`), the common-mode window and its held VCM (
 startup_enable and core_supply also write a 200-point waveform into their run folder for the datasheet's
 plots (`waveform.inc`, with its own tests), which no row reads.
 
+The top bench (`bench/top.sh`) runs two ngspice sessions, because Icarus runs only once in a session and
+the held common mode needs DC sweeps before any transient. The first (`top_window.inc`) holds EN high
+through 1 kOhm, finds the held VCM, takes the operating point, applies the follower's 10 mV step from that
+point (client_bw_mhz) and reads the client's open-loop UGF through the loop break. The second
+(`top_cosim.inc`) starts from rest at the held VCM with EN driven by krill_ctrl, compiled by Icarus and run
+in d_cosim. The chip's side is stated as stimuli: a 20 MHz clock with 1 ns edges, the supply monitor as a
+comparator at 1.0 V on VDD, the power-on reset at 0.8 V and EN_REQ, which stands high until 12 us. ALIVE
+reaches the controller through an inverter load and a bridge at half the supply, and EN leaves it through a
+bridge with 200 ps edges and 1 kOhm. The run prints the time from the supply crossing 1.0 V (SUPPLY_OK) to
+READY and the largest deviation of the core current from its final value while READY stands, checks its
+supply current against the first session's operating point, and gives no figure if FAULT rises. It reads
+the supply current with EN low 2 us after EN_REQ falls.
+
+The model bench (`bench/model.py`, with the fit in `bench/model_fit.py`) is described under Model.
+
 The configuration krill_headroom keeps every block as schematic, because device operating points exist
 only there. Every other row runs on the drawn blocks' extracted netlists, with the client OTA as a
 schematic, since it is not part of the IP.
+
+## Model
+
+The real-number model `krill_bias_model` (`model/krill_bias.sv`, run in Verilator) follows the core's
+equations. The square law with a mobility falling as T^-n gives I = 2 (1 - 1/sqrt K)^2 / (mu Cox W/L R^2),
+so the core current is
+
+    I(T, VDD) = I_ref (T / 300.15 K)^n (R(300.15 K) / R(T))^2 (1 + s (VDD - 1.2 V))
+
+with R(T) = Rsh (33.2 squares) (1 + tc1 dT + tc2 dT^2) from the kit's rppd (tc1 = 170e-6, tc2 = 0.4e-6,
+Rsh of 234, 260 and 286 ohm/sq at bcs, typ and wcs). The client's gm is k / R(T), and its UGF is
+gm / (2 pi (C_load + C_par)) with the cap_cmim scaled by 0.9 or 1.1 at the corners. The sources and sinks
+carry the core current and the tail six times it. EN low, or a supply below 1.08 V, holds every current at
+zero, and ALIVE rises 1.67 us after EN with the supply up (the slowest startup_enable in CI) and falls
+170 ns after either goes away (a scratch run of the extracted blocks at tt, 105 C; no bench prints it).
+ALIVE in the model is therefore an idealisation: the transistors raise it at 0.1 to 0.5 V on a slow ramp.
+
+The bench `model` (`bench/model.py`) fits the parameters at the run's corner from 17 transistor runs of
+krill_bias and the client on the extracted core, start-up and bank. Each run ramps the supply from zero and
+must agree with its operating point within 1%. The core current is read by a bench copy of the mirror unit,
+whose drain is held at PBIAS. n and I_ref come from -35, 27 and 100 C, s from five supplies at the run's
+temperature, and k and C_par from the client's gm and open-loop UGF at the three fit temperatures. The
+Verilator build then runs with the fitted parameters, and temp_error_pct is the largest difference of the
+core current from the transistors' at -40 to 95 C in 15 C steps, none of which the fit used. The fit and
+the comparison (`bench/model_fit.py`) have their own tests (`tests/cases/model_fit_test.py`).
+
+| figure (tt, `signoff sim signoff/krill.toml model --corner tt`) | value |
+|---|---|
+| I_ref | 10.162 uA |
+| n | 1.722 |
+| s | 0.00987 /V |
+| k | 2.380 |
+| C_par | 306.4 fF |
+| temp_error_pct | 1.92%, at 20 C (-1.49% at -40 C, -0.65% at 95 C) |
+| client UGF, largest difference | 3.07% (no row) |
+
+The transistors' local temperature exponent rises from about 1.5 cold to about 1.8 hot, so one fitted n
+reads high in the middle of the range and low at its ends. The client's gm*R rises with R by design, so the
+transistors' UGF rises 3% from -40 to 95 C while the model's falls 2.3%. A model used for UGF records
+would need a gm law flatter in temperature. With the planted fault (the core's R drawn in rhigh, tc1 =
+-2300e-6, at the same 8.81 kOhm) the fit takes n = 2.93 and temp_error_pct reads 5.20%.
 
 ## Controller
 
