@@ -16,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from plots import read_ugf  # noqa: E402
+from plots import draw_ugf, read_ugf  # noqa: E402
 
 CONFIGS = ["krill", "krill_core", "krill_startup", "krill_bank", "krill_headroom"]
 R_TT = 8.81e3           # the benches read the core current as V(SRC) over R at tt
@@ -87,18 +87,10 @@ def save(figure, run, target, extra=""):
 # PLOTS
 
 def plot_ugf(run, target):
-    curves = read_ugf(run.path("spec", "values.csv"))
     figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
-    for corner, points in sorted(curves.items()):
-        temperatures = sorted(points)
-        axes.plot(temperatures, [points[t] for t in temperatures], marker="o", label=corner)
-    axes.axhline(25, color="grey", linestyle="--", linewidth=1)
+    draw_ugf(axes, read_ugf(run.path("spec", "values.csv")),
+             "UGF over temperature at each corner (ota_ac, core, start-up and bank extracted)")
     axes.axhline(40, color="grey", linestyle=":", linewidth=1)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("client open-loop UGF (MHz)")
-    axes.set_title("UGF over temperature at each corner (ota_ac, core, start-up and bank extracted)", fontsize=9)
-    axes.legend(fontsize=7, ncol=3)
-    axes.grid(alpha=0.3)
     save(figure, run, target, ", bench ota_ac; dashed 25 MHz floor, dotted 40 MHz stretch")
 
 

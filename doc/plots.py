@@ -30,19 +30,22 @@ def read_ugf(path):
     return curves
 
 
-def main():
-    source, target, command = sys.argv[1], sys.argv[2], sys.argv[3]
-    curves = read_ugf(source)
-    figure, axes = plt.subplots(figsize=(6.0, 3.8), dpi=100)
+def draw_ugf(axes, curves, title):
     for corner, points in sorted(curves.items()):
         temperatures = sorted(points)
         axes.plot(temperatures, [points[t] for t in temperatures], marker="o", label=corner)
     axes.axhline(25, color="grey", linestyle="--", linewidth=1)
     axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("client UGF (MHz)")
-    axes.set_title("UGF over temperature, VCM held at each corner (drawn blocks extracted)", fontsize=9)
+    axes.set_ylabel("client open-loop UGF (MHz)")
+    axes.set_title(title, fontsize=9)
     axes.legend(fontsize=7, ncol=3)
     axes.grid(alpha=0.3)
+
+
+def main():
+    source, target, command = sys.argv[1], sys.argv[2], sys.argv[3]
+    figure, axes = plt.subplots(figsize=(6.0, 3.8), dpi=100)
+    draw_ugf(axes, read_ugf(source), "UGF over temperature, VCM held at each corner (drawn blocks extracted)")
     figure.text(0.01, 0.01, command, fontsize=6, color="grey")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(target)
