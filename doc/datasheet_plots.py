@@ -284,7 +284,14 @@ def worst(spec, entries):
     return min(entries, key=lambda entry: min(entry[0] - spec["min"], spec["max"] - entry[0]) / span)
 
 
-def netlist(kind, drawn):
+# Benches whose figure comes from no transistor netlist, or not from one alone
+VIEWS = {"logic": "RTL around the model", "flow": "routed controller",
+         "model": "model against extracted blocks"}
+
+
+def netlist(kind, drawn, bench):
+    if bench in VIEWS:
+        return VIEWS[bench]
     if kind in ("layout", "configured"):
         return "extracted"
     if kind == "schematic" and drawn:
@@ -330,7 +337,7 @@ def results_table(root, commit, label):
             met = ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
             status = "met" if met else "missed"
             lines.append(f"| {label} | {limit_text(spec)} | {number(value)} {unit} | {where} | "
-                         f"{netlist(kind_of, drawn)} | {name} | {status} |")
+                         f"{netlist(kind_of, drawn, spec['figure'].split('.')[0])} | {name} | {status} |")
         for goal in goals:
             if "min" not in goal and "max" not in goal:
                 continue
@@ -350,7 +357,7 @@ def results_table(root, commit, label):
 def write_table(root, commit, label, document):
     lines, verdicts = results_table(root, commit, label)
     note = (f"Written by doc/datasheet_plots.py from spec/values.csv of each configuration's "
-            f"`{label.format(name='NAME')}` in {root}, commit {commit}. Verdicts in report.json: " + ", ".join(verdicts) + ".")
+            f"`{label.format(name='NAME')}` under build/signoff, commit {commit}. Verdicts in report.json: " + ", ".join(verdicts) + ".")
     with open(document) as stream:
         text = stream.read()
     if TABLE_BEGIN not in text or TABLE_END not in text:

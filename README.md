@@ -4,7 +4,10 @@ Krill-Bias is a constant-gm bias generator for the IHP SG13G2 kit. It biases the
 1.2 V mixed-signal chip so that a client amplifier keeps its unity-gain frequency (UGF) across process,
 supply and temperature, instead of being sized for the slow corner and wasting power at the fast one. A
 beta-multiplier core sets the transconductance of a matched device to a fixed multiple of 1/R. A start-up
-circuit, an eight-output mirror bank and a five-transistor client OTA sit around it.
+circuit, an eight-output mirror bank and a five-transistor client OTA sit around it. The controller
+krill_ctrl, synthesisable SystemVerilog for the chip's logic, sequences EN and reports READY and FAULT, and a
+real-number model in SystemVerilog gives the output currents and the client's gm for records too long for
+the transistors. The datasheet is doc/datasheet.md.
 
 ```
    EN ─────┬──────────────────────────────────┐
@@ -23,7 +26,8 @@ circuit, an eight-output mirror bank and a five-transistor client OTA sit around
 
 krill_core, krill_startup, krill_bank and krill_ota are xschem schematics in `xschem/`. The IP's top,
 krill_bias (core, start-up and bank), is a hand-written SPICE subcircuit in `spice/krill_bias.spice`.
-The OTA is the client that the IP is judged by, and is not part of krill_bias.
+The OTA is the client that the IP is judged by, and is not part of krill_bias. The controller is
+`rtl/krill_ctrl.sv`, and the model is `model/krill_bias.sv`.
 
 ## Ports of krill_bias
 
@@ -46,9 +50,30 @@ The outputs are constant-gm currents. They are 10 and 60 uA only at tt and 27 C.
 reads 40.1 uA at -40 C, 59.0 uA at 27 C and 88.1 uA at 105 C (-32% and +49%, ota_ac in the drift run named
 below), which is what keeps the client's gm constant.
 
+## Controller
+
+krill_ctrl runs on a 20 MHz clock and is cleared by the chip's power-on reset. EN_REQ, ALIVE and SUPPLY_OK
+(the chip's supply monitor, threshold between 0.90 and 1.08 V) each pass two synchroniser flops. On a
+request it raises EN and waits for ALIVE, and it raises READY after 2.4 us with ALIVE and SUPPLY_OK both
+high. Either falling clears the count and READY. ALIVE missing 4 us after EN rose drops EN for 1 us and
+retries. After three misses FAULT rises and the attempts go on every 64 us, and the first ALIVE clears
+FAULT. EN_REQ low returns it to idle with every output low.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 20 MHz |
+| rst_n | in | power-on reset, asynchronous, active low |
+| en_req, alive, supply_ok | in | request, krill_bias's ALIVE, supply monitor, each synchronised in two flops |
+| en | out | krill_bias's EN |
+| ready | out | the outputs have settled |
+| fault | out | three attempts without ALIVE |
+
+Every output comes from a flop. The states, the timings in clocks and the cases that the requirements leave
+open are in doc/design.md (Controller).
+
 ## Results
 
-Every row below was judged by `signoff run` in `.ci/run` on a clean clone of these sources, with the
+Every row below was judged by `signoff run` in `.ci/run` on a clean clone of commit 01b4725, with the
 core, start-up and bank drawn and simulated as their extracted netlists (Magic, capacitance). The client
 OTA is not part of the IP and is never drawn, so rows that hold it read "on the schematic" in signoff's
 report. Worst case over the row's corners: tt at 1.2 V and 27 C, ss_cold with wcs R and C at 1.08 V and
@@ -57,8 +82,8 @@ points. Stretch rows gate nothing.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
-| ugf | at least 25 MHz | 27.13 MHz | ss_cold, -40 C, 1.08 V | extracted blocks | met |
-| ugf_spread (goal) | at most 1.6 | 1.516 | 41.12 / 27.13 MHz | extracted blocks | met |
+| ugf | at least 25 MHz | 27.12 MHz | ss_cold, -40 C, 1.08 V | extracted blocks | met |
+| ugf_spread (goal) | at most 1.6 | 1.516 | 41.12 / 27.12 MHz | extracted blocks | met |
 | ugf_top (stretch) | at most 40 MHz | 41.12 MHz | ff_hot, 105 C, 1.32 V | extracted blocks | missed |
 | loop_ugf_spread (goal) | at most 1.6 | 1.480 | 37.56 / 25.37 MHz, loaded loop gain | extracted blocks | met |
 | phase_margin | at least 60 deg | 76.6 deg | ff_hot, -40 C, 1.32 V | extracted blocks | met |
@@ -75,21 +100,34 @@ points. Stretch rows gate nothing.
 | compliance (stretch) | at most 5% | 5.84% | ss_cold, -40 C | extracted | missed |
 | supply_current | at most 320 uA | 167.8 uA | tt | extracted blocks | met |
 | function_typical | at least 25 MHz | 33.67 MHz | tt | extracted blocks | met |
-| function | at least 25 MHz | 27.13 MHz | ss_cold, -40 C, 1.08 V | extracted blocks | met |
-| power_down | at most 1 uA | 0.68 uA | ff_hot, 105 C, 1.32 V | extracted blocks | met |
+| function | at least 25 MHz | 27.12 MHz | ss_cold, -40 C, 1.08 V | extracted blocks | met |
+| power_down | at most 1 uA | 0.68 uA | ff_hot, 105 C, 1.32 V, 2 us after EN falls | extracted blocks | met |
+| ready_settled | at most 2% | 0.96% | ss_cold, -40 C, 1.32 V, under krill_ctrl | extracted blocks | met |
 | startup_release | at most 20 nA | 1.29 nA | ff_hot, 105 C, 1.32 V, start-up alone | extracted start-up | met |
 | alive_trip | at most 3 uA | 2.38 uA | ff_hot, -40 C, 1.32 V | extracted start-up | met |
 | alive_trip_fall | at least 0.3 uA | 0.46 uA | ss_cold, 105 C, 1.08 V | extracted start-up | met |
 | ugf_mismatch | at least 25 MHz | 26.34 MHz | ss_cold, -40 C, mean - 3 sigma of 10 | extracted blocks | met |
 | ugf_spread_mismatch (goal) | at most 1.6 | 1.573 | 41.44 / 26.34 MHz | extracted blocks | met |
 | ugf_mismatch_top (stretch) | at most 40 MHz | 41.44 MHz | ff_hot, 105 C, mean + 3 sigma of 10 | extracted blocks | missed |
-| model, logic rows | | | | | not built, pending |
+| model | at most 3% | 1.92% | tt, 20 C | model against extracted blocks | met |
+| logic_bench | 0 failures | 0 | eight cases around the model | model, Verilator | met |
+| logic_reset | 0 unknown outputs | 0 | eleven sampled points | RTL, Icarus | met |
+| logic_setup_slack | at least 0 ns | 38.66 ns | slow corner, 5% derate | routed | met |
+| logic_hold_slack | at least 0 ns | 0.096 ns | fast corner, 5% derate | routed | met |
+| logic_route | 0 violations | 0 | | routed | met |
 
 "Extracted blocks" means the core, start-up and bank extracted, with the client OTA as a schematic.
 core_headroom reads device operating points, which exist only in the schematic, so it runs in the
 configuration krill_headroom, where every block stays a schematic. The client's open-loop UGF
 (client_ugf_mhz of the top bench) equals ota_ac's at every point, and the follower's closed-loop
-bandwidth, printed beside it as client_bw_mhz, reads 49.9 MHz at tt.
+bandwidth from a 10 mV step at the operating point, printed beside it as client_bw_mhz, reads 49.9 MHz at
+tt.
+
+The top bench runs the whole circuit from rest under krill_ctrl, which runs in Icarus inside ngspice
+(d_cosim), with a 20 MHz clock of 1 ns edges, the supply monitor at 1.0 V and the power-on reset at 0.8 V
+as bench comparators on VDD. READY rose 2.59 to 3.49 us after SUPPLY_OK over the 13 points, and the core
+current was within 0.96% of its final value whenever READY stood. The supply current with EN low is read
+2 us after EN_REQ falls, while the nodes still discharge, so it reads above the settled value.
 
 The UGF at each corner over temperature, under the VCM held at that corner, is below.
 
@@ -116,6 +154,28 @@ passives, at 1.08 and 1.32 V and -40, 27 and 105 C. Every binding row holds at e
 (doc/crossings.md). The tightest is the window at ss MOS with bcs passives, 105 C, 1.08 V, with 91.2 mV
 against 50 mV, and the UGF floor stays at ss MOS with wcs passives (27.12 MHz).
 
+## Model
+
+The real-number model `krill_bias_model` (Verilator) gives the core current as
+I_ref (T / 300.15 K)^n (R(27 C) / R(T))^2 (1 + s (VDD - 1.2 V)), with R(T) from the kit's rppd
+coefficients and the corner's sheet resistance, the outputs as its copies, and the client's gm as k / R(T).
+The bench `model` fits I_ref, n, s and k at the run's corner from 17 runs of the extracted blocks, and
+compares the model with the transistors at -40 to 95 C in 15 C steps, which the fit (-35, 27 and 100 C)
+never used. At tt the fit gives I_ref = 10.16 uA, n = 1.72, s = 0.0099 /V and k = 2.38, and the largest
+difference is 1.92% at 20 C. The model's UGF is 3.1% off the transistors', because the client's gm*R
+rises with R by design, and no row uses it. Its ALIVE is an idealisation that rises only at 1.08 V,
+whereas the transistors raise it at 0.1 to 0.5 V on a slow ramp.
+
+Four planted faults, in signoff/krill.toml and the blocks' own configurations, must each turn a passing
+check into a failing one.
+
+| fault | slip | caught by |
+|---|---|---|
+| model_resistor_type | the core's R drawn and netlisted in rhigh (tc1 = -2300e-6) at the same 8.81 kOhm | model, 5.20% |
+| ready_ignores_supply_ok | READY counts on ALIVE alone | logic_bench, 8 failures |
+| startup_injector_polarity | the injector's gate taken one inverter short of ALIVE, in schematic and drawing | startup_release |
+| layout_unit_drain | the second M2 unit's drain drawn on NBIAS | LVS |
+
 ## Layout
 
 The core, start-up and bank are drawn by `layout/draw.py` from the kit's PCells and pass the kit's DRC deck
@@ -136,25 +196,32 @@ krill_startup.toml and krill_bank.toml. The GDS is written to build/gds and is n
 
 ## How to run
 
-The project needs `signoff`, the sign-off command installed on these machines, with ngspice 45, xschem,
-KLayout's Python module in $PYTHON_EXE, and the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF
+The project needs `signoff`, the sign-off command installed on these machines, with ngspice 45 (with
+d_cosim), xschem, Icarus Verilog, Verilator, OpenROAD and Yosys with the OpenROAD flow scripts in
+$FLOW_HOME, KLayout's Python module in $PYTHON_EXE, and the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which holds every
 row not met and every part not built yet, with its reason.
 
     make            # netlist the schematics and run the whole circuit at typical
     make layout     # draw the three blocks into build/gds
     make test       # the measurements' own tests, then signoff run on every configuration in signoff/
+    make model      # the model's own Verilator bench
+    make logic      # the controller's bench around the model and its reset test
+    make flow       # the controller through the stock OpenROAD flow
     make pictures   # the layout PNGs in doc/
+    make schematics # the schematic PNGs in doc/ (needs rsvg-convert and Pillow)
+    make plots RUN=build  # the datasheet's plots and results table from a CI run (needs matplotlib)
     make drift      # the UGF drift run and doc/ugf_drift.png (needs matplotlib)
     make crossings  # ota_ac and startup_enable at the MOS and passive crossings, doc/crossings.md
 
-CI (`.ci/run`) installs what it uses, runs `make test` and prints `signoff/pending`. On a clean clone with
-an empty HOME it passed in 1176 s of wall time on 8 cores (it prints its own wall time), against an aim
-of 30 minutes. An earlier run of the same design took 1117 s and ended FAIL, because a pending row stayed
-after its goal was met. It was not timed on a 2-core machine.
+CI (`.ci/run`) installs what it uses, runs `make test` and prints `signoff/pending`. On a clean clone of
+commit 01b4725 with an empty HOME it passed in 1373 s of wall time on 8 cores (it prints its own wall
+time), against an aim of 30 minutes. The run before it, of commit 385610f, took 1287 s and ended FAIL,
+because the resistor-type fault's patch no longer applied to the rewired core schematic. CI was not
+timed on a 2-core machine.
 
 ## Open work
 
-The real-number model, the controller krill_ctrl and their benches, flow and planted faults are not built.
-They stand in `signoff/pending`, with the specification's own script for the LU.b and wide-metal rules,
-which the kit's DRC deck already holds.
+The specification's own script for the LU.b and wide-metal rules is not written, because the kit's DRC
+deck, which signoff runs on the drawn blocks, already holds both, and it stands in `signoff/pending`. The
+stretch rows ugf_top, ugf_mismatch_top and compliance are missed, as the results show.

@@ -79,12 +79,16 @@ The timings, states and the settled corner cases are in the Controller section o
 | start-up from EN | 0.30 to 1.10 us after the EN edge | tt, 1.08 and 1.32 V, -40 and 105 C | extracted | startup_enable, run A |
 | tail current | 40.1, 59.0 and 88.1 uA at -40, 27 and 105 C | tt, 1.08 V | extracted blocks | `make drift` (ota_ac) |
 | client UGF | 33.29 MHz | tt, 1.08 V, 27 C | extracted blocks, client OTA schematic | `make drift` (ota_ac) |
-| follower bandwidth | 49.9 MHz | tt | extracted blocks, client OTA schematic | bench top in CI |
-| ALIVE rise trip | 0.74 to 2.38 uA of sense current | all corners and points | extracted start-up | startup_release in CI |
-| ALIVE fall trip | 0.46 to 1.80 uA of sense current | all corners and points | extracted start-up | startup_release in CI |
+| follower bandwidth | 49.9 MHz, 10 mV step from the operating point | tt | extracted blocks, client OTA schematic | top in the CI run |
+| READY after SUPPLY_OK | 2.59 to 3.49 us, under krill_ctrl from rest | all corners and points | extracted blocks, RTL in Icarus | top in the CI run |
+| ALIVE rise trip | 0.74 to 2.38 uA of sense current | all corners and points | extracted start-up | startup_release in the CI run |
+| ALIVE fall trip | 0.46 to 1.80 uA of sense current | all corners and points | extracted start-up | startup_release in the CI run |
+| model's core current | within 1.92% of the transistors, -40 to 95 C | tt | model against extracted blocks | model in the CI run |
 
-Run A is the set of `signoff sim` runs listed under Plots, at commit 01f0853. The drift run is `make drift`
-and the CI run is the one behind the README's results (commit 943aecf).
+Run A is a set of `signoff sim` runs at commit 01f0853 (ota_ac, core_supply, startup_ramp at ramp_us=1,
+startup_enable, bank and bank_match, each at -j 2). The drift run is `make drift`, and the CI run is
+`.ci/run` on a clean clone of commit 01b4725. The schematics changed between 01f0853 and 01b4725 only in
+their drawing, with equal netlists.
 
 ## Results
 
@@ -98,44 +102,45 @@ the spec/values.csv of each configuration under build/signoff after a whole CI r
 
 <!-- results: written by doc/datasheet_plots.py -->
 
-Typed from the README's results table, which the CI run of commit 943aecf printed.
+Written by doc/datasheet_plots.py from spec/values.csv of each configuration's `signoff run signoff/NAME.toml` under build/signoff, commit 01b4725. Verdicts in report.json: krill: PASS, krill_core: PASS, krill_startup: PASS, krill_bank: PASS, krill_headroom: PASS.
 
 | row | limit | worst | where | netlist | run | status |
 |---|---|---|---|---|---|---|
-| ugf | at least 25 MHz | 27.13 MHz | ss_cold temp=-40 vdd=1.08 | extracted blocks, client OTA schematic | krill | met |
+| ugf | at least 25 MHz | 27.12 MHz | ss_cold temp=-40 vdd=1.08 | extracted blocks, client OTA schematic | krill | met |
 | ugf_top (stretch) | at most 40 MHz | 41.12 MHz | ff_hot temp=105 vdd=1.32 | extracted blocks, client OTA schematic | krill | missed |
 | phase_margin | at least 60 deg | 76.6 deg | ff_hot temp=-40 vdd=1.32 | extracted blocks, client OTA schematic | krill | met |
-| startup_ramp | at most 2 us | 1.48 us | ff_hot ramp_us=1 temp=105 vdd=1.08 | extracted | krill | met |
+| startup_ramp | at most 2 us | 1.477 us | ff_hot ramp_us=1 temp=105 vdd=1.08 | extracted | krill | met |
 | startup_enable | at most 2 us | 1.67 us | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
-| supply | at most 4 % | 0.42 % | ss_cold temp=-40 | extracted | krill | met |
-| mismatch | at most 1.5 % | 0.57 % | tt, mean of 30 samples | extracted | krill | met |
-| compliance (stretch) | at most 5 % | 5.84 % | ss_cold temp=-40 | extracted | krill | missed |
+| supply | at most 4 % | 0.4178 % | ss_cold temp=-40 | extracted | krill | met |
+| mismatch | at most 1.5 % | 0.5659 % | tt, mean of 30 samples | extracted | krill | met |
+| compliance (stretch) | at most 5 % | 5.837 % | ss_cold temp=-40 | extracted | krill | missed |
 | supply_current | at most 320 uA | 167.8 uA | tt | extracted blocks, client OTA schematic | krill | met |
 | function_typical | at least 25 MHz | 33.67 MHz | tt | extracted blocks, client OTA schematic | krill | met |
-| function | at least 25 MHz | 27.13 MHz | ss_cold temp=-40 vdd=1.08 | extracted blocks, client OTA schematic | krill | met |
-| model | at most 3 % | | | | krill | pending: the real-number SystemVerilog model and its bench are not built yet |
-| logic_bench | at most 0 | | | | krill | pending: krill_ctrl is not built yet |
-| logic_reset | at most 0 | | | | krill | pending: krill_ctrl is not built yet |
-| logic_setup_slack | at least 0 ns | | | | krill | pending: krill_ctrl and its flow script are not built yet |
-| logic_hold_slack | at least 0 ns | | | | krill | pending: krill_ctrl and its flow script are not built yet |
-| logic_route | at most 0 | | | | krill | pending: krill_ctrl and its flow script are not built yet |
+| function | at least 25 MHz | 27.12 MHz | ss_cold temp=-40 vdd=1.08 | extracted blocks, client OTA schematic | krill | met |
+| model | at most 3 % | 1.921 % | tt | model against extracted blocks | krill | met |
+| logic_bench | at most 0 | 0  | tt | RTL around the model | krill | met |
+| logic_reset | at most 0 | 0  | tt | RTL around the model | krill | met |
+| logic_setup_slack | at least 0 ns | 38.66 ns | tt | routed controller | krill | met |
+| logic_hold_slack | at least 0 ns | 0.0956 ns | tt | routed controller | krill | met |
+| logic_route | at most 0 | 0  | tt | routed controller | krill | met |
 | ota_window | at least 50 mV | 130.4 mV | ss_cold temp=105 vdd=1.08 | extracted blocks, client OTA schematic | krill | met |
-| brownout | at most 2 us | 1.45 us | ff_hot vdip=0 temp=105 | extracted | krill | met |
-| bank_error | at most 3 % | 1.99 % | tt | extracted | krill | met |
-| power_down | at least 0, at most 1 uA | 0.68 uA | ff_hot temp=105 vdd=1.32 | extracted blocks, client OTA schematic | krill | met |
+| brownout | at most 2 us | 1.449 us | ff_hot temp=105 vdip=0 | extracted | krill | met |
+| bank_error | at most 3 % | 1.986 % | tt | extracted | krill | met |
+| ready_settled | at most 2 % | 0.9558 % | ss_cold temp=-40 vdd=1.32 | extracted blocks, client OTA schematic | krill | met |
+| power_down | at least 0, at most 1 uA | 0.6808 uA | ff_hot temp=105 vdd=1.32 | extracted blocks, client OTA schematic | krill | met |
 | loop_ugf (stretch) | at least 25 MHz | 25.37 MHz | ss_cold temp=-40 vdd=1.08 | extracted blocks, client OTA schematic | krill | met |
 | loop_ugf_top (stretch) | at most 40 MHz | 37.56 MHz | ff_hot temp=105 vdd=1.32 | extracted blocks, client OTA schematic | krill | met |
-| ugf_mismatch | at least 25 MHz | 26.34 MHz | ss_cold temp=-40, mean - 3 sigma of 10 | extracted blocks, client OTA schematic | krill | met |
-| ugf_mismatch_top (stretch) | at most 40 MHz | 41.44 MHz | ff_hot temp=105, mean + 3 sigma of 10 | extracted blocks, client OTA schematic | krill | missed |
+| ugf_mismatch | at least 25 MHz | 26.34 MHz | ss_cold temp=-40, 3sigma of 10 samples | extracted blocks, client OTA schematic | krill | met |
+| ugf_mismatch_top (stretch) | at most 40 MHz | 41.44 MHz | ff_hot temp=105, 3sigma of 10 samples | extracted blocks, client OTA schematic | krill | missed |
 | ugf_spread (goal) | at most 1.6 | 1.516 | spec.ugf_top / spec.ugf | | krill | met |
 | loop_ugf_spread (goal) | at most 1.6 | 1.48 | spec.loop_ugf_top / spec.loop_ugf | | krill | met |
 | ugf_spread_mismatch (goal) | at most 1.6 | 1.573 | spec.ugf_mismatch_top / spec.ugf_mismatch | | krill | met |
-| core_supply | at most 4 % | 0.43 % | ss_cold temp=-40 | extracted | krill_core | met |
-| startup_release | at least 0, at most 20 nA | 1.29 nA | ff_hot temp=105 vdd=1.32 | extracted | krill_startup | met |
-| alive_trip | at least 0, at most 3 uA | 2.38 uA | ff_hot temp=-40 vdd=1.32 | extracted | krill_startup | met |
-| alive_trip_fall | at least 0.3 uA | 0.46 uA | ss_cold temp=105 vdd=1.08 | extracted | krill_startup | met |
-| bank_mismatch | at most 1.5 % | 0.52 % | tt, mean of 30 samples | extracted | krill_bank | met |
-| core_headroom | at least 50 mV | 68.4 mV | ss_cold temp=-40 | schematic | krill_headroom | met |
+| core_supply | at most 4 % | 0.4284 % | ss_cold temp=-40 | extracted | krill_core | met |
+| startup_release | at least 0, at most 20 nA | 1.288 nA | ff_hot temp=105 vdd=1.32 | extracted | krill_startup | met |
+| alive_trip | at least 0, at most 3 uA | 2.384 uA | ff_hot temp=-40 vdd=1.32 | extracted | krill_startup | met |
+| alive_trip_fall | at least 0.3 uA | 0.4613 uA | ss_cold temp=105 vdd=1.08 | extracted | krill_startup | met |
+| bank_mismatch | at most 1.5 % | 0.524 % | tt, mean of 30 samples | extracted | krill_bank | met |
+| core_headroom | at least 50 mV | 68.36 mV | ss_cold temp=-40 | schematic | krill_headroom | met |
 
 <!-- end of results -->
 
@@ -143,16 +148,9 @@ Typed from the README's results table, which the CI run of commit 943aecf printe
 
 The plots are drawn by `make plots RUN=build` (doc/datasheet_plots.py) from the run folders that a
 `signoff run` of each configuration leaves under build/signoff. Each plot names the command and the commit
-of its run at its foot, and `COMMIT=` names the run's commit when the checkout has moved on. The plots
-committed here come from these `signoff sim` runs (run A), at commit 01f0853, laid out as build/signoff
-would hold them.
-
-| plot | command |
-|---|---|
-| UGF over temperature | `signoff sim signoff/krill.toml ota_ac --corner tt,ss_cold,ff_hot --samples 0 -j 2` |
-| core current over supply | `signoff sim signoff/krill_core.toml core_supply --corner tt,ss_cold,ff_hot -j 2` |
-| start-up | `signoff sim signoff/krill.toml startup_ramp --corner tt --at ramp_us=1 -j 2` and `signoff sim signoff/krill.toml startup_enable --corner tt -j 2` |
-| bank mismatch | `signoff sim signoff/krill.toml bank --corner tt -j 2` and `signoff sim signoff/krill_bank.toml bank_match --corner tt -j 2` |
+of its run at its foot, and `COMMIT=` names the run's commit when the checkout has moved on. The plots and
+the results table committed here come from the CI run of commit 01b4725 (`make plots
+RUN=<clone>/build COMMIT=01b4725`).
 
 The benches startup_ramp, startup_enable and core_supply write the waveforms for these plots into their
 run folders (startup_wave.txt and core_supply_wave.txt, 200 points each). The UGF and bank plots read

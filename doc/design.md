@@ -208,7 +208,7 @@ Verilator build then runs with the fitted parameters, and temp_error_pct is the 
 core current from the transistors' at -40 to 95 C in 15 C steps, none of which the fit used. The fit and
 the comparison (`bench/model_fit.py`) have their own tests (`tests/cases/model_fit_test.py`).
 
-| figure (tt, `signoff sim signoff/krill.toml model --corner tt`) | value |
+| figure (tt, bench model in the CI run of commit 01b4725) | value |
 |---|---|
 | I_ref | 10.162 uA |
 | n | 1.722 |
@@ -222,7 +222,8 @@ The transistors' local temperature exponent rises from about 1.5 cold to about 1
 reads high in the middle of the range and low at its ends. The client's gm*R rises with R by design, so the
 transistors' UGF rises 3% from -40 to 95 C while the model's falls 2.3%. A model used for UGF records
 would need a gm law flatter in temperature. With the planted fault (the core's R drawn in rhigh, tc1 =
--2300e-6, at the same 8.81 kOhm) the fit takes n = 2.93 and temp_error_pct reads 5.20%.
+-2300e-6, at the same 8.81 kOhm) temp_error_pct reads 5.20% in the CI run's fault check, and a
+`signoff sim` of the patched copy shows the fit taking n = 2.93.
 
 ## Controller
 
