@@ -270,3 +270,11 @@ its own with its own time scale. core_supply ends in its `dc` plot, so it select
 - The model raised ALIVE only at 1.08 V, after SUPPLY_OK at 1.0 V, so no case reached a state where ALIVE
   stands and SUPPLY_OK does not, and a READY that ignored SUPPLY_OK passed. The bench now also runs a copy
   of the model whose ALIVE comes at 0.5 V, as the transistors' does on a slow ramp.
+
+## Fault patch after the schematics were rewired
+
+The resistor-type fault's patch was written against the core schematic as it stood with labels. Once the
+schematics were redrawn with wires, its schematic hunk no longer applied, and the CI run of commit 385610f
+ended FAIL with the fault check in error. The patch was made again on the wired schematic (the rhigh
+symbol has the rppd symbol's pin positions, so the wires still meet), LVS of the patched core matched, and
+the next CI run caught the fault at 5.20%.
