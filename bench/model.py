@@ -11,7 +11,7 @@ import model_fit as fit  # noqa: E402
 FIT_TEMPS = (-35.0, 27.0, 100.0)
 GRID_TEMPS = tuple(-40.0 + 15.0 * step for step in range(10))
 SUPPLY_POINTS = (1.08, 1.14, 1.2, 1.26, 1.32)
-VCM = 0.76                      # V, the client's held common mode (README, drift run)
+VCM = 0.76                      # V, the client's held common mode in the drift run
 PARALLEL = 2
 
 DECK = """Krill-Bias model fit: core current and client gm and UGF at {temp} C, {vdd} V
@@ -145,8 +145,8 @@ def main():
     work = environment["SIGNOFF_DIR"]
     vdd = float(environment["SIGNOFF_VDD"])
     temp = float(environment["SIGNOFF_TEMP"])
-    rsh = fit.RSH_CORNER[environment.get("SIGNOFF_RES", "typ")]
-    cap_scale = fit.CAP_CORNER[environment.get("SIGNOFF_CAP", "typ")]
+    rsh = fit.RSH_CORNER[environment["SIGNOFF_RES"]]
+    cap_scale = fit.CAP_CORNER[environment["SIGNOFF_CAP"]]
 
     # TRANSISTOR RUNS
     temp_points = [(t, vdd) for t in FIT_TEMPS + GRID_TEMPS]

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Two ngspice runs, because Icarus runs once in a session and the held common mode needs DC sweeps
-# before the transient: first the window, operating point and open-loop gain with EN held high, then
+# before the transient: first the window, operating point, step and open-loop gain with EN held high, then
 # the transient from rest under krill_ctrl at that common mode.
 set -euo pipefail
 root=$(pwd)
@@ -13,6 +13,14 @@ fail() {
 
 figure() {
     sed -n "s/^$1 *= *\([-+0-9.eE]*\)$/\1/p" "$2" | tail -1
+}
+
+# run NAME WHAT: runs NAME.sp into NAME.log, which must end cleanly and hold no ngspice error.
+run() {
+    ngspice -b "$1.sp" > "$1.log" 2>&1 || fail "$2 failed ($1.log)"
+    if grep -q '^Error' "$1.log"; then
+        fail "ngspice errors in $2 ($1.log)"
+    fi
 }
 
 deck() {
@@ -28,8 +36,7 @@ deck() {
     echo ".include $root/bench/top_window.inc"
     echo ".end"
 } > window.sp
-ngspice -b window.sp > window.log 2>&1 || fail "the window run failed (window.log)"
-grep -q '^Error' window.log && fail "ngspice errors in the window run (window.log)"
+run window "the window run"
 held_vcm=$(figure held_vcm window.log)
 idd_op=$(figure idd_op_ua window.log)
 [ -n "$held_vcm" ] && [ -n "$idd_op" ] || fail "no held common mode or operating point (window.log)"
@@ -46,8 +53,7 @@ iverilog -g2012 -o krill_ctrl.vvp "$root/bench/krill_ctrl_cosim.sv" "$root/rtl/k
     echo ".include $root/bench/top_cosim.inc"
     echo ".end"
 } > cosim.sp
-ngspice -b cosim.sp > cosim.log 2>&1 || fail "the run under the controller failed (cosim.log)"
-grep -q '^Error' cosim.log && fail "ngspice errors in the run under the controller (cosim.log)"
+run cosim "the run under the controller"
 
 # FIGURES
 for name in cm_margin_mv client_bw_mhz client_ugf_mhz client_ugf_pm_deg; do

@@ -45,9 +45,9 @@ lout out inn 1n
 set num_threads=1
 
 * FROM REST UNDER THE CONTROLLER
-* READY comes about 5 us after the supply at the slowest corner. EN_REQ falls at 12 us, and the
-* supply current with EN low is read 2 us later, while the core's nodes still discharge, so it reads
-* above the settled current (30 nA against 10 nA at tt, -40 C, 1.08 V, 10 us later). The core current is read as V(SRC) over R at tt
+* READY comes before 5 us at every corner. EN_REQ falls at 12 us, and the supply current with EN low
+* is read 2 us later, while the core's nodes still discharge, so it reads above the settled current
+* (30 nA against 10 nA 10 us later, in a run of the schematic at tt, -40 C, 1.08 V). The core current is read as V(SRC) over R at tt
 * (8.81 kOhm); only its ratio to the final value is used.
 save vsup#branch v(vdd) v(ready) v(fault) v(xbias.xcore.src)
 let tstop = t_off_c + 3.5u

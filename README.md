@@ -161,7 +161,7 @@ I_ref (T / 300.15 K)^n (R(27 C) / R(T))^2 (1 + s (VDD - 1.2 V)), with R(T) from 
 coefficients and the corner's sheet resistance, the outputs as its copies, and the client's gm as k / R(T).
 The bench `model` fits I_ref, n, s and k at the run's corner from 17 runs of the extracted blocks, and
 compares the model with the transistors at -40 to 95 C in 15 C steps, which the fit (-35, 27 and 100 C)
-never used. At tt the fit gives I_ref = 10.16 uA, n = 1.72, s = 0.0099 /V and k = 2.38, and the largest
+never used. In the CI run of commit 01b4725 the fit at tt gives I_ref = 10.16 uA, n = 1.72, s = 0.0099 /V and k = 2.38, and the largest
 difference is 1.92% at 20 C. The model's UGF is 3.1% off the transistors', because the client's gm*R
 rises with R by design, and no row uses it. Its ALIVE is an idealisation that rises only at 1.08 V,
 whereas the transistors raise it at 0.1 to 0.5 V on a slow ramp.

@@ -243,7 +243,8 @@ With the 10 mV step inside the run from rest, the transient needed its 0.5 ns st
 took about six minutes a point on the extracted blocks. The step now starts from the operating point in the
 first session (1.2 us at 0.5 ns), and the run from rest takes 15.5 us at a 5 ns limit, so a point takes
 about a minute. The supply current with EN low is read 2 us after EN falls, while nodes still discharge,
-so it reads above the settled value (30 nA against 10 nA at tt, -40 C, 1.08 V).
+so it reads above the settled value (30 nA against 10 nA at tt, -40 C, 1.08 V, in a scratch run of the
+schematic with the transient 10 us longer).
 
 ## Schematic wires joined the wrong nets
 
