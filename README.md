@@ -216,8 +216,9 @@ row not met and every part not built yet, with its reason.
 
 CI (`.ci/run`) installs what it uses, runs `make test` and prints `signoff/pending`. On a clean clone of
 commit 01b4725 with an empty HOME it passed in 1373 s of wall time on 8 cores (it prints its own wall
-time), against an aim of 30 minutes. The run of commit e699fdd, which changed only documents, passed in
-1337 s with the same figures. The controller's flow took 116 s of it. The run before it, of commit 385610f, took 1287 s and ended FAIL,
+time), against an aim of 30 minutes. The runs of commits e699fdd (documents) and ad73b96 (the top bench's
+script tidied, comments) passed in 1337 s and 1229 s with the same figures. The controller's flow took
+116 s of the former. The run before it, of commit 385610f, took 1287 s and ended FAIL,
 because the resistor-type fault's patch no longer applied to the rewired core schematic. CI was not
 timed on a 2-core machine.
 
