@@ -18,13 +18,13 @@ give a low VSG for the M2 branch's headroom
 on a 320 um2 gate, since the bank's copies
 load PBIAS and set the settling; wide
 fingers raise the PMOS threshold} 290 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -440 0 1 {name=MPC1 l=1u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -440 0 1 {name=MPC1 l=1u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -440 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 620 -440 0 1 {name=l3 lab=VCP}
 T {cascode on MP1, holds its VSD against the
-supply; 32 fingers of 2u/1u keep it in weak
-inversion, for the lowest VSG under VCP and
-the least VDSAT over NBIAS} 290 -500 0 0 0.2 0.2 {}
+supply; 32 fingers of 4u/1u keep it in weak
+inversion, and the low VSG under VCP leaves MP1
+its VSD at -40 C with the wider MPD} 290 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 1 {name=M1 l=7u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 580 -170 580 -150 {}
 C {lab_pin.sym} 580 -150 0 0 {name=l4 lab=VSS}
@@ -48,14 +48,14 @@ N 620 -600 680 -600 {}
 N 720 -570 720 -540 {}
 N 720 -540 650 -540 {}
 N 650 -540 650 -600 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -390 0 0 {name=MC2 l=1u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -390 0 0 {name=MC2 l=1u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -390 0 1 {name=l8 lab=VSS}
 C {lab_pin.sym} 680 -390 0 0 {name=l9 lab=VCN}
 T {cascode on M2, weak inversion for the least VDSAT
 and VGS; 10 um fingers keep every N+ area within
-15 um of a substrate tie, and sixteen of them hold
-the VGS that 20 um fingers had, which keeps M2
-saturated at ss, -40 C} 780 -470 0 0 0.2 0.2 {}
+15 um of a substrate tie, and 40 of them lower VGS
+so that D2 keeps M2 saturated at -40 C with the
+flatter VCN of MNB} 780 -470 0 0 0.2 0.2 {}
 N 720 -540 720 -420 {}
 C {lab_pin.sym} 720 -480 0 1 {name=l10 lab=PBIAS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=M2A l=7u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -122,13 +122,14 @@ T {two fingers of the mirror unit, I/8 for the
 VCN diode; no cascode, because VCN only sets
 MC2's gate and a 2% move of I/8 shifts D2 by
 about 1 mV} 1850 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -200 0 0 {name=MNB l=3.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -200 0 0 {name=MNB l=2.5u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 -200 0 1 {name=l23 lab=VSS}
 N 1770 -170 1770 -150 {}
 C {lab_pin.sym} 1770 -150 0 1 {name=l24 lab=SRC}
-T {VCN diode on SRC, so VCN tracks I R; its
-inversion level makes VDS(M2) follow VDSAT(M2)
-from -40 to 105 C} 1810 -140 0 0 0.2 0.2 {}
+T {VCN diode on SRC, so VCN tracks I R; held
+near moderate inversion so that its VGS rises
+less when hot and MC2 keeps its VDS at ss, low
+R, 1.08 V, 105 C} 1810 -140 0 0 0.2 0.2 {}
 N 1770 -570 1770 -230 {}
 C {lab_pin.sym} 1770 -480 0 1 {name=l25 lab=VCN}
 N 1770 -300 1710 -300 {}
@@ -145,14 +146,14 @@ N 2110 -330 2130 -330 {}
 C {lab_pin.sym} 2170 -380 0 1 {name=l27 lab=NBIAS}
 N 2170 -300 2170 -260 {}
 N 2170 -260 1770 -260 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2550 -600 0 0 {name=MPD l=0.25u w=0.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 -600 0 0 {name=MPD l=0.25u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2570 -630 2570 -650 {}
 C {lab_pin.sym} 2570 -650 0 1 {name=l28 lab=VDD}
 N 2570 -600 2570 -630 {}
 T {VCP diode: its VSG sets VSD(MP1) + VSG(MPC1);
-the short channel keeps that VSG between 0.55
-and 0.68 V over the corners and -40 to 105 C,
-so MP1 and MNP both stay saturated at 1.08 V} 2650 -690 0 0 0.2 0.2 {}
+0.7 um wide so that VCP stays above MNP's VDSAT
+at ss, low R, 105 C, and short so that MP1 keeps
+its VSD at -40 C} 2650 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2550 -200 0 0 {name=MNP l=5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2570 -170 2570 -150 {}
 C {lab_pin.sym} 2570 -150 0 1 {name=l29 lab=VSS}
