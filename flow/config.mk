@@ -12,7 +12,8 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.1
+# Hold is repaired to 0.3 ns, so that the routed controller keeps at least 0.2 ns at the fast corner.
+export HOLD_SLACK_MARGIN = 0.3
 
 # FLOORPLAN
 # The power straps need a core far larger than the cells.
