@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist layout pictures schematics plots drift symbols model test test-measure signoff crossings logic flow clean
+.PHONY: all netlist layout pictures schematics plots drift symbols model test test-measure signoff crossings mismatch logic flow clean
 
 all: netlist
 	signoff sim signoff/krill.toml top --corner tt -j $(JOBS)
@@ -81,16 +81,37 @@ signoff: netlist layout
 		signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
-# Crossings of the MOS and passive corners, outside CI. Failed runs are kept in the table.
+# Crossings of the MOS and passive corners, outside CI. Failed runs are kept in the table. The headroom
+# bench reads device operating points, so it runs on the schematics of krill_headroom.
 CROSSINGS := ss_wcs,ss_bcs,ff_wcs,ff_bcs,sf_wcs,sf_bcs,fs_wcs,fs_bcs
 CROSSING_RUN := signoff sim bench/crossings/krill_crossings.toml ota_ac startup_enable --corner $(CROSSINGS) \
 	--samples 0 --at vdd=1.08,1.32 --at temp=-40,27,105 -j $(JOBS) --out build/crossings
+HEADROOM_CROSSING_RUN := signoff sim bench/crossings/krill_headroom_crossings.toml headroom --corner $(CROSSINGS) \
+	--samples 0 --at temp=-40,27,105 -j $(JOBS) --out build/crossings_headroom
+CROSSING_NETLISTS := ota_ac and startup_enable ran on the extracted core, start-up, bank and client OTA, and \
+	headroom on their schematics.
 
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build
 	$(CROSSING_RUN) > build/crossings.log 2>&1 || true
-	python3 bench/crossings/table.py build/crossings.log --command "$(CROSSING_RUN)" \
-		--corners $(CROSSINGS) --benches ota_ac,startup_enable --runs 48 > doc/crossings.md
+	$(HEADROOM_CROSSING_RUN) > build/crossings_headroom.log 2>&1 || true
+	python3 bench/crossings/table.py build/crossings.log build/crossings_headroom.log \
+		--command "$(CROSSING_RUN)" --command "$(HEADROOM_CROSSING_RUN)" --netlists "$(CROSSING_NETLISTS)" \
+		--corners $(CROSSINGS) --benches ota_ac,startup_enable,headroom --runs 48,48,24 > doc/crossings.md
+
+# The client UGF under mismatch at both ends of the spread, 30 fixed-seed samples each, outside CI.
+# signoff's own tables of the two runs are kept in doc/mismatch.md, failures too.
+MISMATCH_LOW := signoff sim signoff/krill.toml ota_ac --corner ss_cold --at temp=-40 --samples 30 -j $(JOBS) \
+	--out build/mismatch_low
+MISMATCH_HIGH := signoff sim signoff/krill.toml ota_ac --corner ff_hot --at temp=105 --samples 30 -j $(JOBS) \
+	--out build/mismatch_high
+
+mismatch: netlist layout
+	@mkdir -p build
+	$(MISMATCH_LOW) > build/mismatch_low.log 2>&1 || true
+	$(MISMATCH_HIGH) > build/mismatch_high.log 2>&1 || true
+	python3 bench/mismatch_record.py --run "$(MISMATCH_LOW)" build/mismatch_low \
+		--run "$(MISMATCH_HIGH)" build/mismatch_high > doc/mismatch.md
 
 # The controller's bench around the model with its reset test, and its place and route, in build/.
 logic:

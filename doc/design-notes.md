@@ -279,3 +279,26 @@ schematics were redrawn with wires, its schematic hunk no longer applied, and th
 ended FAIL with the fault check in error. The patch was made again on the wired schematic (the rhigh
 symbol has the rppd symbol's pin positions, so the wires still meet), LVS of the patched core matched, and
 the next CI run caught the fault at 5.20%.
+
+## Core headroom at the ss MOS and bcs passives crossing
+
+At ss MOS with R and C at bcs, 1.08 V, 105 C the core held only 36.0 mV on MC2 and 46.5 mV on MNP, where
+the locked corners held at least 68 mV. Low R raises the current by about 23%, and with it every overdrive.
+Two branches ran out.
+
+- MC2 sits between PBIAS and D2, and D2 follows VCN. MNB (0.6u/3.5u at I/8) was deep in strong inversion,
+  so its VGS rose 106 mV from -40 to 105 C while MC2's VGS in weak inversion fell 62 mV. M2 then held
+  153 mV of margin when hot and MC2 too little. MNB went to 0.7u/2.5u, nearer moderate inversion, so VCN
+  rises less when hot. That alone lowered VCN at -40 C too, so MC2 went to 400u/1u (forty 10 um fingers),
+  whose lower VGS gives D2 back to M2 when cold.
+- MNP's drain VCP sits one VSG of MPD below VDD, and MPD's VSG rose with the current. MPD went from
+  0.55u to 0.7u wide. MP1's VSD is VSG(MPD) - VSG(MPC1), so MPC1 went from 64u to 128u (32 fingers of
+  4u/1u) to keep MP1's margin at -40 C.
+
+The core current and the branch ratio are unchanged, because MPB still feeds I/8 into SRC. MPB was tried
+at I/4 and 3/8 as well, but its current flows through R and moved the core current. The sizes came from
+sweeps of a scratch copy of the headroom bench that prints every device's margin, at ss_cold, ss_bcs and
+ff_wcs, -40 and 105 C. A first pass with MC2 in 20 um fingers read 66 mV everywhere and lost 15 mV on M2
+once the fingers went to 10 um, the finger-width effect of the earlier note. After the mend the headroom
+configuration, with ss_bcs and ff_wcs as corners of its own, reads at least 62.6 mV (M2 at ff_wcs,
+-40 C) and 68 mV on MC2 at ss_bcs, 105 C (`signoff run signoff/krill_headroom.toml`).
