@@ -302,3 +302,32 @@ ff_wcs, -40 and 105 C. A first pass with MC2 in 20 um fingers read 66 mV everywh
 once the fingers went to 10 um, the finger-width effect of the earlier note. After the mend the headroom
 configuration, with ss_bcs and ff_wcs as corners of its own, reads at least 62.6 mV (M2 at ff_wcs,
 -40 C) and 68 mV on MC2 at ss_bcs, 105 C (`signoff run signoff/krill_headroom.toml`).
+
+## UGF spread under mismatch on 30 samples
+
+With the mended core, 30 fixed-seed samples read mean - 3 sigma 26.08 MHz at ss_cold, -40 C and mean + 3
+sigma 41.52 MHz at ff_hot, 105 C, a spread of 1.592 against the goal's 1.6 (signoff sim of ota_ac with
+`--samples 30` at each end, the core, start-up and bank extracted, the client a schematic). UGF sigma is
+1.17% at the slow end and 0.55% at the fast end. A sensitivity run found where the slow end's sigma comes
+from. It ran the schematics at ss_cold, -40 C with 10 samples each, where every device's mismatch was
+switched off (the kit's mm_ok = 0) except in one group:
+
+| group | devices | UGF sigma (MHz) |
+|---|---|---|
+| core pair | M1, M2A to M2D | 0.215 |
+| core mirror | MP1, MP2 | 0.122 |
+| bank reference, lower halves | MRAB, MRBB | 0.103 |
+| core R | R1 to R4 | 0.077 |
+| bank feeder | MF | 0.076 |
+| other core devices | cascodes, bias branches, switches | 0.058 |
+| bank tail | MT0 to MT5 | 0.053 |
+| client load | M3, M4 | 0.050 |
+| client cap and pair | C1, M1, M2 | 0.010 |
+
+The groups add up to 0.313 MHz, so the core pair carries half the variance. Its units were enlarged in a
+scratch copy at a constant W/L, and start-up from the enable edge at ss_cold, -40 C, 1.08 V (schematic,
+1.54 us today) grew with the gate area on NBIAS. Twice the area read 2.03 us and four times 2.70 us, both
+past the 2 us row, because the start-up overshoots 20% once NBIAS is that heavy. 1.44 times the area read
+1.78 us, which leaves about 0.1 us on the extracted core (1.67 us today) for a 6% cut in the slow end's
+sigma. The mirror and the bank's feeder load PBIAS in the same way. The core pair therefore keeps its
+size, the goal holds at 1.592, and a larger pair waits for a start-up that settles without overshoot.
