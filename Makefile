@@ -21,12 +21,25 @@ build/netlist/%.spice: xschem/%.sch xschemrc
 	@if grep -qi "error\|not found" build/netlist/$*.log; then cat build/netlist/$*.log; exit 1; fi
 	@grep -q '^\*\*\.subckt $* ' $@ || (echo "$@: no subcircuit $*"; exit 1)
 
-# The drawn blocks are written from the kit's PCells into build/gds, never committed.
+# The drawn blocks are written from the kit's PCells into build/gds, never committed. The macro is
+# built from their GDS, and Magic writes its LEF abstract. Magic exits 0 on most errors, so the LEF
+# itself is checked.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
 layout:
 	$(PYTHON_EXE) layout/draw.py --out build/gds
+	$(PYTHON_EXE) layout/macro.py --out build/gds
+	@mkdir -p build/lef
+	@rm -f build/lef/krill_bias.lef
+	LEF_CELL=krill_bias LEF_GDS=build/gds/krill_bias.gds LEF_OUT=build/lef/krill_bias.lef \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/krill_bias.log 2>&1 \
+		|| (cat build/lef/krill_bias.log; exit 1)
+	@grep -q '^END krill_bias' build/lef/krill_bias.lef 2>/dev/null \
+		|| (cat build/lef/krill_bias.log; echo "build/lef/krill_bias.lef: Magic wrote no LEF"; exit 1)
 
 pictures: layout
 	$(PYTHON_EXE) layout/draw.py --out build/gds --png doc
+	$(PYTHON_EXE) layout/macro.py --out build/gds --png doc
 
 # Schematic PNGs in doc/, outside CI. xschem prints SVG without a display; rsvg-convert (Debian's
 # librsvg2-bin) renders it and Pillow trims it.

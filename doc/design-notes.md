@@ -279,3 +279,16 @@ schematics were redrawn with wires, its schematic hunk no longer applied, and th
 ended FAIL with the fault check in error. The patch was made again on the wired schematic (the rhigh
 symbol has the rppd symbol's pin positions, so the wires still meet), LVS of the patched core matched, and
 the next CI run caught the fault at 5.20%.
+
+## Macro: buried layers across the tier
+
+The first macro placed the bank 1.0 um above the core. Both blocks' VDD taps carry nBuLay to their outer
+edge, and the kit's deck flagged NBL.b (1.5 um between nBuLay shapes of one net) along the whole tier.
+The gap is now 1.6 um, and the core's and bank's VDD rails are joined across it in Metal1.
+
+## Macro: LEF pins from Magic
+
+Magic gives a GDS text the box of the tile under it, and its tiles are horizontal strips. In a scratch
+test a pin fed from the side on its own layer came out as the strip through the feed, and a pin with a
+via inside came out as the via's square. Every macro pin is therefore a rectangle of its own at a north
+or south edge, fed from inside by a narrower column, and the LEF pins match the drawn rectangles.
