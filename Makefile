@@ -22,8 +22,8 @@ build/netlist/%.spice: xschem/%.sch xschemrc
 	@grep -q '^\*\*\.subckt $* ' $@ || (echo "$@: no subcircuit $*"; exit 1)
 
 # The drawn blocks are written from the kit's PCells into build/gds, never committed. The macro is
-# built from their GDS, and Magic writes its LEF abstract. Magic exits 0 on most errors, so the LEF
-# itself is checked.
+# built from their GDS, and Magic writes its LEF abstract. Magic exits 0 on most errors, and on a GDS
+# it cannot read it still writes an empty macro, so its log and the LEF's pins are checked.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
@@ -34,8 +34,9 @@ layout:
 	LEF_CELL=krill_bias LEF_GDS=build/gds/krill_bias.gds LEF_OUT=build/lef/krill_bias.lef \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/krill_bias.log 2>&1 \
 		|| (cat build/lef/krill_bias.log; exit 1)
-	@grep -q '^END krill_bias' build/lef/krill_bias.lef 2>/dev/null \
-		|| (cat build/lef/krill_bias.log; echo "build/lef/krill_bias.lef: Magic wrote no LEF"; exit 1)
+	@! grep -i "error\|cannot\|couldn't" build/lef/krill_bias.log
+	@grep -q '^  PIN ' build/lef/krill_bias.lef 2>/dev/null \
+		|| (cat build/lef/krill_bias.log; echo "build/lef/krill_bias.lef: Magic wrote no LEF pins"; exit 1)
 
 pictures: layout
 	$(PYTHON_EXE) layout/draw.py --out build/gds --png doc

@@ -292,3 +292,6 @@ Magic gives a GDS text the box of the tile under it, and its tiles are horizonta
 test a pin fed from the side on its own layer came out as the strip through the feed, and a pin with a
 via inside came out as the via's square. Every macro pin is therefore a rectangle of its own at a north
 or south edge, fed from inside by a narrower column, and the LEF pins match the drawn rectangles.
+
+Magic also exits 0 when it cannot read the GDS, and still writes a LEF with an empty macro of that name,
+so `make layout` fails on an error in Magic's log or on a LEF without pins.
