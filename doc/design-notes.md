@@ -331,3 +331,19 @@ past the 2 us row, because the start-up overshoots 20% once NBIAS is that heavy.
 1.78 us, which leaves about 0.1 us on the extracted core (1.67 us today) for a 6% cut in the slow end's
 sigma. The mirror and the bank's feeder load PBIAS in the same way. The core pair therefore keeps its
 size, the goal holds at 1.592, and a larger pair waits for a start-up that settles without overshoot.
+
+## Macro: buried layers across the tier
+
+The first macro placed the bank 1.0 um above the core. Both blocks' VDD taps carry nBuLay to their outer
+edge, and the kit's deck flagged NBL.b (1.5 um between nBuLay shapes of one net) along the whole tier.
+The gap is now 1.6 um, and the core's and bank's VDD rails are joined across it in Metal1.
+
+## Macro: LEF pins from Magic
+
+Magic gives a GDS text the box of the tile under it, and its tiles are horizontal strips. In a scratch
+test a pin fed from the side on its own layer came out as the strip through the feed, and a pin with a
+via inside came out as the via's square. Every macro pin is therefore a rectangle of its own at a north
+or south edge, fed from inside by a narrower column, and the LEF pins match the drawn rectangles.
+
+Magic also exits 0 when it cannot read the GDS, and still writes a LEF with an empty macro of that name,
+so `make layout` fails on an error in Magic's log or on a LEF without pins.
