@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist layout pictures schematics plots drift symbols model test test-measure signoff crossings logic flow clean
+.PHONY: all netlist layout pictures schematics plots drift symbols model model-params test test-measure signoff crossings logic flow clean
 
 all: netlist
 	signoff sim signoff/krill.toml top --corner tt -j $(JOBS)
@@ -55,20 +55,37 @@ symbols:
 	for cell in $(CELLS); do rm -f xschem/$$cell.sym; xschem -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
 		--command 'xschem make_symbol; exit' xschem/$$cell.sch; done
 
-# Real-number model and its own bench, in Verilator.
+# Real-number model and its own bench, in Verilator, at each corner that has a fitted set.
 MODEL_SOURCES := model/krill_bias.sv model/krill_bias_tb.sv
-VERILATOR_FLAGS := --binary --timing --timescale 1ns/1ps -j 2 --top-module krill_bias_tb
+MODEL_CORNERS := tt,ss_cold,ff_hot
+comma := ,
+VERILATOR_FLAGS := --binary --timing --timescale 1ns/1ps -j 2 -Imodel --top-module krill_bias_tb
 
 MODEL_DIR ?= build/model
 
-$(MODEL_DIR)/krill_bias_tb: $(MODEL_SOURCES)
+$(MODEL_DIR)/krill_bias_tb: $(MODEL_SOURCES) model/krill_bias_params.svh
 	@mkdir -p $(MODEL_DIR)
 	verilator $(VERILATOR_FLAGS) --Mdir $(MODEL_DIR) -o krill_bias_tb $(MODEL_SOURCES) > $(MODEL_DIR)/build.log 2>&1 \
 		|| (cat $(MODEL_DIR)/build.log; exit 1)
 
 model: $(MODEL_DIR)/krill_bias_tb
-	$(MODEL_DIR)/krill_bias_tb | tee $(MODEL_DIR)/run.log
-	@grep -q '^model_failures = 0$$' $(MODEL_DIR)/run.log
+	@for corner in $(subst $(comma), ,$(MODEL_CORNERS)); do \
+		$(MODEL_DIR)/krill_bias_tb +krill_corner=$$corner > $(MODEL_DIR)/run_$$corner.log 2>&1; \
+		cat $(MODEL_DIR)/run_$$corner.log; \
+		grep -q '^model_failures = 0$$' $(MODEL_DIR)/run_$$corner.log || exit 1; \
+	done
+
+# The model's fitted sets and their planted fault, written from the model bench's runs at every corner.
+# The runs' verdict is not the generator's: it reads each corner's fit, which is printed before the
+# shipped model is compared, and fails where a fit is missing.
+MODEL_PARAMS_RUN := signoff sim signoff/krill.toml model --corner $(MODEL_CORNERS) -j 2 \
+	--out build/model_params
+
+model-params: netlist layout
+	$(MODEL_PARAMS_RUN) > build/model_params.log 2>&1 || true
+	@cat build/model_params.log
+	python3 bench/model_params.py build/model_params/spec/model --corners $(MODEL_CORNERS) \
+		--command "$(MODEL_PARAMS_RUN)"
 
 test: netlist layout test-measure signoff
 

@@ -17,6 +17,7 @@ figure() {
 
 # SEQUENCE BENCH
 verilator --binary --timing --no-sched-zero-delay --timescale 1ns/1ps --top-module logic_tb -Mdir verilator -j 2 \
+    -I"$root/model" \
     "$root/bench/logic_tb.sv" "$root/rtl/krill_ctrl.sv" "$root/model/krill_bias.sv" \
     > verilator_build.log 2>&1 || { cat verilator_build.log; echo "logic: the Verilator build failed"; exit 1; }
 verilator/Vlogic_tb > logic_tb.log 2>&1 || { cat logic_tb.log; echo "logic: the bench stopped"; exit 1; }

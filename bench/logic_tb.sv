@@ -39,11 +39,11 @@ module logic_tb;
     assign rst_n = por_n && !forced_reset;
     assign alive = (early_alive ? early_model_alive : model_alive) && !hold_alive_low;
 
-    krill_bias_model model (
+    krill_bias_model #(.CORNER("tt")) model (
         .vdd(vdd), .temp_c(temp_c), .en(en), .alive(model_alive), .i_core(), .i_src(), .i_snk(),
         .i_tail(), .gm_client(), .ugf_hz());
 
-    krill_bias_model #(.VDD_WORK(EARLY_ALIVE_V)) early_model (
+    krill_bias_model #(.CORNER("tt"), .VDD_WORK(EARLY_ALIVE_V)) early_model (
         .vdd(vdd), .temp_c(temp_c), .en(en), .alive(early_model_alive), .i_core(), .i_src(), .i_snk(),
         .i_tail(), .gm_client(), .ugf_hz());
 

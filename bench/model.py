@@ -98,30 +98,41 @@ def simulate(work, environment, temp, vdd):
         raise fit.FitError("%s: %s" % (name, error))
 
 
-def run_model(work, parameters, points):
-    """Builds the Verilator bench and returns its core current and client UGF at each (temp, vdd)."""
+def run_model(work, corner, points):
+    """Builds the Verilator bench and returns the shipped set and its (core current, client UGF) at each
+    (temp, vdd) of the corner."""
     model_dir = os.path.join(work, "model")
     build = subprocess.run(["make", "-s", "MODEL_DIR=" + model_dir, model_dir + "/krill_bias_tb"],
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise fit.FitError("model build failed:\n" + build.stdout + build.stderr)
+    bench = model_dir + "/krill_bias_tb"
+
+    # A corner that is missing or has no set must stop the model, never fall back to typical.
+    for arguments in ([], ["+krill_corner=" + corner + "_unknown"]):
+        refused = subprocess.run([bench] + arguments, capture_output=True, text=True)
+        if refused.returncode == 0 or "%Fatal" not in refused.stdout + refused.stderr:
+            raise fit.FitError("model ran with %s" % (arguments or "no corner"))
+
     point_file = os.path.join(model_dir, "points.txt")
     with open(point_file, "w") as handle:
         for temp, vdd in points:
             handle.write("%g %g\n" % (temp, vdd))
-    arguments = ["+krill_%s=%.9e" % item for item in parameters.items()]
-    result = subprocess.run([model_dir + "/krill_bias_tb", "+points=" + point_file] + arguments,
+    result = subprocess.run([bench, "+krill_corner=" + corner, "+points=" + point_file],
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(model_dir, "run.log"), "w") as handle:
         handle.write(log)
     if result.returncode != 0:
         raise fit.FitError("model bench exited with %d" % result.returncode)
-    currents = fit.read_model_points(log)
-    missing = [point for point in points if point not in currents]
+    shipped_corner, shipped = fit.read_model_set(log)
+    if shipped_corner != corner:
+        raise fit.FitError("model took the set of %s at %s" % (shipped_corner, corner))
+    figures = fit.read_model_points(log)
+    missing = [point for point in points if point not in figures]
     if missing:
         raise fit.FitError("model printed no current at %s" % missing)
-    return currents
+    return shipped, figures
 
 
 def netlist_kind(netlist, cells):
@@ -143,10 +154,13 @@ def write_csv(path, header, rows):
 def main():
     environment = os.environ
     work = environment["SIGNOFF_DIR"]
+    corner = environment["SIGNOFF_CORNER"]
     vdd = float(environment["SIGNOFF_VDD"])
     temp = float(environment["SIGNOFF_TEMP"])
-    rsh = fit.RSH_CORNER[environment["SIGNOFF_RES"]]
-    cap_scale = fit.CAP_CORNER[environment["SIGNOFF_CAP"]]
+    res = environment["SIGNOFF_RES"]
+    cap = environment["SIGNOFF_CAP"]
+    rsh = fit.RSH_CORNER[res]
+    cap_scale = fit.CAP_CORNER[cap]
 
     # TRANSISTOR RUNS
     temp_points = [(t, vdd) for t in FIT_TEMPS + GRID_TEMPS]
@@ -158,36 +172,54 @@ def main():
     for point, future in futures.items():
         results[point] = future.result()
 
-    # FIT
+    # FRESH FIT
+    # Printed before the shipped model runs, so that the model's include can be written from any run.
     slope = fit.fit_supply([(v, results[(temp, v)][0]) for v in SUPPLY_POINTS])
     i_ref, exponent = fit.fit_temperature([(t, results[(t, vdd)][0]) for t in FIT_TEMPS], vdd, slope, rsh)
-    k_gm = fit.fit_gm([(t, results[(t, vdd)][1]) for t in FIT_TEMPS], rsh)
+    k_gm, k_temp = fit.fit_gm([(t, results[(t, vdd)][1]) for t in FIT_TEMPS], rsh)
     c_parasitic = fit.fit_parasitic([results[(t, vdd)][1:] for t in FIT_TEMPS], cap_scale)
-    parameters = {"i_ref": i_ref, "n_temp": exponent, "supply_slope": slope, "k_gm": k_gm,
-                  "c_parasitic": c_parasitic, "rsh": rsh, "cap_scale": cap_scale}
+    fitted = {"i_ref": i_ref, "n_temp": exponent, "supply_slope": slope, "k_gm": k_gm, "k_temp": k_temp,
+              "c_parasitic": c_parasitic}
+    for name, figure in fit.FIT_FIGURES.items():
+        text = "%.7e" % fitted[name]
+        fitted[name] = float(text)
+        print("%s = %s" % (figure, text))
+    fitted.update(rsh=rsh, cap_scale=cap_scale)
+    print("%s = %g" % (fit.PASSIVE_FIGURES["rsh"], rsh))
+    print("%s = %g" % (fit.PASSIVE_FIGURES["cap_scale"], cap_scale))
+    print("fitted at %s: %s MOS, %s R, %s C, %g V, %g C" % (corner, environment["SIGNOFF_PROCESS"], res, cap,
+                                                            vdd, temp))
+    print("netlists: %s" % netlist_kind(environment["SIGNOFF_NETLIST"],
+                                        ("krill_core", "krill_startup", "krill_bank", "krill_ota")))
+    sys.stdout.flush()
 
-    # MODEL AGAINST THE TRANSISTORS
+    # SHIPPED MODEL AGAINST THE TRANSISTORS
     grid = [(t, vdd) for t in GRID_TEMPS]
-    model = run_model(work, parameters, grid + supply_points)
+    shipped, model = run_model(work, corner, grid + supply_points)
+    for name in fit.PASSIVE_FIGURES:
+        if shipped[name] != fitted[name]:
+            raise fit.FitError("shipped %s %g is not the corner's %g" % (name, shipped[name], fitted[name]))
+    fit.check_laws(shipped, model)
     error, worst = fit.largest_error([(point, results[point][0], model[point][0]) for point in grid])
     ugf_error, _ = fit.largest_error([(point, results[point][2], model[point][1]) for point in grid])
+    fit_error, _ = fit.largest_error([(point, results[point][0], fit.core_current(fitted, *point))
+                                      for point in grid])
+    fit_ugf_error, _ = fit.largest_error([(point, results[point][2], fit.client_ugf(fitted, point[0]))
+                                          for point in grid])
 
     write_csv(os.path.join(work, "model_temp.csv"), "temp_c,transistor_a,model_a",
               [(t, results[(t, v)][0], model[(t, v)][0]) for t, v in grid])
     write_csv(os.path.join(work, "model_supply.csv"), "vdd,transistor_a,model_a",
               [(v, results[(t, v)][0], model[(t, v)][0]) for t, v in supply_points])
 
-    print("i_ref_ua = %.5f" % (1e6 * i_ref))
-    print("n_temp = %.5f" % exponent)
-    print("supply_slope_per_v = %.5f" % slope)
-    print("k_gm = %.5f" % k_gm)
-    print("c_parasitic_ff = %.2f" % (1e15 * c_parasitic))
+    for name in fit.FIT_FIGURES:
+        print("%s_drift_pct = %.3f" % (name, fit.drift_pct(shipped[name], fitted[name])))
+    print("fit_temp_error_pct = %.4f" % fit_error)
+    print("fit_ugf_error_pct = %.4f" % fit_ugf_error)
     print("worst_temp_c = %g" % worst[0])
     print("ugf_error_pct = %.4f" % ugf_error)
     print("temp_error_pct = %.4f" % error)
-    print("temp_error_pct compares the real-number model in Verilator with the transistors of the %s"
-          % netlist_kind(environment["SIGNOFF_NETLIST"], ("krill_core", "krill_startup", "krill_bank")))
-    if not math.isfinite(error):
+    if not (math.isfinite(error) and math.isfinite(ugf_error)):
         return 1
     return 0
 

@@ -17,6 +17,16 @@ C_LOAD = 1e-12                  # F, the client's cap_cmim
 AGREEMENT = 0.01
 LEAST_CURRENT = 1e-6
 
+# The model's fitted set, in the order that its bench prints it, and the names under which the model
+# bench prints a fresh fit of each.
+SET_NAMES = ("i_ref", "n_temp", "supply_slope", "k_gm", "k_temp", "c_parasitic", "rsh", "cap_scale")
+FIT_FIGURES = {"i_ref": "fit_i_ref_a", "n_temp": "fit_n_temp", "supply_slope": "fit_supply_slope_per_v",
+               "k_gm": "fit_k_gm", "k_temp": "fit_k_temp_per_k", "c_parasitic": "fit_c_parasitic_f"}
+PASSIVE_FIGURES = {"rsh": "rsh_ohm_sq", "cap_scale": "cap_scale"}
+
+# The bench's copy of the model's laws must give the model's own figures within this share.
+EQUATION_AGREEMENT = 1e-6
+
 
 class FitError(Exception):
     pass
@@ -32,18 +42,21 @@ def resistance(temp_c, rsh):
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def read_figure(log, name):
-    """The one value printed as 'name = number' in an ngspice log."""
+def read_text(log, name):
+    """The one finite number printed as 'name = number' in a log, as it was printed."""
     values = re.findall(r"^%s = (.*)$" % re.escape(name), log, re.MULTILINE)
     if len(values) != 1:
         raise FitError("%s printed %d times" % (name, len(values)))
     text = values[0].strip()
     if not re.fullmatch(NUMBER, text):
         raise FitError("%s is not a number: %r" % (name, text))
-    value = float(text)
-    if not math.isfinite(value):
+    if not math.isfinite(float(text)):
         raise FitError("%s is not finite" % name)
-    return value
+    return text
+
+
+def read_figure(log, name):
+    return float(read_text(log, name))
 
 
 def read_run(log):
@@ -101,15 +114,15 @@ def fit_temperature(points, vdd, slope, rsh):
 
 
 def fit_gm(points, rsh):
-    """k of gm = k / R(T), the geometric mean over (temp, gm) points."""
-    if not points:
-        raise FitError("no gm to fit")
-    logs = []
+    """K_GM and K_TEMP of gm = K_GM (1 + K_TEMP (T - 27 C)) / R(T) from (temp, gm) points."""
     for temp_c, gm in points:
         if gm <= 0.0:
             raise FitError("no gm at %g C" % temp_c)
-        logs.append(math.log(gm * resistance(temp_c, rsh)))
-    return math.exp(sum(logs) / len(logs))
+    intercept, slope = straight_line([temp_c - 27.0 for temp_c, _ in points],
+                                     [gm * resistance(temp_c, rsh) for temp_c, gm in points])
+    if intercept <= 0.0:
+        raise FitError("gm fit gives no gm at 27 C")
+    return intercept, slope / intercept
 
 
 def fit_parasitic(points, cap_scale):
@@ -121,6 +134,31 @@ def fit_parasitic(points, cap_scale):
     if parasitic < 0.0:
         raise FitError("client output carries less than its cap_cmim")
     return parasitic
+
+
+# MODEL LAWS
+# The same laws as krill_bias_model, for the fresh fit's figures.
+
+def core_current(parameters, temp_c, vdd):
+    ratio = RSH_TYP * SQUARES / resistance(temp_c, parameters["rsh"])
+    return (parameters["i_ref"] * ((temp_c + ZERO_CELSIUS) / T0_KELVIN) ** parameters["n_temp"] * ratio ** 2
+            * (1.0 + parameters["supply_slope"] * (vdd - 1.2)))
+
+
+def client_ugf(parameters, temp_c):
+    k_t = parameters["k_gm"] * (1.0 + parameters["k_temp"] * (temp_c - 27.0))
+    gm = k_t / resistance(temp_c, parameters["rsh"])
+    return gm / (2.0 * math.pi * (C_LOAD * parameters["cap_scale"] + parameters["c_parasitic"]))
+
+
+def check_laws(parameters, model):
+    """The laws above, with the model's own set, against the model's (i_core, UGF) at each (temp, vdd)."""
+    for (temp_c, vdd), figures in model.items():
+        ours = (core_current(parameters, temp_c, vdd), client_ugf(parameters, temp_c))
+        for name, mine, theirs in zip(("core current", "UGF"), ours, figures):
+            if not abs(mine - theirs) <= EQUATION_AGREEMENT * abs(theirs):
+                raise FitError("%s at %g C, %g V: the model gives %.6e, the bench's laws %.6e"
+                               % (name, temp_c, vdd, theirs, mine))
 
 
 # COMPARISON
@@ -137,6 +175,27 @@ def largest_error(pairs):
     if worst is None:
         raise FitError("nothing to compare")
     return worst
+
+
+def drift_pct(shipped, fitted):
+    """Shipped parameter above the fresh fit, in % of the fit's magnitude."""
+    if fitted == 0.0 or not (math.isfinite(shipped) and math.isfinite(fitted)):
+        raise FitError("no drift of %r from a fit of %r" % (shipped, fitted))
+    return 100.0 * (shipped - fitted) / abs(fitted)
+
+
+def read_model_set(log):
+    """Corner and fitted set that the model bench printed on its one 'set' line."""
+    lines = [line for line in log.splitlines() if line.startswith("set ")]
+    if len(lines) != 1:
+        raise FitError("model bench printed %d sets" % len(lines))
+    fields = lines[0].split()
+    if len(fields) != 2 + len(SET_NAMES) or not all(re.fullmatch(NUMBER, f) for f in fields[2:]):
+        raise FitError("garbled set line: %r" % lines[0])
+    values = [float(field) for field in fields[2:]]
+    if not all(math.isfinite(value) for value in values):
+        raise FitError("set line is not finite: %r" % lines[0])
+    return fields[1], dict(zip(SET_NAMES, values))
 
 
 def read_model_points(log):

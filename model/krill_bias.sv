@@ -1,17 +1,8 @@
 // Real-number model of krill_bias and its client OTA's transconductance.
 module krill_bias_model #(
-    // FITTED AT TT
-    // From the model bench on the extracted core, start-up and bank
-    // (signoff sim signoff/krill.toml model --corner tt).
-    parameter real I_REF = 10.162e-6,       // A, M2 branch at 27 C, 1.2 V, typical R
-    parameter real N_TEMP = 1.722,          // exponent of T
-    parameter real SUPPLY_SLOPE = 0.00987,  // 1/V, core current per volt about 1.2 V
-    parameter real K_GM = 2.380,            // client gm times R
-    parameter real C_PARASITIC = 306.4e-15, // F, client output beside its cap_cmim
-
     // CORNER
-    parameter real RSH = 260.0,             // ohm/sq, rppd: 234 bcs, 260 typ, 286 wcs
-    parameter real CAP_SCALE = 1.0,         // cap_cmim: 0.9 bcs, 1.1 wcs
+    // Names the fitted set: tt, ss_cold or ff_hot. Left empty, it is read from +krill_corner=NAME.
+    parameter string CORNER = "",
 
     // KIT AND DRAWING
     parameter real RSH_TYP = 260.0,         // ohm/sq, rppd typical
@@ -43,23 +34,26 @@ module krill_bias_model #(
     localparam real T0 = 300.15;            // K, 27 C
     localparam real PI = 3.14159265358979;
 
-    // RUN-TIME OVERRIDES
-    real i_ref = I_REF;
-    real n_temp = N_TEMP;
-    real supply_slope = SUPPLY_SLOPE;
-    real k_gm = K_GM;
-    real c_parasitic = C_PARASITIC;
-    real rsh = RSH;
-    real cap_scale = CAP_SCALE;
+    // FITTED SET
+    string corner;
+    real i_ref;              // A, M2 branch at 27 C, 1.2 V, typical R
+    real n_temp;             // exponent of T
+    real supply_slope;       // 1/V, core current per volt about 1.2 V
+    real k_gm;               // client gm times R at 27 C
+    real k_temp;             // 1/K, rise of gm times R
+    real c_parasitic;        // F, client output beside its cap_cmim
+    real rsh;                // ohm/sq, the corner's rppd
+    real cap_scale;          // the corner's cap_cmim against typical
 
+    // There is no default set, so a model run at an unnamed corner stops instead of reading typical.
     initial begin
-        void'($value$plusargs("krill_i_ref=%f", i_ref));
-        void'($value$plusargs("krill_n_temp=%f", n_temp));
-        void'($value$plusargs("krill_supply_slope=%f", supply_slope));
-        void'($value$plusargs("krill_k_gm=%f", k_gm));
-        void'($value$plusargs("krill_c_parasitic=%f", c_parasitic));
-        void'($value$plusargs("krill_rsh=%f", rsh));
-        void'($value$plusargs("krill_cap_scale=%f", cap_scale));
+        corner = CORNER;
+        if (corner == "" && !$value$plusargs("krill_corner=%s", corner))
+            $fatal(1, "krill_bias_model: no corner, give CORNER or +krill_corner=NAME");
+        case (corner)
+`include "krill_bias_params.svh"
+            default: $fatal(1, "krill_bias_model: no fitted set for corner '%s'", corner);
+        endcase
     end
 
     // RESISTOR AND CORE
@@ -78,13 +72,23 @@ module krill_bias_model #(
             * (1.0 + supply_slope * (vdd - 1.2));
     end
 
+    // CLIENT
+    // The pair's inversion level is set against M1's, so gm R rises with temperature as k(T).
+    real k_t;
+    real gm_on;
+
+    always_comb begin
+        k_t = k_gm * (1.0 + k_temp * dt);
+        gm_on = k_t / r_t;
+    end
+
     // OUTPUTS
     // The currents are the core's only while ALIVE is high, and zero otherwise, so that nothing reads
     // a current below the supply range or before the core has settled.
     always_comb begin
         if (alive) begin
             i_core = i_on;
-            gm_client = k_gm / r_t;
+            gm_client = gm_on;
         end else begin
             i_core = 0.0;
             gm_client = 0.0;

@@ -84,6 +84,10 @@ module krill_bias_tb;
             end
         end
 
+        // FITTED SET
+        $display("set %s %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e", dut.corner, dut.i_ref, dut.n_temp,
+            dut.supply_slope, dut.k_gm, dut.k_temp, dut.c_parasitic, dut.rsh, dut.cap_scale);
+
         $display("model_failures = %0d", failures);
         $finish;
     end
