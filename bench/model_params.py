@@ -17,9 +17,10 @@ STALE_FACTOR = 1.05
 UNITS = {"i_ref": "A", "supply_slope": "1/V", "k_temp": "1/K", "c_parasitic": "F", "rsh": "ohm/sq"}
 
 FAULT_NOTE = """Deliberate test bug: tt's I_REF in the model's parameter include is left 5% high, as if the core had
-changed and the include had not been regenerated ({stale} A against the fitted {fitted} A). The row
-model compares the shipped model with the transistors at tt. The patch is written with the include by
-make model-params, so that it applies to the include as generated.
+changed and the include had not been regenerated. The row model compares the shipped model with the
+transistors at tt. I_REF reads {stale} A here against the fitted {fitted} A.
+The patch is written with the include by make model-params, so that it applies to the include as
+generated.
 
 """
 

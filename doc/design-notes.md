@@ -279,3 +279,19 @@ schematics were redrawn with wires, its schematic hunk no longer applied, and th
 ended FAIL with the fault check in error. The patch was made again on the wired schematic (the rhigh
 symbol has the rppd symbol's pin positions, so the wires still meet), LVS of the patched core matched, and
 the next CI run caught the fault at 5.20%.
+
+## Model refitted in its own comparison
+
+The model bench fitted I_ref, n, s, k and C_par at the run's corner and handed them to the model as
+plusargs, so the values written in the model were never compared. With those typical values and the
+corner's R and C, the model read -5.8% at ss_cold and +7.5% at ff_hot where the refit read under 2.1%
+(Design review, Review of the drawn build, finding 22).
+The model now carries a generated set for each corner, the bench hands it only the corner's name and
+prints the fresh fit beside it, and a 5% stale I_REF fails the row model at 7.01%.
+
+## Model's client UGF with a constant k
+
+gm = k/R(T) with one k left the model's UGF 2.6 to 3.6% off the transistors', because the pair's
+inversion ratio makes gm*R rise with temperature, by 176 to 322 ppm/K across the corners. k is now
+linear in temperature and fitted at the same three temperatures, which brings ugf_error_pct to 1.24 to
+1.30%.

@@ -149,7 +149,7 @@ is held at PBIAS, which carries MP2's own current.
 | krill | bank | sigma_pct, bank_error_pct | mismatch, bank_error |
 | krill | compliance | change_pct | compliance |
 | krill | top | idd_ua, client_ugf_mhz, client_bw_mhz, idd_off_ua, ready_us, ready_error_pct | supply_current, function_typical, function, power_down, ready_settled |
-| krill | model | temp_error_pct | model |
+| krill | model | temp_error_pct, ugf_error_pct (fresh fit and drifts beside them) | model, model_corners, model_ugf |
 | krill | logic | failures, reset_unknowns | logic_bench, logic_reset |
 | krill | flow | setup_slack_ns, hold_slack_ns, violations | logic_setup_slack, logic_hold_slack, logic_route |
 | krill_headroom | headroom | core_margin_mv | core_headroom |
@@ -192,38 +192,64 @@ so the core current is
     I(T, VDD) = I_ref (T / 300.15 K)^n (R(300.15 K) / R(T))^2 (1 + s (VDD - 1.2 V))
 
 with R(T) = Rsh (33.2 squares) (1 + tc1 dT + tc2 dT^2) from the kit's rppd (tc1 = 170e-6, tc2 = 0.4e-6,
-Rsh of 234, 260 and 286 ohm/sq at bcs, typ and wcs). The client's gm is k / R(T), and its UGF is
-gm / (2 pi (C_load + C_par)) with the cap_cmim scaled by 0.9 or 1.1 at the corners. The sources and sinks
-carry the core current and the tail six times it. EN low, or a supply below 1.08 V, holds every current at
-zero, and ALIVE rises 1.67 us after EN with the supply up (the slowest startup_enable in CI) and falls
-170 ns after either goes away (a scratch run of the extracted blocks at tt, 105 C; no bench prints it).
-ALIVE in the model is therefore an idealisation: the transistors raise it at 0.1 to 0.5 V on a slow ramp.
+Rsh of 234, 260 and 286 ohm/sq at bcs, typ and wcs). The client's gm is
 
-The bench `model` (`bench/model.py`) fits the parameters at the run's corner from 17 transistor runs of
-krill_bias and the client on the extracted core, start-up and bank. Each run ramps the supply from zero and
-must agree with its operating point within 1%. The core current is read by a bench copy of the mirror unit,
-whose drain is held at PBIAS. n and I_ref come from -35, 27 and 100 C, s from five supplies at the run's
-temperature, and k and C_par from the client's gm and open-loop UGF at the three fit temperatures. The
-Verilator build then runs with the fitted parameters, and temp_error_pct is the largest difference of the
-core current from the transistors' at -40 to 95 C in 15 C steps, none of which the fit used. The fit and
-the comparison (`bench/model_fit.py`) have their own tests (`tests/cases/model_fit_test.py`).
+    gm(T) = k (1 + k_T (T - 27 C)) / R(T)
 
-| figure (tt, bench model in the CI run of commit 01b4725) | value |
-|---|---|
-| I_ref | 10.162 uA |
-| n | 1.722 |
-| s | 0.00987 /V |
-| k | 2.380 |
-| C_par | 306.4 fF |
-| temp_error_pct | 1.92%, at 20 C (-1.49% at -40 C, -0.65% at 95 C) |
-| client UGF, largest difference | 3.07% (no row) |
+because the pair's inversion level is set as a ratio to M1's, which makes gm*R rise with temperature
+(Client OTA and the inversion ratio). Its UGF is gm / (2 pi (C_load + C_par)) with the cap_cmim scaled by
+0.9 or 1.1 at the corners. The sources and sinks carry the core current and the tail six times it. EN low,
+or a supply below 1.08 V, holds every current at zero, and ALIVE rises 1.67 us after EN with the supply up
+(the slowest startup_enable in CI) and falls 170 ns after either goes away (a scratch run of the extracted
+blocks at tt, 105 C; no bench prints it). ALIVE in the model is therefore an idealisation: the
+transistors raise it at 0.1 to 0.5 V on a slow ramp.
+
+The model carries one fitted set for each corner that is signed off (tt, ss_cold and ff_hot, each MOS
+corner with its R and C) and takes it by name, from the parameter CORNER or else the plusarg
+`+krill_corner=NAME`. A missing or unknown name stops the simulation with $fatal, so that no record runs
+on typical values by default. The sets live in `model/krill_bias_params.svh`, which is generated and
+committed. `make model-params` runs the model bench at the three corners, and `bench/model_params.py`
+copies each corner's fresh fit into the include exactly as the run printed it. The same script writes
+the planted fault model_stale_parameter.patch against the include as generated, so the patch keeps
+applying. The target must be rerun after any change to the core, the bank or the client, and its
+include committed.
+
+The bench `model` (`bench/model.py`) makes 17 transistor runs of krill_bias and the client at the run's
+corner (18 at ff_hot, whose supply points lie at 105 C), on the extracted core, start-up and bank. Each run
+ramps the supply from zero and must agree with its operating point within 1%. The core current is read by
+a bench copy of the mirror unit, whose drain is held at PBIAS. n and I_ref come from -35, 27 and 100 C, s
+from five supplies at the run's temperature, and k, k_T and C_par from the client's gm and open-loop UGF at
+the three fit temperatures. The fit is printed first. The Verilator build then runs at the run's corner
+with no parameter handed in. temp_error_pct and ugf_error_pct are the largest differences of the shipped
+model's core current and client UGF from the transistors' at -40 to 95 C in 15 C steps, none of which the
+fit used. Beside them the bench prints the fresh fit's own errors (fit_temp_error_pct, fit_ugf_error_pct)
+and each shipped parameter's distance from the fit in % (i_ref_drift_pct and so on), so a stale set fails
+its row instead of being refitted away, and the drifts show which parameter moved. The bench also stops
+with an error if the model runs with a missing or unknown corner, if the shipped set carries other R and C
+than the run's corner, or if the bench's copy of the model's laws differs from the model's own figures by
+more than 1e-6. The fit, the comparison and the generator have their own tests
+(`tests/cases/model_fit_test.py`, `tests/cases/model_params_test.py`).
+
+| corner | I_ref | n | s | k | k_T | C_par | temp_error_pct | ugf_error_pct |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10.118 uA | 1.714 | 0.00904 /V | 2.372 | 240 ppm/K | 306.3 fF | 1.91% at 20 C | 1.24% |
+| ss_cold | 10.597 uA | 1.713 | 0.01153 /V | 2.325 | 322 ppm/K | 303.3 fF | 1.84% at 20 C | 1.24% |
+| ff_hot | 9.599 uA | 1.721 | 0.00703 /V | 2.406 | 176 ppm/K | 312.4 fF | 2.00% at 20 C | 1.30% |
+
+The figures are from `make model-params` on the sources of commit b935906 (`signoff sim signoff/krill.toml
+model --corner tt,ss_cold,ff_hot -j 2 --out build/model_params`). The shipped sets were written by that run,
+so every drift reads 0 and the fresh fit's errors equal the shipped model's.
 
 The transistors' local temperature exponent rises from about 1.5 cold to about 1.8 hot, so one fitted n
-reads high in the middle of the range and low at its ends. The client's gm*R rises with R by design, so the
-transistors' UGF rises 3% from -40 to 95 C while the model's falls 2.3%. A model used for UGF records
-would need a gm law flatter in temperature. With the planted fault (the core's R drawn in rhigh, tc1 =
--2300e-6, at the same 8.81 kOhm) temp_error_pct reads 5.20% in the CI run's fault check, and a
-`signoff sim` of the patched copy shows the fit taking n = 2.93.
+reads high in the middle of the range and low at its ends. With k constant, the same bench on commit
+5faa93f read ugf_error_pct 2.97% at tt, 3.57% at ss_cold and 2.57% at ff_hot, because the transistors' UGF
+rises with temperature while the model's fell. k linear in temperature brings this to 1.24 to 1.30%.
+
+Two planted faults aim at the row model, each checked by `signoff sim signoff/krill.toml model --corner tt`
+on a patched copy. With the core's R drawn in rhigh (tc1 = -2300e-6, at the same 8.81 kOhm) the shipped
+model reads temp_error_pct 26.06% at 95 C and ugf_error_pct 16.43%, while a fresh fit would reach 5.18%
+with n = 2.92. With tt's I_REF left 5% high in the include, temp_error_pct reads 7.01% against the fresh
+fit's 1.91%, and i_ref_drift_pct reads +5.000.
 
 ## Controller
 
