@@ -236,7 +236,7 @@ more than 1e-6. The fit, the comparison and the generator have their own tests
 | ss_cold | 10.597 uA | 1.713 | 0.01153 /V | 2.325 | 322 ppm/K | 303.3 fF | 1.84% at 20 C | 1.24% |
 | ff_hot | 9.599 uA | 1.721 | 0.00703 /V | 2.406 | 176 ppm/K | 312.4 fF | 2.00% at 20 C | 1.30% |
 
-The figures are from `make model-params` on the sources of commit b935906 (`signoff sim signoff/krill.toml
+The figures are from `make model-params` on the sources of commit 0c9e3cc (`signoff sim signoff/krill.toml
 model --corner tt,ss_cold,ff_hot -j 2 --out build/model_params`). The shipped sets were written by that run,
 so every drift reads 0 and the fresh fit's errors equal the shipped model's.
 
