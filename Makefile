@@ -107,10 +107,23 @@ test: netlist layout test-measure signoff
 test-measure:
 	@status=0; tests/run_measure_tests || status=1; tests/run_model_tests || status=1; exit $$status
 
+# krill.toml holds most of the runs. The smaller configurations run beside it on two jobs of their own,
+# so that their single-threaded DRC and LVS fill the cores that its longer benches leave idle.
+SIDE_JOBS := 2
+MAIN_JOBS := $(shell echo $$(( $(JOBS) > 4 ? $(JOBS) - $(SIDE_JOBS) : $(JOBS) )))
+SIDE_CONFIGS := $(filter-out signoff/krill.toml %.limits.toml,$(CONFIGS))
+
 signoff: netlist layout
-	@status=0; for config in $(CONFIGS); do \
-		case $$config in *.limits.toml) continue;; esac; \
-		signoff run $$config -j $(JOBS) || status=1; \
+	@mkdir -p build/signoff-logs
+	@status=0; \
+	signoff run signoff/krill.toml -j $(MAIN_JOBS) > build/signoff-logs/krill.log 2>&1 & main=$$!; \
+	for config in $(SIDE_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config -j $(SIDE_JOBS) > build/signoff-logs/$$name.log 2>&1 || status=1; \
+	done; \
+	wait $$main || status=1; \
+	for config in signoff/krill.toml $(SIDE_CONFIGS); do \
+		echo; echo "== signoff run $$config"; cat build/signoff-logs/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 # Crossings of the MOS and passive corners, outside CI. Failed runs are kept in the table. The headroom
