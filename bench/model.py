@@ -38,6 +38,18 @@ lbreak out inn 1n
 cbreak inn drive 1f
 vdrive drive 0 dc 0 ac 1
 
+* CLIENT PAIR
+* Bench copies of M1 and M2 at the client's own terminal voltages give the pair's gm on an extracted
+* client too, where the devices have no name. Their terminals are voltage copies, so the client
+* carries none of their current or charge.
+em1_drain m1_drain 0 xota.mirror 0 1
+em1_gate m1_gate 0 inp 0 1
+em2_drain m2_drain 0 out 0 1
+em2_gate m2_gate 0 inn 0 1
+epair_source pair_source 0 itail 0 1
+xm1_copy m1_drain m1_gate pair_source 0 sg13_lv_nmos w=12.5u l=2.4u ng=2 m=1
+xm2_copy m2_drain m2_gate pair_source 0 sg13_lv_nmos w=12.5u l=2.4u ng=2 m=1
+
 * M2 BRANCH
 * A bench copy of the mirror unit, its drain held at PBIAS, carries MP2's own current and leaves
 * PBIAS unloaded. It reads the same on an extracted core, where MP2 has no name.
@@ -58,7 +70,7 @@ set core_tran_s = "$&core_end"
 * OPERATING POINT
 op
 let core_op_a = vref#branch
-let gm_op_s = (@n.xota.xm1.nsg13_lv_nmos[gm] + @n.xota.xm2.nsg13_lv_nmos[gm]) / 2
+let gm_op_s = (@n.xm1_copy.nsg13_lv_nmos[gm] + @n.xm2_copy.nsg13_lv_nmos[gm]) / 2
 let core_tran_a = $core_tran_s
 print core_op_a core_tran_a gm_op_s
 

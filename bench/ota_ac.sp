@@ -28,6 +28,7 @@ vinj inn mid dc 0 ac 0
 iinj 0 inn dc 0 ac 0
 cbreak inn drive 1f
 vdrive drive 0 dc 0 ac 1
+.include client_probe.inc
 
 .control
 set num_threads=1

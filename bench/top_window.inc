@@ -28,6 +28,7 @@ rin step inp 1k
 lbreak out inn 1n
 cbreak inn drive 1f
 vdrive drive 0 dc 0 ac 1
+.include client_probe.inc
 
 .control
 set num_threads=1

@@ -158,3 +158,35 @@ BANK = {
 }
 
 BLOCKS["krill_bank"] = BANK
+
+
+# The pair's devices are split into two equal units each, ABBA between dummies. The load's fingers
+# alternate in pairs, so that M3 and M4 share one centroid. C1 stands beside the rows, its top plate on
+# OUT and its bottom plate on VSS.
+PAIR = [("M1_a", "MIRROR", "INP"), ("M2_a", "OUT", "INN"), ("M2_b", "OUT", "INN"), ("M1_b", "MIRROR", "INP")]
+
+CLIENT = {
+    "name": "krill_ota",
+    "ports": ["VDD", "VSS", "INP", "INN", "OUT", "TAIL"],
+    "bands": [
+        ("rail", "VDD", "ntap"),
+        ("chan",),
+        ("prow", [
+            ("MPDUMMY_L", 5, 1, 1, "VDD", "VDD", "VDD"),
+            *interleaved(("M3", "MIRROR", "MIRROR", "VDD"), ("M4", "OUT", "MIRROR", "VDD"), 24, 5, 1),
+            ("MPDUMMY_R", 5, 1, 1, "VDD", "VDD", "VDD"),
+        ], {"gap": 0.3}),
+        ("chan",),
+        ("nrow", [
+            ("MNDUMMY_L", 6.25, 2.4, 1, "VSS", "VSS", "VSS"),
+            *[(name, 6.25, 2.4, 1, drain, gate, "TAIL") for name, drain, gate in PAIR],
+            ("MNDUMMY_R", 6.25, 2.4, 1, "VSS", "VSS", "VSS"),
+        ], {"gap": 0.6}),
+        ("chan",),
+        ("rail", "VSS", "ptap"),
+    ],
+    "cap": ("C1", 25.8, 25.8, "OUT", "VSS"),
+    "track_pitch": 1.4,
+}
+
+BLOCKS["krill_ota"] = CLIENT

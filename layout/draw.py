@@ -12,6 +12,7 @@ from blocks import BLOCKS
 
 ACTIV, GATPOLY, CONT, METAL1, METAL2, VIA1, METAL3, VIA2, NWELL = (
     (1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (30, 0), (29, 0), (31, 0))
+METAL5, TOPMETAL1 = (67, 0), (126, 0)
 LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
 # WIRING PITCHES (um)
@@ -262,7 +263,7 @@ def draw_block(layout, block):
         elif band[0] == "chan":
             nets = channel_nets(index)
             tracks[index] = nets
-            heights.append(2 * CHANNEL_MARGIN + max(len(nets) - 1, 0) * TRACK_PITCH)
+            heights.append(2 * CHANNEL_MARGIN + max(len(nets) - 1, 0) * block.get("track_pitch", TRACK_PITCH))
         else:
             heights.append(row_height(band[0], band[1]))
 
@@ -333,7 +334,7 @@ def draw_block(layout, block):
     spine_span = {}
     for index, nets in tracks.items():
         y0, y1 = edges[index]
-        track_y = {net: y1 - CHANNEL_MARGIN - n * TRACK_PITCH for n, net in enumerate(nets)}
+        track_y = {net: y1 - CHANNEL_MARGIN - n * block.get("track_pitch", TRACK_PITCH) for n, net in enumerate(nets)}
         drops = []
         for pin in pins_by_channel[index]:
             ty = track_y[pin.net]
@@ -373,6 +374,55 @@ def draw_block(layout, block):
             canvas.box(NWELL, 0, low - 0.2, right, edges[index][1])
     return cell
 
+# LOAD CAPACITOR BESIDE THE ROWS
+
+def labelled_box(cell, layer, net, label_layer=None):
+    """The widest shape on a layer of the top cell under the net's label."""
+    text_index = cell.layout().layer(*LABEL[label_layer or layer])
+    points = [shape.text.trans.disp for shape in cell.shapes(text_index).each() if shape.is_text()
+              and shape.text.string == net]
+    boxes = [shape.bbox() for shape in cell.shapes(cell.layout().layer(*layer)).each()
+             if any(shape.bbox().contains(point) for point in points)]
+    if not boxes:
+        raise SystemExit(f"{cell.name}: no shape under the label {net}")
+    box = max(boxes, key=lambda box: box.width())
+    return box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000
+
+
+def via_stack(canvas, bottom, top, x, y):
+    pcell = canvas.layout.create_cell("via_stack", "SG13_dev", {"b_layer": bottom, "t_layer": top,
+                                                                 "vn_columns": 2, "vn_rows": 2})
+    canvas.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(um(x), um(y))))
+
+
+def draw_cap(layout, cell, cap):
+    """A cap_cmim right of the drawn rows. Its top plate (TopMetal1) takes the Metal3 track of its first
+    net through a via stack left of the bottom plate, and its bottom plate (Metal5) drops onto the rail
+    of its second net, which is carried on under the capacitor."""
+    canvas = Canvas(layout, cell)
+    name, w, l, plus, minus = cap
+    rail_x0, rail_y0, rail_x1, rail_y1 = labelled_box(cell, METAL1, minus)
+    _, track_y0, track_x1, track_y1 = labelled_box(cell, METAL3, plus, METAL2)
+    track_y = (track_y0 + track_y1) / 2
+    mim_x = cell.dbbox().right + 3.0
+    mim_y = rail_y1 + 1.0
+    assert mim_y + 1.2 < track_y < mim_y + l - 1.2, (name, track_y)
+
+    pcell = layout.create_cell("cmim", "SG13_dev", {"w": f"{w}u", "l": f"{l}u"})
+    cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(um(mim_x), um(mim_y))))
+
+    # BOTTOM PLATE TO THE RAIL
+    canvas.box(METAL1, rail_x1 - 0.2, rail_y0, mim_x + w + 0.6, rail_y1)
+    canvas.box(METAL5, mim_x - 0.6, rail_y0, mim_x + w + 0.6, mim_y)
+    for step in range(int(w // 4) + 1):
+        via_stack(canvas, "Metal1", "Metal5", mim_x + 0.5 + 4 * step, (rail_y0 + rail_y1) / 2)
+
+    # TOP PLATE TO THE TRACK
+    stack_x = mim_x - 2.2
+    canvas.box(METAL3, track_x1 - WIRE, track_y - WIRE / 2, stack_x, track_y + WIRE / 2)
+    via_stack(canvas, "Metal3", "TopMetal1", stack_x, track_y)
+    canvas.box(TOPMETAL1, stack_x - 0.82, track_y - 0.82, mim_x + 2.0, track_y + 0.82)
+
 
 def picture(gds, png):
     """A small PNG of the drawn block, from its GDS, with the kit's layer colours."""
@@ -402,7 +452,9 @@ def main():
         layout = db.Layout()
         layout.dbu = 0.001
         layout.technology_name = "sg13g2"
-        draw_block(layout, BLOCKS[name])
+        cell = draw_block(layout, BLOCKS[name])
+        if "cap" in BLOCKS[name]:
+            draw_cap(layout, cell, BLOCKS[name]["cap"])
         layout.write(f"{out}/{name}.gds")
         print(f"{out}/{name}.gds")
         if pictures:

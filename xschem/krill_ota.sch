@@ -28,14 +28,16 @@ N 320 -300 480 -300 {}
 N 280 -270 280 -240 {}
 N 280 -240 400 -240 {}
 N 400 -240 400 -300 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 -100 0 0 {name=M1 l=2.4u w=10.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -100 0 0 {name=M1 l=2.4u w=12.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -100 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 240 -100 0 0 {name=l4 lab=INP}
 T {pair, W sets the UGF floor near 27 MHz
-at ss_cold; L = 2.4 um narrows the
-spread more than 1.7 um at the same
-floor} -20 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 -100 0 1 {name=M2 l=2.4u w=10.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+at ss_cold with the drawn OUT wiring;
+two fingers, the drawn ABBA units, since
+the model's threshold follows the finger
+width; L = 2.4 um narrows the spread
+more than 1.7 um at the same floor} -20 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 -100 0 1 {name=M2 l=2.4u w=12.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -100 0 0 {name=l5 lab=VSS}
 C {lab_pin.sym} 560 -100 0 1 {name=l6 lab=INN}
 T {matches M1} 600 -60 0 0 0.2 0.2 {}
@@ -48,26 +50,12 @@ N 280 -40 400 -40 {}
 N 400 -40 520 -40 {}
 N 520 -40 520 -70 {}
 C {lab_pin.sym} 460 -40 0 1 {name=l7 lab=TAIL}
-C {sg13g2_pr/cap_cpara.sym} 150 -170 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-N 150 -140 150 -120 {}
-C {lab_pin.sym} 150 -120 0 1 {name=l8 lab=VSS}
-T {MIRROR wire estimate} 20 -120 0 0 0.2 0.2 {}
-N 150 -200 280 -200 {}
+N 220 -200 280 -200 {}
 C {lab_pin.sym} 220 -200 0 1 {name=l9 lab=MIRROR}
-C {sg13g2_pr/cap_cpara.sym} 400 10 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-N 400 40 400 60 {}
-C {lab_pin.sym} 400 60 0 1 {name=l10 lab=VSS}
-T {TAIL wire estimate} 440 -5 0 0 0.2 0.2 {}
-N 400 -40 400 -20 {}
 C {sg13g2_pr/cap_cmim.sym} 720 -170 0 0 {name=C1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 N 720 -140 720 -120 {}
 C {lab_pin.sym} 720 -120 0 1 {name=l11 lab=VSS}
 T {1 pF load, 25.8 um
 square at 1.5 fF/um2} 700 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -170 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-N 900 -140 900 -120 {}
-C {lab_pin.sym} 900 -120 0 1 {name=l12 lab=VSS}
-T {OUT wire estimate} 900 -100 0 0 0.2 0.2 {}
 N 520 -200 720 -200 {}
-N 720 -200 900 -200 {}
 C {lab_pin.sym} 640 -200 0 1 {name=l13 lab=OUT}
