@@ -279,3 +279,25 @@ schematics were redrawn with wires, its schematic hunk no longer applied, and th
 ended FAIL with the fault check in error. The patch was made again on the wired schematic (the rhigh
 symbol has the rppd symbol's pin positions, so the wires still meet), LVS of the patched core matched, and
 the next CI run caught the fault at 5.20%.
+
+## Client OTA drawn
+
+The window and the model bench read VDSAT and gm of the client's M1, M2 and M4 by device name, and the
+extraction renumbers devices, so on the extracted client every ota_ac run printed no window and no UGF.
+Both benches now read bench copies instead: one finger of M1 and of M4 (bench/client_probe.inc), and M1
+and M2 in the model bench, each with its terminals driven by voltage copies of the client's nodes, so
+that the client and the supply carry none of their current. On the schematic client a copy reads the same
+VDSAT and gm as the device it copies.
+
+The first drawing (pair units of 5.25 um, tracks at 0.7 um) read 25.22 MHz at ss_cold, -40 C, 1.08 V
+against 26.99 MHz on the schematic (`signoff sim signoff/krill.toml ota_ac --corner tt,ss_cold,ff_hot
+--samples 0`). Magic found 62 fF of wiring on OUT where the schematic estimated 10 fF. OUT and MIRROR run
+side by side over the whole interleaved load, about 160 um, which put 28 fF between them. The load's drain
+strips over the well added 14 fF to VDD, and the capacitor's via stack and plate edge about 6 fF. A wider
+track pitch in the client's channel (1.4 um) took OUT to 53 fF and the floor to 25.54 MHz, but
+ugf_mismatch then read 24.62 MHz at ss_cold, -40 C (mean - 3 sigma of 10 samples).
+
+Splitting the pair also moved it. The kit's model takes its narrow-width shift from the finger width, and
+a 5.25 um finger has a threshold 17 mV above a 10.5 um one (tt, 27 C), with 1% less gm at 30 uA at ss,
+-40 C. The schematic now gives the pair as two fingers (ng = 2), as drawn, and the pair was widened from
+10.5 to 12.5 um (two 6.25 um units) to bring the floor back to 27.09 MHz on the extracted client.
