@@ -186,7 +186,7 @@ CLIENT = {
         ("rail", "VSS", "ptap"),
     ],
     "cap": ("C1", 25.8, 25.8, "OUT", "VSS"),
-    "track_pitch": 1.4,
+    "track_pitch": 1.4,          # OUT and MIRROR run side by side over the whole load row
 }
 
 BLOCKS["krill_ota"] = CLIENT
