@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from plots import draw_ugf, read_ugf  # noqa: E402
 
-CONFIGS = ["krill", "krill_core", "krill_startup", "krill_bank", "krill_headroom"]
+CONFIGS = ["krill", "krill_core", "krill_startup", "krill_bank", "krill_bias", "krill_ota", "krill_headroom"]
 R_TT = 8.81e3           # the benches read the core current as V(SRC) over R at tt
 T_SETTLE = 10e-6        # core_supply's slow ramp starts here
 TABLE_BEGIN = "<!-- results: written by doc/datasheet_plots.py -->"
@@ -241,8 +241,7 @@ def load_config(name):
             part = tomllib.load(stream)
         rows += part.get("spec", [])
         goals += part.get("goal", [])
-    drawn = bool(config.get("cell")) or "layout" in config.get("library", {})
-    return rows, goals, drawn
+    return rows, goals
 
 
 def read_values(run):
@@ -289,13 +288,11 @@ VIEWS = {"logic": "RTL around the model", "flow": "routed controller",
          "model": "model against extracted blocks"}
 
 
-def netlist(kind, drawn, bench):
+def netlist(kind, bench):
     if bench in VIEWS:
         return VIEWS[bench]
     if kind in ("layout", "configured"):
         return "extracted"
-    if kind == "schematic" and drawn:
-        return "extracted blocks, client OTA schematic"
     return kind
 
 
@@ -314,7 +311,7 @@ def results_table(root, commit, label):
     verdicts = []
     for name in CONFIGS:
         run = Run(root, name, commit, label)
-        specs, goals, drawn = load_config(name)
+        specs, goals = load_config(name)
         values = read_values(run)
         report = run.path("report.json")
         if os.path.exists(report):
@@ -337,7 +334,7 @@ def results_table(root, commit, label):
             met = ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
             status = "met" if met else "missed"
             lines.append(f"| {label} | {limit_text(spec)} | {number(value)} {unit} | {where} | "
-                         f"{netlist(kind_of, drawn, spec['figure'].split('.')[0])} | {name} | {status} |")
+                         f"{netlist(kind_of, spec['figure'].split('.')[0])} | {name} | {status} |")
         for goal in goals:
             if "min" not in goal and "max" not in goal:
                 continue
@@ -383,8 +380,8 @@ def main():
         fail(f"no krill run under {root}")
     krill, core, bank = (Run(root, name, options.commit, options.label)
                          for name in ("krill", "krill_core", "krill_bank"))
-    temperature_model = read_model(krill.runs("model", "*/model_temp.csv"), ["temp_c", "transistor_a", "model_a"])
-    supply_model = read_model(krill.runs("model", "*/model_supply.csv"), ["vdd", "transistor_a", "model_a"])
+    temperature_model = read_model(krill.runs("model", "tt/model_temp.csv"), ["temp_c", "transistor_a", "model_a"])
+    supply_model = read_model(krill.runs("model", "tt/model_supply.csv"), ["vdd", "transistor_a", "model_a"])
 
     plot_ugf(krill, os.path.join(options.out, "plot_ugf_temperature.png"))
     plot_core_supply(core, supply_model, os.path.join(options.out, "plot_core_supply.png"))
