@@ -63,7 +63,8 @@ First review
      - high
      - Retries go on every 64 us after FAULT, and the first ALIVE clears it. The top bench releases the
        reset from VDD through a bridge; the logic bench holds ALIVE low for 1 ms.
-     - Not built yet: the controller and its bench stand in the pending list.
+     - Row logic_bench (a 1 ms ALIVE hold and brownouts around the model) and row ready_settled
+       (top bench under krill_ctrl, every corner).
    * - 8
      - Core headroom is worse at 105 C than at -40 C (VGS(M1) + VSD(p) grows from 0.85 to 0.91-0.99 V).
      - medium
@@ -143,7 +144,8 @@ was run, and the design or its benches changed. No requirement was eased.
      - high
      - The trip currents are measured on the start-up alone. A brownout bench holds the recovery. READY
        also waits for the chip's SUPPLY_OK.
-     - Rows startup_release, alive_trip, alive_trip_fall and brownout. The controller is not built yet.
+     - Rows startup_release, alive_trip, alive_trip_fall and brownout; rows logic_bench and ready_settled
+       for READY.
    * - 18
      - The bank's outputs sat 2 to 9.5% above the core branch, hidden by a sigma taken about the group
        means.
@@ -178,8 +180,8 @@ for the plan.
      - high
      - krill_ctrl gets a synchronised SUPPLY_OK input, true only from 1.08 V. The 2.4 us count runs only
        while ALIVE and SUPPLY_OK are both high, and either falling clears the count and READY.
-     - Not built yet: the controller's description in the pending list holds the rule, and its logic
-       bench gets a 1 ms ramp case.
+     - Row logic_bench (SUPPLY_OK low and falling while ALIVE stands) and row ready_settled, where the
+       top bench drives SUPPLY_OK from a comparator on VDD.
    * - 21
      - Core mismatch sits in no budget or bench. The only mismatch figure is taken about group means, so
        a core current error cancels, although the loop triples the 1:1 pair's ratio error and moves every
@@ -187,7 +189,95 @@ for the plan.
      - high
      - A project row takes ota_ac with core, bank and OTA mismatch sampled at ss_cold and ff_hot and holds
        the UGF to 25 MHz at mean - 3 sigma, and the spread at 3 sigma to 1.6. The core's matched devices
-       grew to 70 um2 (NMOS units) and 320 um2 (PMOS unit). The floor is met. The spread at 3 sigma is
-       not, because the untrimmed passives alone spread 1.49, and it is listed as pending.
-     - Rows ugf_mismatch and ugf_mismatch_top and the goal ugf_spread_mismatch (bench ota_ac, 10 samples
-       at each of ss_cold and ff_hot, both temperatures).
+       grew to 70 um2 (NMOS units) and 320 um2 (PMOS unit).
+     - Row ugf_mismatch at ss_cold, -40 C and row ugf_mismatch_top at ff_hot, 105 C, 30 samples each, and
+       the goal ugf_spread_mismatch (bench ota_ac). See finding 24.
+
+Review of the drawn build
+-------------------------
+
+The drawn build (every row met with the core, start-up and bank drawn) was run from a clean clone and
+outside CI on cases that its benches did not hold. The plan's new part (the macro, the client drawn, the
+model as shipped and the trimmed mode) was then read by hand calculation. Findings 29 to 31 concern the
+trimmed mode, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The model bench fitted the model's parameters in the run and handed them over, so the values
+       written in the model were never compared. With its typical values at ss_cold and ff_hot the model
+       was -5.8 to +7.5% off the transistors.
+     - high
+     - A fitted set for each corner in a generated include (``make model-params``). The bench runs the
+       model with only the corner's name and prints the fresh fit and each parameter's drift beside it.
+     - Rows model (tt) and model_corners (ss_cold, ff_hot), and the planted fault
+       model_stale_parameter (tt's I_REF 5% stale).
+   * - 23
+     - The model's client gm was k/R(T) with a constant k, 2.7 to 3.7% off, because the inversion-ratio
+       technique makes gm*R rise with temperature. No row read it.
+     - medium
+     - gm = k(T)/R(T), with k linear in temperature from the fit.
+     - Row model_ugf at every corner.
+   * - 24
+     - The mismatch spread was judged on 10 samples (1.573), where 30 samples read 1.590.
+     - medium
+     - One row at each end of the spread, 30 samples each, and ``make mismatch``. A sensitivity run put
+       half the slow end's variance on the core pair, whose gate area on NBIAS sets the start-up time, so
+       the pair keeps its size (design notes, UGF spread under mismatch on 30 samples).
+     - Rows ugf_mismatch (ss_cold, -40 C) and ugf_mismatch_top (ff_hot, 105 C), the goal
+       ugf_spread_mismatch, and doc/mismatch.md.
+   * - 25
+     - The routed controller's hold slack was 0.096 ns at the fast corner.
+     - low
+     - The flow repairs hold to a 0.3 ns margin.
+     - Row logic_hold_slack (flow bench).
+   * - 26
+     - The IP was three separate GDS files with no top cell, wiring, edge pins or abstract, and no LVS
+       covered the wiring between the blocks.
+     - high
+     - krill_bias drawn as one macro from the three blocks, its LEF written by Magic, and a
+       configuration of its own with DRC, LVS, the LEF check and extraction of the whole macro.
+     - Row macro_startup (configuration krill_bias, extracted macro), the LEF check, and the planted
+       fault macro_nbias_open (LVS).
+   * - 27
+     - The review table read older than the design (entries 20 and 21).
+     - low
+     - Every entry says what covers it now.
+     - This table.
+   * - 28
+     - Core headroom at ss MOS with bcs R and C, 1.08 V, 105 C was 36.0 mV on MC2 and 46.5 mV on MNP.
+     - high
+     - MNB nearer moderate inversion and MC2 wider, so that VCN rises less when hot. MPD wider for VCP,
+       MPC1 wider to keep MP1's VSD when cold (design notes).
+     - Row core_headroom at the corners ss_bcs and ff_wcs of krill_headroom, and the headroom bench at
+       every crossing in ``make crossings``.
+   * - 29
+     - A trim range of -22 to +20% would leave a fast die 3.2% above the target, and a fixed 2.8% step is
+       3.6% of R at the low end.
+     - medium
+     - Range at least -18 to +24% in five bits, steps of at most 1.6%.
+     - Not built yet: the trimmed mode.
+   * - 30
+     - Trim switches have about 0.45 V of overdrive at ss, 1.08 V, -40 C, so switches sized for 1 V reach
+       1% of R and move the current with the supply.
+     - medium
+     - Switches sized at ss, 1.08 V, both temperatures, for under 0.2% of R, leakage checked at ff, 105 C.
+     - Not built yet: the trimmed mode.
+   * - 31
+     - The trim code is not valid at power-up, and a later load moves the currents with READY high.
+     - medium
+     - krill_ctrl holds the untrimmed code from reset, loads on a strobe and drops READY on every load.
+     - Not built yet: the trimmed mode.
+   * - 32
+     - CI would overrun its 30-minute aim with the macro, the client and the model at three corners.
+     - medium
+     - No run twice. The smaller configurations run beside krill.toml, and the crossings, the 30-sample
+       record and the model's fit are make targets with recorded results.
+     - CI's wall time in the README.
