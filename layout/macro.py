@@ -7,33 +7,42 @@ from draw import LABEL, METAL1, METAL2, METAL3, VIA1, WIRE, Canvas, picture, um
 OUTPUTS = ["ISRC0", "ISRC1", "ISRC2", "ISRC3", "ISNK0", "ISNK1", "ISNK2", "ITAIL"]
 
 # SPACING (um)
-JUNCTION = 2.0       # start-up to core, room for the PBIAS pin line and the rail plates
+JUNCTION = 2.0       # start-up to core, room for three link columns and the rail plates
 TIER = 1.6           # core to bank, at least the 1.5 um between their buried n-layers (NBL.b)
-LIFT = 3.5           # start-up above the core's bottom, for the EN and NBIAS links under it
-EDGE = 2.0           # blocks to the macro's edge
+ASIDE = 1.0          # west column to the start-up
+EDGE = 2.0           # blocks to the macro's south edge
 PIN = 1.0            # pin depth from the edge
-STRAP = 2.0          # east supply straps
+STRAP = 3.0          # east supply straps
+PIN_PITCH = 1.44     # north output pins, three Metal2 tracks
+STEP = 0.7           # output fan-out levels
 
 
 class Block:
-    """A drawn block in the macro, flipped top to bottom if asked, with the labelled ports of its own top
-    cell."""
+    """A drawn block in the macro, flipped top to bottom or mirrored left to right if asked, with the
+    labelled ports of its own top cell."""
 
     def __init__(self, cell):
-        self.cell, self.x, self.y, self.flip = cell, 0.0, 0.0, False
+        self.cell, self.x, self.y, self.flip, self.mirror = cell, 0.0, 0.0, False, False
         self.labels = {}
         for layer, text_layer in LABEL.items():
             for shape in cell.shapes(cell.layout().layer(*text_layer)).each():
                 if shape.is_text():
                     self.labels.setdefault(shape.text.string, []).append((layer, shape.text.x / 1000, shape.text.y / 1000))
 
-    def place(self, top, x, y, flip=False):
-        self.x, self.y, self.flip = x, y, flip
-        top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(0, flip, um(x), um(y))))
+    def place(self, top, x, y, flip=False, mirror=False):
+        """Puts the cell's origin at (x, y). A mirrored block therefore ends at x."""
+        self.x, self.y, self.flip, self.mirror = x, y, flip, mirror
+        # KLayout mirrors about the x axis only, so a block mirrored left to right is also turned by 180
+        # degrees, and one both flipped and mirrored is only turned.
+        rotation = 2 if mirror else 0
+        top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(rotation, flip != mirror, um(x), um(y))))
         box = self.cell.dbbox()
-        self.left, self.right = box.left + x, box.right + x
+        self.left, self.right = sorted(self.place_x(value) for value in (box.left, box.right))
         self.bottom, self.top = sorted(self.place_y(value) for value in (box.bottom, box.top))
         return self
+
+    def place_x(self, x):
+        return self.x - x if self.mirror else self.x + x
 
     def place_y(self, y):
         return self.y - y if self.flip else self.y + y
@@ -56,7 +65,7 @@ class Block:
         """A placed port's column: its x, the y of its track, and the column's lower and upper ends."""
         x, y, box = self.column(net)
         ends = sorted(self.place_y(value) for value in (box.bottom, box.top))
-        return x + self.x, self.place_y(y), ends[0], ends[1]
+        return self.place_x(x), self.place_y(y), ends[0], ends[1]
 
     def rails(self, net):
         """(y0, y1) of each Metal1 rail of a supply."""
@@ -90,76 +99,105 @@ def pin(canvas, layer, net, x0, y0, x1, y1):
     canvas.label(layer, net, (x0 + x1) / 2, (y0 + y1) / 2)
 
 
+def link(canvas, start, end, column_x):
+    """Metal3 from a port's track out to a Metal2 column in the junction, up or down it, and Metal3 on
+    to the other port's track."""
+    (x0, y0), (x1, y1) = start, end
+    line(canvas, METAL3, x0, y0, column_x, y0)
+    line(canvas, METAL2, column_x, y0, column_x, y1)
+    line(canvas, METAL3, column_x, y1, x1, y1)
+    canvas.via2(column_x, y0)
+    canvas.via2(column_x, y1)
+
+
 def draw_macro(layout):
     top = layout.create_cell("krill_bias")
     canvas = Canvas(layout, top)
 
     # PLACEMENT
-    # The start-up sits left of the core with the EN and NBIAS links under it, and the bank lies above
-    # both, flipped so that PBIAS reaches its column from below without passing the output tracks.
-    startup = Block(layout.cell("krill_startup")).place(top, 0, LIFT)
-    core = Block(layout.cell("krill_core")).place(top, startup.right + JUNCTION, 0)
+    # The bank lies flipped along the top, so that PBIAS reaches its column from below without passing
+    # the output tracks. The start-up is mirrored west of the core, its ports facing the core's across
+    # the junction and its VDD rail in line with the core's, and EN and ALIVE use a column west of it.
     bank = Block(layout.cell("krill_bank"))
-    bank.place(top, startup.spine("PBIAS")[0] - bank.column("PBIAS")[0], core.top + TIER + bank.cell.dbbox().top, flip=True)
-    if abs(bank.spine("EN")[0] - startup.spine("EN")[0]) > 0.001:
-        raise SystemExit("krill_bias: the bank's EN column does not line up with the start-up's")
+    en_x = bank.column("EN")[0]
+    startup = Block(layout.cell("krill_startup"))
+    core = Block(layout.cell("krill_core"))
+    startup_right = en_x + ASIDE + startup.cell.dbbox().width()
+    lift = core.rails("VDD")[-1][1] - startup.rails("VDD")[-1][1]
+    startup.place(top, startup_right, lift, mirror=True)
+    core.place(top, startup.right + JUNCTION, 0)
+    bank.place(top, 0, core.top + TIER + bank.cell.dbbox().top, flip=True)
 
-    west = min(startup.left, bank.left) - EDGE
     south = min(startup.bottom, core.bottom) - EDGE
-    north = bank.top + EDGE
+    fan_low = bank.top + 0.8
+    fan_high = fan_low + (len(OUTPUTS) - 2) * STEP
+    north = fan_high + 0.5 + PIN
     strap_vss = max(core.right, bank.right) + 1.0
     strap_vdd = strap_vss + STRAP + 1.5
 
-    # EN: START-UP COLUMN DOWN TO THE PIN AND UP TO THE BANK, LINK UNDER THE START-UP TO THE CORE
-    en_x, _, _, _ = startup.spine("EN")
+    # JUNCTION LINKS: NBIAS, PBIAS AND EN, WEST TO EAST
+    startup_nbias = startup.spine("NBIAS")
+    startup_pbias = startup.spine("PBIAS")
+    startup_en = startup.spine("EN")
+    core_nbias = core.spine("NBIAS")
+    core_pbias = core.spine("PBIAS")
+    core_en = core.spine("EN")
+    nbias_column = startup.right + 0.3
+    pbias_column = nbias_column + 0.7
+    en_column = pbias_column + 0.7
+    link(canvas, startup_nbias[:2], core_nbias[:2], nbias_column)
+    link(canvas, startup_pbias[:2], core_pbias[:2], pbias_column)
+    link(canvas, startup_en[:2], core_en[:2], en_column)
+
+    # PBIAS: JUNCTION COLUMN DOWN TO THE PIN, WEST ALONG THE TIER TO THE BANK'S COLUMN
+    tier_y = core.top + TIER / 2
+    bank_pbias_x, _, _, bank_pbias_top = bank.spine("PBIAS")
+    line(canvas, METAL2, pbias_column, south + PIN, pbias_column, tier_y)
+    line(canvas, METAL3, pbias_column, tier_y, bank_pbias_x, tier_y)
+    line(canvas, METAL2, bank_pbias_x, tier_y, bank_pbias_x, bank_pbias_top - WIRE / 2)
+    canvas.via2(pbias_column, tier_y)
+    canvas.via2(bank_pbias_x, tier_y)
+
+    # NBIAS: CORE COLUMN DOWN TO THE PIN
+    line(canvas, METAL2, core_nbias[0], south + PIN, core_nbias[0], core_nbias[2] + WIRE / 2)
+
+    # EN: WEST COLUMN FROM THE PIN TO THE BANK, UNDER THE START-UP TO ITS OWN COLUMN
     _, _, _, bank_en_top = bank.spine("EN")
-    core_en_x, _, core_en_low, _ = core.spine("EN")
     en_y = startup.bottom - 1.7
     line(canvas, METAL2, en_x, south + PIN, en_x, bank_en_top - WIRE / 2)
-    line(canvas, METAL3, en_x, en_y, core_en_x, en_y)
-    line(canvas, METAL2, core_en_x, en_y, core_en_x, core_en_low + WIRE / 2)
+    line(canvas, METAL3, en_x, en_y, startup_en[0], en_y)
+    line(canvas, METAL2, startup_en[0], en_y, startup_en[0], startup_en[2] + WIRE / 2)
     canvas.via2(en_x, en_y)
-    canvas.via2(core_en_x, en_y)
+    canvas.via2(startup_en[0], en_y)
 
-    # NBIAS: START-UP INJECTOR TO THE CORE UNDER THE START-UP, CORE COLUMN DOWN TO THE PIN
-    nbias_x, _, nbias_low, _ = startup.spine("NBIAS")
-    core_nbias_x, _, core_nbias_low, _ = core.spine("NBIAS")
-    nbias_y = startup.bottom - 1.0
-    line(canvas, METAL2, nbias_x, nbias_y, nbias_x, nbias_low + WIRE / 2)
-    line(canvas, METAL3, nbias_x, nbias_y, core_nbias_x, nbias_y)
-    line(canvas, METAL2, core_nbias_x, south + PIN, core_nbias_x, core_nbias_low + WIRE / 2)
-    canvas.via2(nbias_x, nbias_y)
-    canvas.via2(core_nbias_x, nbias_y)
-
-    # PBIAS: START-UP COLUMN UP TO THE BANK, LINK OVER THE START-UP TO THE CORE, PIN LINE IN THE JUNCTION
-    pbias_x, _, pbias_low, _ = startup.spine("PBIAS")
-    _, _, _, bank_pbias_top = bank.spine("PBIAS")
-    core_pbias_x, _, _, core_pbias_high = core.spine("PBIAS")
-    pbias_y = core_pbias_high + 0.95
-    junction_x = startup.right + JUNCTION / 2
-    line(canvas, METAL2, pbias_x, pbias_low + WIRE / 2, pbias_x, bank_pbias_top - WIRE / 2)
-    line(canvas, METAL3, pbias_x, pbias_y, core_pbias_x, pbias_y)
-    line(canvas, METAL2, core_pbias_x, core_pbias_high - WIRE / 2, core_pbias_x, pbias_y)
-    line(canvas, METAL2, junction_x, south + PIN, junction_x, pbias_y)
-    for x in (pbias_x, core_pbias_x, junction_x):
-        canvas.via2(x, pbias_y)
-
-    # ALIVE: ALONG ITS TRACK OUT OF THE START-UP, UP THE WEST SIDE TO THE PIN
-    alive_x, alive_y, _, _ = startup.spine("ALIVE")
-    alive_column = west + 1.0
+    # ALIVE: DOWN ITS OWN COLUMN, UNDER THE START-UP, UP THE WEST SIDE
+    # ALIVE leaves by its column rather than its track, which would cross the injector's NBIAS drop.
+    alive_x, _, alive_low, _ = startup.spine("ALIVE")
+    alive_y = startup.bottom - 1.0
+    alive_column = bank.left - 1.0
+    line(canvas, METAL2, alive_x, alive_y, alive_x, alive_low + WIRE / 2)
     line(canvas, METAL3, alive_x, alive_y, alive_column, alive_y)
     line(canvas, METAL2, alive_column, alive_y, alive_column, north - PIN)
+    canvas.via2(alive_x, alive_y)
     canvas.via2(alive_column, alive_y)
     pin(canvas, METAL2, "ALIVE", alive_column - 0.5, north - PIN, alive_column + 0.5, north)
 
-    # OUTPUTS: BANK COLUMNS STRAIGHT UP TO THE NORTH EDGE
-    for net in OUTPUTS:
-        x, _, low, _ = bank.spine(net)
-        line(canvas, METAL2, x, low + WIRE / 2, x, north - PIN)
-        pin(canvas, METAL2, net, x - 0.24, north - PIN, x + 0.24, north)
+    # OUTPUTS: BANK COLUMNS UP, FANNED OUT ABOVE THE BANK TO THE PIN PITCH
+    # Each output steps east on its own level, the last one lowest, so no step crosses another column.
+    columns = sorted(bank.spine(net)[::2] + (net,) for net in OUTPUTS)
+    for index, (x, low, net) in enumerate(columns):
+        pin_x = columns[0][0] + index * PIN_PITCH
+        step_y = fan_low + (len(columns) - 1 - index) * STEP
+        line(canvas, METAL2, x, low + WIRE / 2, x, step_y)
+        if index:
+            line(canvas, METAL3, x, step_y, pin_x, step_y)
+            canvas.via2(x, step_y)
+            canvas.via2(pin_x, step_y)
+        line(canvas, METAL2, pin_x, step_y, pin_x, north - PIN)
+        pin(canvas, METAL2, net, pin_x - 0.24, north - PIN, pin_x + 0.24, north)
 
     # SOUTH PINS
-    for net, x in (("EN", en_x), ("PBIAS", junction_x), ("NBIAS", core_nbias_x)):
+    for net, x in (("EN", en_x), ("PBIAS", pbias_column), ("NBIAS", core_nbias[0])):
         pin(canvas, METAL2, net, x - 0.5, south, x + 0.5, south + PIN)
 
     # RAILS
