@@ -363,3 +363,28 @@ gm = k/R(T) with one k left the model's UGF 2.6 to 3.6% off the transistors', be
 inversion ratio makes gm*R rise with temperature, by 176 to 322 ppm/K across the corners. k is now
 linear in temperature and fitted at the same three temperatures, which brings ugf_error_pct to 1.24 to
 1.30%.
+
+## Macro: PBIAS and NBIAS around the start-up
+
+The first macro placed the start-up west of the core as drawn, so its ports sat on the edge away from
+the core and both links ran round it. PBIAS took about 164 um of macro wiring and NBIAS about 122 um,
+some 70 um of each only to pass the start-up. The start-up is now mirrored left to right as an instance,
+which puts its port columns opposite the core's across the 2 um junction, and it is lifted until its VDD
+rail is in line with the core's. Each link leaves its track on Metal3, changes height on one Metal2
+column in the junction and enters the core's track, 6.7 um for PBIAS and 10.2 um for NBIAS.
+
+The rest of the wiring moved with it:
+- PBIAS reaches the bank's column along the tier on Metal3, about 100 um between the two VDD rails and
+  away from every output. A riser into the bank's PBIAS track above the junction would be shorter, but
+  it would run beside an output's drop.
+- ALIVE leaves the start-up down its own column and runs under the start-up to a column west of the
+  bank, because its track would cross the injector's NBIAS drop. EN comes up the west side as well and
+  enters the start-up's own column from below.
+- The outputs fan out above the bank to a 1.44 um pitch (three Metal2 tracks). Each output steps east
+  on a level of its own, the last one lowest, so no step crosses another output's column. This adds
+  4.5 um to the height.
+- The supply straps are 3 um of Metal2 and their pins 4 um. The kit rates Metal2 at 2 mA per um, against
+  at most 320 uA for the IP.
+
+After the move macro_startup read 1.289 us at ss_cold (-40 C, 1.08 V) in `signoff run
+signoff/krill_bias.toml`, against 1.288 us before it.
