@@ -385,3 +385,28 @@ Splitting the pair also moved it. The kit's model takes its narrow-width shift f
 a 5.25 um finger has a threshold 17 mV above a 10.5 um one (tt, 27 C), with 1% less gm at 30 uA at ss,
 -40 C. The schematic now gives the pair as two fingers (ng = 2), as drawn, and the pair was widened from
 10.5 to 12.5 um (two 6.25 um units) to bring the floor back to 27.09 MHz on the extracted client.
+
+## Macro: PBIAS and NBIAS around the start-up
+
+The first macro placed the start-up west of the core as drawn, so its ports sat on the edge away from
+the core and both links ran round it. PBIAS took about 164 um of macro wiring and NBIAS about 122 um,
+some 70 um of each only to pass the start-up. The start-up is now mirrored left to right as an instance,
+which puts its port columns opposite the core's across the 2 um junction, and it is lifted until its VDD
+rail is in line with the core's. Each link leaves its track on Metal3, changes height on one Metal2
+column in the junction and enters the core's track, 6.7 um for PBIAS and 10.2 um for NBIAS.
+
+The rest of the wiring moved with it:
+- PBIAS reaches the bank's column along the tier on Metal3, about 100 um between the two VDD rails and
+  away from every output. A riser into the bank's PBIAS track above the junction would be shorter, but
+  it would run beside an output's drop.
+- ALIVE leaves the start-up down its own column and runs under the start-up to a column west of the
+  bank, because its track would cross the injector's NBIAS drop. EN comes up the west side as well and
+  enters the start-up's own column from below.
+- The outputs fan out above the bank to a 1.44 um pitch (three Metal2 tracks). Each output steps east
+  on a level of its own, the last one lowest, so no step crosses another output's column. This adds
+  4.5 um to the height.
+- The supply straps are 3 um of Metal2 and their pins 4 um. The kit rates Metal2 at 2 mA per um, against
+  at most 320 uA for the IP.
+
+After the move macro_startup read 1.289 us at ss_cold (-40 C, 1.08 V) in `signoff run
+signoff/krill_bias.toml`, against 1.288 us before it.
