@@ -25,12 +25,13 @@ T {cascode on MP1, holds its VSD against the
 supply; 32 fingers of 4u/1u keep it in weak
 inversion, and the low VSG under VCP leaves MP1
 its VSD at -40 C with the wider MPD} 290 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 1 {name=M1 l=7u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 1 {name=M1 l=10u w=14.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 580 -170 580 -150 {}
 C {lab_pin.sym} 580 -150 0 0 {name=l4 lab=VSS}
 N 580 -200 580 -170 {}
-T {unit, gm/ID 9 at 10 uA, 70 um2 for 1%
-current sigma} 290 -240 0 0 0.2 0.2 {}
+T {unit, gm/ID 9 at 10 uA; 143 um2, twice the
+area for 1% current sigma, because the core
+pair sets half the client UGF's mismatch} 290 -240 0 0 0.2 0.2 {}
 N 580 -570 580 -470 {}
 C {lab_pin.sym} 580 -520 0 0 {name=l5 lab=DP1}
 N 580 -410 580 -260 {}
@@ -58,25 +59,25 @@ so that D2 keeps M2 saturated at -40 C with the
 flatter VCN of MNB} 780 -470 0 0 0.2 0.2 {}
 N 720 -540 720 -420 {}
 C {lab_pin.sym} 720 -480 0 1 {name=l10 lab=PBIAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=M2A l=7u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=M2A l=10u w=14.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -200 0 1 {name=l11 lab=VSS}
 T {one of four units of M1, K = 4} 740 -262 0 0 0.2 0.2 {}
 N 720 -230 720 -280 {}
 N 720 -170 720 -140 {}
 N 680 -200 680 -120 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 -200 0 0 {name=M2B l=7u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -200 0 0 {name=M2B l=10u w=14.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -200 0 1 {name=l12 lab=VSS}
 T {one of four units of M1, K = 4} 1000 -262 0 0 0.2 0.2 {}
 N 980 -230 980 -280 {}
 N 980 -170 980 -140 {}
 N 940 -200 940 -120 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -200 0 0 {name=M2C l=7u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -200 0 0 {name=M2C l=10u w=14.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1240 -200 0 1 {name=l13 lab=VSS}
 T {one of four units of M1, K = 4} 1260 -262 0 0 0.2 0.2 {}
 N 1240 -230 1240 -280 {}
 N 1240 -170 1240 -140 {}
 N 1200 -200 1200 -120 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -200 0 0 {name=M2D l=7u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -200 0 0 {name=M2D l=10u w=14.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 -200 0 1 {name=l14 lab=VSS}
 T {one of four units of M1, K = 4} 1520 -262 0 0 0.2 0.2 {}
 N 1500 -230 1500 -280 {}
@@ -135,10 +136,12 @@ C {lab_pin.sym} 1770 -480 0 1 {name=l25 lab=VCN}
 N 1770 -300 1710 -300 {}
 N 1710 -300 1710 -200 {}
 N 1710 -200 1730 -200 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2150 -330 0 0 {name=MCS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 -330 0 0 {name=MCS l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2170 -330 0 1 {name=l26 lab=VSS}
 T {start-up path: NBIAS injection lifts
-VCN, off once VCN sits above NBIAS} 2250 -400 0 0 0.2 0.2 {}
+VCN, off once VCN sits above NBIAS; wide, so
+that MC2 conducts and PBIAS slews while the
+injector runs} 2250 -400 0 0 0.2 0.2 {}
 N 2170 -360 2170 -380 {}
 N 2170 -380 2110 -380 {}
 N 2110 -380 2110 -330 {}
@@ -154,14 +157,15 @@ T {VCP diode: its VSG sets VSD(MP1) + VSG(MPC1);
 0.7 um wide so that VCP stays above MNP's VDSAT
 at ss, low R, 105 C, and short so that MP1 keeps
 its VSD at -40 C} 2650 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2550 -200 0 0 {name=MNP l=5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 -200 0 0 {name=MNP l=7.1u w=5.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2570 -170 2570 -150 {}
 C {lab_pin.sym} 2570 -150 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 2530 -200 0 0 {name=l30 lab=NBIAS}
 N 2570 -200 2570 -170 {}
-T {VCP sink at about I/2 on NBIAS; 5 um long so
-its current follows M1's over temperature and
-its VDSAT stays under VCP at 105 C} 2610 -260 0 0 0.2 0.2 {}
+T {VCP sink at about I/2 on NBIAS; long so that
+its current follows M1's over temperature, and
+scaled with M1's unit, because the lv NMOS
+threshold falls with length} 2610 -260 0 0 0.2 0.2 {}
 N 2570 -570 2570 -230 {}
 C {lab_pin.sym} 2570 -400 0 1 {name=l31 lab=VCP}
 N 2570 -520 2510 -520 {}
