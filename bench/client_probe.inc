@@ -5,7 +5,7 @@
 epair_drain pair_drain 0 xota.mirror 0 1
 epair_gate pair_gate 0 inp 0 1
 epair_source pair_source 0 tail 0 1
-xpair_copy pair_drain pair_gate pair_source 0 sg13_lv_nmos w=6.25u l=2.4u ng=1 m=1
+xpair_copy pair_drain pair_gate pair_source 0 sg13_lv_nmos w=7.4u l=2.9u ng=1 m=1
 eload_drain load_drain 0 out 0 1
 eload_gate load_gate 0 xota.mirror 0 1
 eload_source load_source 0 vdd 0 1

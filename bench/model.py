@@ -47,8 +47,8 @@ em1_gate m1_gate 0 inp 0 1
 em2_drain m2_drain 0 out 0 1
 em2_gate m2_gate 0 inn 0 1
 epair_source pair_source 0 itail 0 1
-xm1_copy m1_drain m1_gate pair_source 0 sg13_lv_nmos w=12.5u l=2.4u ng=2 m=1
-xm2_copy m2_drain m2_gate pair_source 0 sg13_lv_nmos w=12.5u l=2.4u ng=2 m=1
+xm1_copy m1_drain m1_gate pair_source 0 sg13_lv_nmos w=14.8u l=2.9u ng=2 m=1
+xm2_copy m2_drain m2_gate pair_source 0 sg13_lv_nmos w=14.8u l=2.9u ng=2 m=1
 
 * M2 BRANCH
 * A bench copy of the mirror unit, its drain held at PBIAS, carries MP2's own current and leaves

@@ -178,9 +178,9 @@ CLIENT = {
         ], {"gap": 0.3}),
         ("chan",),
         ("nrow", [
-            ("MNDUMMY_L", 6.25, 2.4, 1, "VSS", "VSS", "VSS"),
-            *[(name, 6.25, 2.4, 1, drain, gate, "TAIL") for name, drain, gate in PAIR],
-            ("MNDUMMY_R", 6.25, 2.4, 1, "VSS", "VSS", "VSS"),
+            ("MNDUMMY_L", 7.4, 2.9, 1, "VSS", "VSS", "VSS"),
+            *[(name, 7.4, 2.9, 1, drain, gate, "TAIL") for name, drain, gate in PAIR],
+            ("MNDUMMY_R", 7.4, 2.9, 1, "VSS", "VSS", "VSS"),
         ], {"gap": 0.6}),
         ("chan",),
         ("rail", "VSS", "ptap"),
