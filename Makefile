@@ -156,7 +156,7 @@ mismatch: netlist layout
 	$(MISMATCH_LOW) > build/mismatch_low.log 2>&1 || true
 	$(MISMATCH_HIGH) > build/mismatch_high.log 2>&1 || true
 	python3 bench/mismatch_record.py --run "$(MISMATCH_LOW)" build/mismatch_low \
-		--run "$(MISMATCH_HIGH)" build/mismatch_high > doc/mismatch.md
+		--run "$(MISMATCH_HIGH)" build/mismatch_high --commit $(COMMIT) > doc/mismatch.md
 
 # The controller's bench around the model with its reset test, and its place and route, in build/.
 logic:

@@ -305,12 +305,12 @@ configuration, with ss_bcs and ff_wcs as corners of its own, reads at least 62.6
 
 ## UGF spread under mismatch on 30 samples
 
-With the mended core, 30 fixed-seed samples read mean - 3 sigma 26.08 MHz at ss_cold, -40 C and mean + 3
-sigma 41.52 MHz at ff_hot, 105 C, a spread of 1.592 against the goal's 1.6 (signoff sim of ota_ac with
-`--samples 30` at each end, the core, start-up and bank extracted, the client a schematic). UGF sigma is
-1.17% at the slow end and 0.55% at the fast end. A sensitivity run found where the slow end's sigma comes
-from. It ran the schematics at ss_cold, -40 C with 10 samples each, where every device's mismatch was
-switched off (the kit's mm_ok = 0) except in one group:
+With the core mended for headroom, 30 fixed-seed samples read mean - 3 sigma 26.08 MHz at ss_cold, -40 C
+and mean + 3 sigma 41.52 MHz at ff_hot, 105 C, a spread of 1.592 against the goal's 1.6 (signoff sim of
+ota_ac with `--samples 30` at each end, the core, start-up and bank extracted, the client a schematic).
+UGF sigma was 1.17% at the slow end and 0.55% at the fast end. A sensitivity run found where the slow end's
+sigma comes from. It ran the schematics at ss_cold, -40 C with 10 samples each, where every device's
+mismatch was switched off (the kit's mm_ok = 0) except in one group:
 
 | group | devices | UGF sigma (MHz) |
 |---|---|---|
@@ -324,13 +324,36 @@ switched off (the kit's mm_ok = 0) except in one group:
 | client load | M3, M4 | 0.050 |
 | client cap and pair | C1, M1, M2 | 0.010 |
 
-The groups add up to 0.313 MHz, so the core pair carries half the variance. Its units were enlarged in a
-scratch copy at a constant W/L, and start-up from the enable edge at ss_cold, -40 C, 1.08 V (schematic,
-1.54 us today) grew with the gate area on NBIAS. Twice the area read 2.03 us and four times 2.70 us, both
-past the 2 us row, because the start-up overshoots 20% once NBIAS is that heavy. 1.44 times the area read
-1.78 us, which leaves about 0.1 us on the extracted core (1.67 us today) for a 6% cut in the slow end's
-sigma. The mirror and the bank's feeder load PBIAS in the same way. The core pair therefore keeps its
-size, the goal holds at 1.592, and a larger pair waits for a start-up that settles without overshoot.
+The groups add up to 0.313 MHz, so the core pair carries half the variance. At a constant W/L, twice its
+area took start-up from the enable edge at ss_cold, -40 C, 1.08 V from 1.54 to 2.03 us (schematic), and
+four times the area to 2.70 us. The waveforms showed why. While the injector runs, NBIAS sits high but
+VCN only reaches NBIAS less one VGS of the start-up diode MCS, so MC2 passes about 4 uA and PBIAS (some
+6.5 pF of mirror gates) slews down slowly. A heavier NBIAS slowed that phase further and overshot 20% at
+release. MCS went from 2u to 16u (two fingers), which lifts VCN during start-up and lets MC2 slew PBIAS
+faster, and the pair units went to 14.3u/10u (twice the area, the same W/L). Start-up from EN at ss_cold,
+-40 C, 1.08 V then read 1.51 us on the schematics. The longer units have a lower threshold, which starved
+MNP and took MP1's margin to 52 mV at -40 C, so MNP was scaled with the unit to 5.7u/7.1u. MCS stays
+reverse-biased in operation, with VCN about 0.1 V above NBIAS.
+
+The 30-sample figures did not show the gain. A new layout renumbers the extracted devices, so the fixed
+seeds fall on other devices and each drawing gets a fresh draw, and the sigma of 30 samples is itself
+uncertain by about 13%. The enlarged pair read 26.19 and 42.06 MHz (1.606) with the first client pair,
+and 26.16 and 41.78 MHz (1.597) with the pair of the next note. The slow end still reads a sigma of 1.2%.
+The spread stays at the goal's edge, because the kit's R and C corners alone spread 1.49. The trimmed mode
+takes those out.
+
+## Client pair length against the spread
+
+The drawn client read a nominal spread of 1.519 (27.23 MHz at ss_cold, -40 C, 1.08 V against 41.37 MHz at
+ff_hot, 105 C, 1.32 V). A sweep of the pair on the schematics at a fixed floor near 29.1 MHz (no wiring)
+gave a spread of 1.529 at 2.4 um, 1.522 at 3.0 um and 1.519 at 3.6 and 4.5 um, while the phase margin fell
+from 74 to 62 deg. A smaller PMOS load (60 um instead of 120 um) raised both ends and widened the spread
+to 1.546, so the load stays. The drawing fixed the length. The pair's gate and drain drops land between
+the load's drops, which repeat every 3.18 um, and a single 9 um finger at 3.6 um never fits. The pair is
+14.8u/2.9u in two fingers, and the drawn client reads 27.19 and 41.13 MHz, a spread of 1.513, with 73.9 deg
+of phase margin (`signoff sim signoff/krill.toml ota_ac --corner tt,ss_cold,ff_hot --samples 0`). The
+follower's loaded loop gain, a stretch row, fell to 24.40 MHz at ss_cold, -40 C, because the larger gate
+of INN loads OUT.
 
 ## Macro: buried layers across the tier
 
