@@ -229,8 +229,8 @@ trimmed mode, which is not built yet.
      - The mismatch spread was judged on 10 samples (1.573), where 30 samples read 1.590.
      - medium
      - One row at each end of the spread, 30 samples each, and ``make mismatch``. A sensitivity run put
-       half the slow end's variance on the core pair, whose gate area on NBIAS sets the start-up time, so
-       the pair keeps its size (design notes, UGF spread under mismatch on 30 samples).
+       half the slow end's variance on the core pair, which went to twice its area, with a wider start-up
+       diode so that start-up keeps its time. The client pair went to 2.9 um for a narrower spread.
      - Rows ugf_mismatch (ss_cold, -40 C) and ugf_mismatch_top (ff_hot, 105 C), the goal
        ugf_spread_mismatch, and doc/mismatch.md.
    * - 25
