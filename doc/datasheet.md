@@ -198,17 +198,51 @@ beside it.
 
 ## Layout
 
-`make pictures` draws these from the GDS that `make layout` writes. Each block passes the kit's DRC deck and
-LVS against its schematic in its own configuration.
+`make layout` draws every block from the kit's PCells (`layout/draw.py`), places the core, start-up and
+bank as subcells of the macro krill_bias (`layout/macro.py`), and has Magic write the macro's LEF abstract
+to build/lef/krill_bias.lef (`layout/lef.tcl`: `gds readonly`, `port makeall`, `lef write -hide`). Neither
+the GDS nor the LEF is committed. Each block passes the kit's DRC deck and LVS against its schematic in its
+own configuration, and the macro passes DRC, LVS, extraction and the LEF check as one cell in
+signoff/krill_bias.toml. `make pictures` draws the PNGs below from the GDS.
 
-| block | area |
-|---|---|
-| krill_core | 11220 um2 |
-| krill_startup | 2306 um2 |
-| krill_bank | 29832 um2 |
+| cell | size | area |
+|---|---|---|
+| krill_bias (macro) | 378.0 x 145.6 um | 55055 um2 |
+| krill_core | 274.5 x 54.4 um | 14923 um2 |
+| krill_startup | 67.6 x 34.1 um | 2306 um2 |
+| krill_bank | 367.5 x 81.2 um | 29832 um2 |
+| krill_ota (client, not in the macro) | 194.6 x 29.9 um | 5813 um2 |
+
+### Macro pins
+
+Every pin is a 1 um deep Metal2 rectangle at the macro's edge. The table gives each pin's left edge in the
+GDS frame, which the LEF's rectangles share (the LEF's ORIGIN is 1.50, 1.93). The outputs leave at the north edge at a
+1.44 um pitch. The supplies and the bench probes PBIAS and NBIAS leave at the south edge. The start-up is
+placed mirrored, so that its PBIAS and NBIAS face the core's across a 2 um junction, and those two links
+are 6.7 and 10.2 um long. PBIAS reaches the bank along the tier between the VDD rails, clear of every
+output.
+
+| pin | layer | side | left edge x (um) | width (um) |
+|---|---|---|---|---|
+| ALIVE | Metal2 | north | -1.50 | 1.00 |
+| ISRC0 .. ISRC3 | Metal2 | north | 3.16, 4.60, 6.04, 7.48 | 0.48 |
+| ISNK0 .. ISNK2 | Metal2 | north | 8.92, 10.36, 11.80 | 0.48 |
+| ITAIL | Metal2 | north | 13.24 | 0.48 |
+| EN | Metal2 | south | 1.50 | 1.00 |
+| PBIAS | Metal2 | south | 71.07 | 1.00 |
+| NBIAS | Metal2 | south | 74.77 | 1.00 |
+| VSS | Metal2 | south | 368.02 | 4.00 |
+| VDD | Metal2 | south | 372.52 | 4.00 |
+
+Substrate ties sit inside each block, within 15 um of every N+ area outside a well. The VDD and VSS pins
+feed 3 um Metal2 straps that join every block's rails.
+
+![krill_bias layout](layout_krill_bias.png)
 
 ![krill_core layout](layout_krill_core.png)
 
 ![krill_startup layout](layout_krill_startup.png)
 
 ![krill_bank layout](layout_krill_bank.png)
+
+![krill_ota layout](layout_krill_ota.png)
