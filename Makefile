@@ -108,15 +108,15 @@ test-measure:
 	@status=0; tests/run_measure_tests || status=1; tests/run_model_tests || status=1; exit $$status
 
 # krill.toml holds most of the runs. The smaller configurations run beside it on two jobs of their own,
-# so that their single-threaded DRC and LVS fill the cores that its longer benches leave idle.
+# so that their single-threaded DRC and LVS fill the cores that its longer benches leave idle. krill.toml
+# keeps every core, because the smaller ones are done long before it.
 SIDE_JOBS := 2
-MAIN_JOBS := $(shell echo $$(( $(JOBS) > 4 ? $(JOBS) - $(SIDE_JOBS) : $(JOBS) )))
 SIDE_CONFIGS := $(filter-out signoff/krill.toml %.limits.toml,$(CONFIGS))
 
 signoff: netlist layout
 	@mkdir -p build/signoff-logs
 	@status=0; \
-	signoff run signoff/krill.toml -j $(MAIN_JOBS) > build/signoff-logs/krill.log 2>&1 & main=$$!; \
+	signoff run signoff/krill.toml -j $(JOBS) > build/signoff-logs/krill.log 2>&1 & main=$$!; \
 	for config in $(SIDE_CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		signoff run $$config -j $(SIDE_JOBS) > build/signoff-logs/$$name.log 2>&1 || status=1; \

@@ -13,8 +13,8 @@ themselves move with temperature. The outputs are 10 and 60 uA only at tt and 27
 | krill_core | xschem, drawn | beta multiplier with K = 4 and an rppd R of 8.81 kOhm under M2, NMOS and PMOS cascodes, EN switches on every gate line |
 | krill_startup | xschem, drawn | sense copy of the mirror against a pull-down with hysteresis, injector into NBIAS while the core rests, ALIVE flag |
 | krill_bank | xschem, drawn | feeder and four PMOS sources from PBIAS, split NMOS reference, three 10 uA sinks and a six-unit 60 uA tail, EN footer |
-| krill_bias | SPICE, hand-written | the IP's top: core, start-up and bank |
-| krill_ota | xschem, schematic only | the client, a five-transistor NMOS-input OTA on 1 pF cap_cmim, not part of the IP |
+| krill_bias | SPICE, hand-written; drawn as the macro | the IP's top: core, start-up and bank as one cell with its LEF abstract |
+| krill_ota | xschem, drawn | the client, a five-transistor NMOS-input OTA on 1 pF cap_cmim, not part of the IP |
 
 EN drives the core, the start-up and the bank's footer. The core's PBIAS feeds the bank and the
 start-up's sense copy, and the injector lifts NBIAS until the sense copy sees current. The tail ITAIL
@@ -73,74 +73,75 @@ The timings, states and the settled corner cases are in the Controller section o
 
 | figure | value | condition | netlist | run |
 |---|---|---|---|---|
-| M2 branch current | 9.970 uA | tt, 1.2 V, 27 C | extracted | bank, run A |
-| source and sink currents | 10.17 and 10.08 uA, group means | tt, 1.2 V, 27 C | extracted | bank, run A |
-| start-up from a 1 us ramp | 0.48 to 0.87 us after the supply crosses 1.08 V | tt, 1.08 and 1.32 V, -40 and 105 C | extracted | startup_ramp, run A |
-| start-up from EN | 0.30 to 1.10 us after the EN edge | tt, 1.08 and 1.32 V, -40 and 105 C | extracted | startup_enable, run A |
-| tail current | 40.1, 59.0 and 88.1 uA at -40, 27 and 105 C | tt, 1.08 V | extracted blocks | `make drift` (ota_ac) |
-| client UGF | 33.29 MHz | tt, 1.08 V, 27 C | extracted blocks, client OTA schematic | `make drift` (ota_ac) |
-| follower bandwidth | 49.9 MHz, 10 mV step from the operating point | tt | extracted blocks, client OTA schematic | top in the CI run |
-| READY after SUPPLY_OK | 2.59 to 3.49 us, under krill_ctrl from rest | all corners and points | extracted blocks, RTL in Icarus | top in the CI run |
+| M2 branch current | 9.970 uA | tt, 1.2 V, 27 C | extracted | bank in the CI run |
+| source and sink currents | 10.17 and 10.08 uA, group means | tt, 1.2 V, 27 C | extracted | bank in the CI run |
+| start-up from a 1 us ramp | 0.17 to 0.99 us after the supply crosses 1.08 V | tt, 1.08 and 1.32 V, -40 and 105 C | extracted | startup_ramp in the CI run |
+| start-up from EN | 0.24 to 1.24 us after the EN edge | tt, 1.08 and 1.32 V, -40 and 105 C | extracted | startup_enable in the CI run |
+| tail current | 40.2, 59.0 and 88.2 uA at -40, 27 and 105 C | tt, 1.08 V | extracted | `make drift` (ota_ac) |
+| client UGF | 33.23 MHz | tt, 1.08 V, 27 C | extracted | `make drift` (ota_ac) |
+| follower bandwidth | 47.9 MHz, 10 mV step from the operating point | tt | extracted | top in the CI run |
+| READY after SUPPLY_OK | 2.61 to 3.19 us, under krill_ctrl from rest | all corners and points | extracted, RTL in Icarus | top in the CI run |
 | ALIVE rise trip | 0.74 to 2.38 uA of sense current | all corners and points | extracted start-up | startup_release in the CI run |
 | ALIVE fall trip | 0.46 to 1.80 uA of sense current | all corners and points | extracted start-up | startup_release in the CI run |
-| model's core current | within 1.92% of the transistors, -40 to 95 C | tt | model against extracted blocks | model in the CI run |
+| model's core current | within 2.01% of the transistors, -40 to 95 C | tt | shipped model against extracted | model in the CI run |
 
-Run A is a set of `signoff sim` runs at commit 01f0853 (ota_ac, core_supply, startup_ramp at ramp_us=1,
-startup_enable, bank and bank_match, each at -j 2). The drift run is `make drift`, and the CI run is
-`.ci/run` on a clean clone of commit 01b4725. The schematics changed between 01f0853 and 01b4725 only in
-their drawing, with equal netlists.
+The CI run is `.ci/run` on a clean clone of commit c486123, and the drift run is `make drift` on commit
+5b12203, whose circuits equal those of c486123.
 
 ## Results
 
-Every row below is judged by `signoff run` on each configuration in signoff/, with the core, start-up and
-bank drawn and simulated as their extracted netlists. The client OTA is never drawn, so rows that hold it
-read "extracted blocks, client OTA schematic". core_headroom reads device operating points, which exist
-only in the schematic, so it runs in the configuration krill_headroom, where every block stays a
-schematic. Worst means the least value against a floor and the greatest against a ceiling, over the
+Every row below is judged by `signoff run` on each configuration in signoff/, with the core, start-up,
+bank and client OTA drawn and simulated as their extracted netlists, and macro_startup on the extracted
+macro. core_headroom reads device operating points, which exist only in the schematic, so it runs in the
+configuration krill_headroom, where every block stays a schematic. Worst means the least value against a floor and the greatest against a ceiling, over the
 row's corners and points. Stretch rows gate nothing. `make plots RUN=build` rewrites the table below from
 the spec/values.csv of each configuration under build/signoff after a whole CI run.
 
 <!-- results: written by doc/datasheet_plots.py -->
 
-Written by doc/datasheet_plots.py from spec/values.csv of each configuration's `signoff run signoff/NAME.toml` under build/signoff, commit 01b4725. Verdicts in report.json: krill: PASS, krill_core: PASS, krill_startup: PASS, krill_bank: PASS, krill_headroom: PASS.
+Written by doc/datasheet_plots.py from spec/values.csv of each configuration's `signoff run signoff/NAME.toml` under build/signoff, commit c486123. Verdicts in report.json: krill: PASS, krill_core: PASS, krill_startup: PASS, krill_bank: PASS, krill_bias: PASS, krill_ota: PASS, krill_headroom: PASS.
 
 | row | limit | worst | where | netlist | run | status |
 |---|---|---|---|---|---|---|
-| ugf | at least 25 MHz | 27.12 MHz | ss_cold temp=-40 vdd=1.08 | extracted blocks, client OTA schematic | krill | met |
-| ugf_top (stretch) | at most 40 MHz | 41.12 MHz | ff_hot temp=105 vdd=1.32 | extracted blocks, client OTA schematic | krill | missed |
-| phase_margin | at least 60 deg | 76.6 deg | ff_hot temp=-40 vdd=1.32 | extracted blocks, client OTA schematic | krill | met |
-| startup_ramp | at most 2 us | 1.477 us | ff_hot ramp_us=1 temp=105 vdd=1.08 | extracted | krill | met |
-| startup_enable | at most 2 us | 1.67 us | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
-| supply | at most 4 % | 0.4178 % | ss_cold temp=-40 | extracted | krill | met |
-| mismatch | at most 1.5 % | 0.5659 % | tt, mean of 30 samples | extracted | krill | met |
-| compliance (stretch) | at most 5 % | 5.837 % | ss_cold temp=-40 | extracted | krill | missed |
-| supply_current | at most 320 uA | 167.8 uA | tt | extracted blocks, client OTA schematic | krill | met |
-| function_typical | at least 25 MHz | 33.67 MHz | tt | extracted blocks, client OTA schematic | krill | met |
-| function | at least 25 MHz | 27.12 MHz | ss_cold temp=-40 vdd=1.08 | extracted blocks, client OTA schematic | krill | met |
-| model | at most 3 % | 1.921 % | tt | model against extracted blocks | krill | met |
+| ugf | at least 25 MHz | 27.19 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
+| ugf_top (stretch) | at most 40 MHz | 41.13 MHz | ff_hot temp=105 vdd=1.32 | extracted | krill | missed |
+| phase_margin | at least 60 deg | 73.92 deg | ff_hot temp=-40 vdd=1.32 | extracted | krill | met |
+| startup_ramp | at most 2 us | 1.49 us | ff_hot ramp_us=1 temp=105 vdd=1.08 | extracted | krill | met |
+| startup_enable | at most 2 us | 1.625 us | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
+| supply | at most 4 % | 0.34 % | ss_cold temp=-40 | extracted | krill | met |
+| mismatch | at most 1.5 % | 0.5664 % | tt, mean of 30 samples | extracted | krill | met |
+| compliance (stretch) | at most 5 % | 5.831 % | ss_cold temp=-40 | extracted | krill | missed |
+| supply_current | at most 320 uA | 167.8 uA | tt | extracted | krill | met |
+| function_typical | at least 25 MHz | 33.58 MHz | tt | extracted | krill | met |
+| function | at least 25 MHz | 27.19 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
+| model | at most 3 % | 2.013 % | tt | model against extracted blocks | krill | met |
 | logic_bench | at most 0 | 0  | tt | RTL around the model | krill | met |
 | logic_reset | at most 0 | 0  | tt | RTL around the model | krill | met |
-| logic_setup_slack | at least 0 ns | 38.66 ns | tt | routed controller | krill | met |
-| logic_hold_slack | at least 0 ns | 0.0956 ns | tt | routed controller | krill | met |
+| logic_setup_slack | at least 0 ns | 38.67 ns | tt | routed controller | krill | met |
+| logic_hold_slack | at least 0 ns | 0.3441 ns | tt | routed controller | krill | met |
 | logic_route | at most 0 | 0  | tt | routed controller | krill | met |
-| ota_window | at least 50 mV | 130.4 mV | ss_cold temp=105 vdd=1.08 | extracted blocks, client OTA schematic | krill | met |
-| brownout | at most 2 us | 1.449 us | ff_hot temp=105 vdip=0 | extracted | krill | met |
+| ota_window | at least 50 mV | 138.3 mV | ss_cold temp=105 vdd=1.08 | extracted | krill | met |
+| brownout | at most 2 us | 1.455 us | ff_hot temp=105 vdip=0 | extracted | krill | met |
 | bank_error | at most 3 % | 1.986 % | tt | extracted | krill | met |
-| ready_settled | at most 2 % | 0.9558 % | ss_cold temp=-40 vdd=1.32 | extracted blocks, client OTA schematic | krill | met |
-| power_down | at least 0, at most 1 uA | 0.6808 uA | ff_hot temp=105 vdd=1.32 | extracted blocks, client OTA schematic | krill | met |
-| loop_ugf (stretch) | at least 25 MHz | 25.37 MHz | ss_cold temp=-40 vdd=1.08 | extracted blocks, client OTA schematic | krill | met |
-| loop_ugf_top (stretch) | at most 40 MHz | 37.56 MHz | ff_hot temp=105 vdd=1.32 | extracted blocks, client OTA schematic | krill | met |
-| ugf_mismatch | at least 25 MHz | 26.34 MHz | ss_cold temp=-40, 3sigma of 10 samples | extracted blocks, client OTA schematic | krill | met |
-| ugf_mismatch_top (stretch) | at most 40 MHz | 41.44 MHz | ff_hot temp=105, 3sigma of 10 samples | extracted blocks, client OTA schematic | krill | missed |
-| ugf_spread (goal) | at most 1.6 | 1.516 | spec.ugf_top / spec.ugf | | krill | met |
-| loop_ugf_spread (goal) | at most 1.6 | 1.48 | spec.loop_ugf_top / spec.loop_ugf | | krill | met |
-| ugf_spread_mismatch (goal) | at most 1.6 | 1.573 | spec.ugf_mismatch_top / spec.ugf_mismatch | | krill | met |
-| core_supply | at most 4 % | 0.4284 % | ss_cold temp=-40 | extracted | krill_core | met |
+| ready_settled | at most 2 % | 0.7296 % | ss_cold temp=-40 vdd=1.32 | extracted | krill | met |
+| power_down | at least 0, at most 1 uA | 0.7588 uA | ff_hot temp=105 vdd=1.32 | extracted | krill | met |
+| loop_ugf (stretch) | at least 25 MHz | 24.4 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill | missed |
+| loop_ugf_top (stretch) | at most 40 MHz | 35.63 MHz | ff_hot temp=105 vdd=1.32 | extracted | krill | met |
+| model_corners | at most 3 % | 2.243 % | ff_hot | model against extracted blocks | krill | met |
+| model_ugf | at most 3 % | 1.112 % | ss_cold | model against extracted blocks | krill | met |
+| ugf_mismatch | at least 25 MHz | 26.16 MHz | ss_cold temp=-40, 3sigma of 30 samples | extracted | krill | met |
+| ugf_mismatch_top (stretch) | at most 40 MHz | 41.78 MHz | ff_hot temp=105, 3sigma of 30 samples | extracted | krill | missed |
+| ugf_spread (goal) | at most 1.6 | 1.513 | spec.ugf_top / spec.ugf | | krill | met |
+| loop_ugf_spread (goal) | at most 1.6 | 1.46 | spec.loop_ugf_top / spec.loop_ugf | | krill | met |
+| ugf_spread_mismatch (goal) | at most 1.6 | 1.597 | spec.ugf_mismatch_top / spec.ugf_mismatch | | krill | met |
+| core_supply | at most 4 % | 0.3611 % | ss_cold temp=-40 | extracted | krill_core | met |
 | startup_release | at least 0, at most 20 nA | 1.288 nA | ff_hot temp=105 vdd=1.32 | extracted | krill_startup | met |
 | alive_trip | at least 0, at most 3 uA | 2.384 uA | ff_hot temp=-40 vdd=1.32 | extracted | krill_startup | met |
 | alive_trip_fall | at least 0.3 uA | 0.4613 uA | ss_cold temp=105 vdd=1.08 | extracted | krill_startup | met |
 | bank_mismatch | at most 1.5 % | 0.524 % | tt, mean of 30 samples | extracted | krill_bank | met |
-| core_headroom | at least 50 mV | 68.36 mV | ss_cold temp=-40 | schematic | krill_headroom | met |
+| macro_startup | at most 2 us | 1.484 us | ff_hot temp=105 vdd=1.08 | extracted | krill_bias | met |
+| ota_ugf | at least 25 MHz | 27.19 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill_ota | met |
+| core_headroom | at least 50 mV | 62.83 mV | ff_wcs temp=-40 | schematic | krill_headroom | met |
 
 <!-- end of results -->
 
@@ -149,8 +150,8 @@ Written by doc/datasheet_plots.py from spec/values.csv of each configuration's `
 The plots are drawn by `make plots RUN=build` (doc/datasheet_plots.py) from the run folders that a
 `signoff run` of each configuration leaves under build/signoff. Each plot names the command and the commit
 of its run at its foot, and `COMMIT=` names the run's commit when the checkout has moved on. The plots and
-the results table committed here come from the CI run of commit 01b4725 (`make plots
-RUN=<clone>/build COMMIT=01b4725`).
+the results table committed here come from the CI run of commit c486123 (`make plots
+RUN=<clone>/build COMMIT=c486123`).
 
 The benches startup_ramp, startup_enable and core_supply write the waveforms for these plots into their
 run folders (startup_wave.txt and core_supply_wave.txt, 200 points each). The UGF and bank plots read

@@ -2,7 +2,7 @@
 
 ## Core
 
-M1 (10u/7u, two fingers) is the diode that sets NBIAS. M2 is four repeated instances of the M1 unit over
+M1 (14.3u/10u, two fingers) is the diode that sets NBIAS. M2 is four repeated instances of the M1 unit over
 an rppd resistor of four 1u/8.3u segments, and a 1:1 PMOS mirror (160u/2u, sixteen fingers) sets equal
 branch currents with its diode MP2 on M2's branch. The M2 branch carries 9.95 uA at tt, 1.2 V, 27 C.
 
@@ -10,28 +10,27 @@ The core departs from the textbook beta multiplier in three ways.
 
 - **Mirror error at unequal drain voltages.** The kit's lv NMOS has an Early voltage of only 2 to 4 V at any
   channel length, so longer devices alone left the core current moving 8 to 12% from 1.08 to 1.32 V. M2's
-  units sit under an NMOS cascode MC2 (160u/1u in sixteen 10 um fingers, weak inversion). Its gate VCN
-  comes from a bias branch at I/8, the PMOS copy MPB into the diode MNB, whose source rides on SRC so that
-  VCN follows I*R. The non-diode PMOS MP1 has a PMOS cascode MPC1 (64u/1u in 32 fingers, weak inversion),
-  whose gate VCP comes from the diode MPD (0.55u/0.25u) over the sink MNP (4u/5u, about I/2 from NBIAS).
-  In scratch operating points the short MPD kept its VSG between 0.55 and 0.68 V over the corners and
-  temperatures, so VCP stays high enough for MNP when hot. The core current moves at most 0.42% over the
-  supply range (row supply in the CI run).
+  units sit under an NMOS cascode MC2 (400u/1u in forty 10 um fingers, weak inversion). Its gate VCN
+  comes from a bias branch at I/8, the PMOS copy MPB into the diode MNB (0.7u/2.5u, near moderate
+  inversion), whose source rides on SRC so that VCN follows I*R. The non-diode PMOS MP1 has a PMOS cascode
+  MPC1 (128u/1u in 32 fingers, weak inversion), whose gate VCP comes from the diode MPD (0.7u/0.25u) over
+  the sink MNP (5.7u/7.1u, about I/2 from NBIAS, scaled with M1's unit). The core current moves at most
+  @@SUPPLY@@ over the supply range (row supply in the CI run).
 - **Body effect.** M2 stays on the substrate with its source at I*R, about 0.10 V at tt. Its threshold rise
   lowers the effective strength ratio. R is 8.81 kOhm at tt, 27 C, and R was sized for the 10 uA branch
-  current with the body effect in the loop, so gm1*R sits below 1: gm1 = 90.8 uS and gm1*R = 0.80, which a
+  current with the body effect in the loop, so gm1*R sits below 1: gm1 = 91.3 uS and gm1*R = 0.80, which a
   square-law core would give with K = 2.78. These figures come from a scratch operating point of the
-  headroom deck at tt, 1.2 V, 27 C (device operating points printed by name, not a bench figure), made
-  before MC2 went from four 20 um fingers to sixteen 10 um fingers. MC2 is M2's cascode and sets neither
-  gm1 nor R, and the run was not repeated. The
-  client's UGF is set by the pair's own size, so gm1*R only needs to be stable, not exactly 1. Note that
+  headroom deck at tt, 1.08 V, 27 C on the current core (device operating points printed by name, not a
+  bench figure). The client's UGF is set by the pair's own size, so gm1*R only needs to be stable, not exactly 1. Note that
   V(SRC)/I of the M2 branch is not R, because the VCN bias branch also flows through R (12.7% more).
 - **Headroom at 1.08 V.** The M2 branch needs VSG of MP2, I*R and the saturation voltages of MC2 and M2 in
   1.08 V at ss, where I*R is largest when hot and the thresholds are highest when cold. The wide PMOS mirror
-  lowers VSG, MC2 runs in weak inversion, and VCN follows M2's saturation voltage over temperature. The
+  lowers VSG, MC2 runs in weak inversion, and VCN rises less than M2's headroom when hot. The
   headroom bench prints the smallest VDS - VDSAT at 1.08 V over the thirteen conducting core devices, bias
-  branches included (core_margin_mv). Left out are MCS, the start-up diode, which is reverse biased once
-  the core runs, and the EN switches and inverter, which sit at the rails.
+  branches included (core_margin_mv), at the three locked corners and at the crossings ss MOS with bcs
+  R and C and ff MOS with wcs R and C. Left out are MCS, the start-up diode, which is reverse biased once
+  the core runs (VCN sits about 0.1 V above NBIAS), and the EN switches and inverter, which sit at the
+  rails. MCS is 16u wide, so that VCN follows NBIAS closely during start-up and MC2 can slew PBIAS.
 
 EN low pulls PBIAS and VCP to VDD and NBIAS and VCN to VSS, so every branch rests at zero current.
 
@@ -74,13 +73,15 @@ units sit at negative VGS and the whole IP draws under 1 uA even at ff and 105 C
 
 ## Client OTA and the inversion ratio
 
-The client is an NMOS-input five-transistor OTA (pair 10.5u/2.4u, PMOS load 120u/1u in 24 fingers) on a
+The client is an NMOS-input five-transistor OTA (pair 14.8u/2.9u in two fingers, PMOS load 120u/1u in 24 fingers) on a
 1 pF cap_cmim (25.8 um square). Its tail is the bank's ITAIL, so the pair runs at three times M1's
 current. At equal inversion level the pair's gm would simply be three times gm1. We set the pair's
 inversion level as a ratio to M1's instead, through the pair's channel length, so that gm_pair/gm1 rises
 with temperature as the rppd's R does (+170 ppm/K) and the client's gm*R stays flat. A short pair (0.3 um)
 made the UGF rise 13% from -40 to 105 C with this core, and L = 1.2 um made it flat within 3%. A slightly
-longer pair (2.4 um) tilts the UGF up at cold, which lifts the slow corner's cold minimum.
+longer pair tilts the UGF up at cold, which lifts the slow corner's cold minimum. At the floor of the
+drawn client, 2.9 um gives a spread 0.4% narrower than 2.4 um (design notes, Client pair length against
+the spread).
 
 The load's length matters as much. With the follower's output held at one VCM, the output PMOS's VSD
 follows the supply while the diode side stays at its VSG, and a short load's mirror error scales the
@@ -107,8 +108,8 @@ spread of the passives alone is 1.49 (rppd 1.222 and cap_cmim 1.221 between the 
 ## Layout
 
 One KLayout script (layout/draw.py, with the rows of each block in layout/blocks.py) draws krill_core,
-krill_startup and krill_bank from the kit's PCells into build/gds, and `make pictures` draws the PNGs in
-doc/. Every block is a stack of rows between rails. A PMOS row hangs below a VDD rail over an ntap, and
+krill_startup, krill_bank and krill_ota from the kit's PCells into build/gds, and `make pictures` draws the
+PNGs in doc/. Every block is a stack of rows between rails. A PMOS row hangs below a VDD rail over an ntap, and
 an NMOS row stands on a VSS rail over a ptap. Each MOS gets a gate bar contacted left of its active, a
 Metal2 strap across its drain strips and a Metal1 bar under its source strips. Every net runs on its own
 Metal3 track in the channel beside the row, with a Metal2 drop from each pin. Nets that leave a channel
@@ -120,12 +121,24 @@ to its channel runs straight to the rail in Metal1. No router is used.
 | krill_core | MP1 and MP2 interleaved finger by finger; dummy, M2A, M2B, M1, M2C, M2D, dummy in one row; R's four segments side by side with a dummy at each end, below their own VSS rail |
 | krill_bank | the feeder and the four sources as single fingers in rounds (every other round reversed, so each device's fingers share one centroid), with dummies; the upper halves in one row and the lower halves as single fingers placed at mirrored positions about the row's centre, with the reference's two halves in the middle |
 | krill_startup | plain rows, the 50 um pull-down MD2 in a row of its own |
+| krill_ota | the load's 48 fingers of 5u/1u in pairs, M3 and M4 alternating, with a dummy at each end; the pair as M1 M2 M2 M1 units of 7.4u/2.9u between dummies; C1 beside the rows, its top plate on OUT through a via stack to TopMetal1 and its bottom plate on VSS |
 
 Substrate ties run the full width under every NMOS row, and the tall NMOS rows of the bank have a tie rail
 on both sides. The rows were sized so that every N+ area lies within about 15 um of a tie. That distance
 follows from the row heights and was not measured. The kit's LU.b rule (20 um) passes in DRC. Fingers are at most 13 um wide for the same
-reason, which is why MC2 has sixteen 10 um fingers. SRC is labelled in the core's top cell, so benches
+reason, which is why MC2 has forty 10 um fingers. SRC is labelled in the core's top cell, so benches
 read the core current across R on the extracted core.
+
+The macro krill_bias (layout/macro.py) places the three drawn blocks as subcells of one top cell, with
+every wire between them written out. The start-up is placed mirrored left of the core, so that its PBIAS
+and NBIAS ports face the core's across a 2 um junction (links of 6.7 and 10.2 um). PBIAS continues to the
+bank along the tier between the VDD rails, clear of every output. The bank sits above the core, flipped,
+1.6 um away, because both blocks carry nBuLay to their VDD edge and the kit's NBL.b asks 1.5 um. The core's
+and bank's rails run east to one 3 um Metal2 strap for each supply. Every port is a Metal2 rectangle of its
+own at the north (outputs, ALIVE) or south edge (EN, PBIAS, NBIAS, VDD, VSS), fed from inside by a narrower
+column, so that the pins that Magic writes into the LEF are exactly the drawn rectangles. SRC stays inside
+the core's subcell and is no pin of the macro. Magic writes the LEF from the GDS (layout/lef.tcl), and
+`make layout` fails when Magic reports an error or writes no pin, because Magic exits 0 either way.
 
 ## Benches
 
@@ -156,6 +169,8 @@ is held at PBIAS, which carries MP2's own current.
 | krill_core | core_supply | change_pct | core_supply |
 | krill_startup | startup_release | kick_na, alive_rise_ua, alive_fall_ua | startup_release, alive_trip, alive_trip_fall |
 | krill_bank | bank_match | sigma_pct | bank_mismatch |
+| krill_bias | macro_startup | settle_us (1 us ramp) | macro_startup |
+| krill_ota | ota_ac | ugf_mhz | ota_ugf |
 
 The shared measurements are product code with their own tests in `tests/cases/` (`make test-measure`):
 settling (`settle.inc`, also used by brownout), the ALIVE trips (`trip.inc`), the bank's spread and
@@ -180,8 +195,13 @@ the supply current with EN low 2 us after EN_REQ falls.
 The model bench (`bench/model.py`, with the fit in `bench/model_fit.py`) is described under Model.
 
 The configuration krill_headroom keeps every block as schematic, because device operating points exist
-only there. Every other row runs on the drawn blocks' extracted netlists, with the client OTA as a
-schematic, since it is not part of the IP.
+only there. Every other row runs on the drawn blocks' extracted netlists, the client's too. The window
+needs the VDSAT of the client's M1 and M4, which an extracted client has under no name, so ota_ac and the
+top bench read them from bench copies of one finger of each, whose terminals are voltage copies of the
+client's own nodes (`client_probe.inc`), and the model bench reads the pair's gm the same way. The copies
+carry none of the client's current or charge. macro_startup runs the extracted macro krill_bias, whose
+wiring between the blocks the leaves' own benches do not hold, and reads the core current across R at the
+net that extraction keeps from the core's SRC label.
 
 ## Model
 
