@@ -437,7 +437,8 @@ def picture(gds, png):
     view.save_image(png, width, max(160, int(width * box.height() / box.width()) + 40))
 
 
-def main():
+def command_line():
+    """The output folder, the picture folder (or None) and the cells named on the command line."""
     out, pictures, wanted = "build/gds", None, []
     arguments = iter(sys.argv[1:])
     for word in arguments:
@@ -448,10 +449,20 @@ def main():
         else:
             wanted.append(word)
     os.makedirs(out, exist_ok=True)
+    return out, pictures, wanted
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def main():
+    out, pictures, wanted = command_line()
     for name in wanted or list(BLOCKS):
-        layout = db.Layout()
-        layout.dbu = 0.001
-        layout.technology_name = "sg13g2"
+        layout = new_layout()
         cell = draw_block(layout, BLOCKS[name])
         if "cap" in BLOCKS[name]:
             draw_cap(layout, cell, BLOCKS[name]["cap"])

@@ -1,8 +1,6 @@
-import sys
-
 import klayout.db as db
 
-from draw import LABEL, METAL1, METAL2, METAL3, VIA1, WIRE, Canvas, picture, um
+from draw import LABEL, METAL1, METAL2, METAL3, VIA1, WIRE, Canvas, command_line, new_layout, picture, um
 
 OUTPUTS = ["ISRC0", "ISRC1", "ISRC2", "ISRC3", "ISNK0", "ISNK1", "ISNK2", "ITAIL"]
 
@@ -218,16 +216,8 @@ def draw_macro(layout):
 
 
 def main():
-    out, pictures = "build/gds", None
-    arguments = iter(sys.argv[1:])
-    for word in arguments:
-        if word == "--out":
-            out = next(arguments)
-        elif word == "--png":
-            pictures = next(arguments)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    out, pictures, _ = command_line()
+    layout = new_layout()
 
     # The blocks come from their own GDS, as draw.py wrote them. PCell variants of one name in two
     # files are different cells, so clashing names are renamed on reading.

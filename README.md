@@ -28,7 +28,7 @@ currents and the client's gm at each signed-off corner. The datasheet is doc/dat
 ## Results
 
 Every row below was judged by `signoff run` in `.ci/run` on a clean clone of commit c486123, with an
-empty HOME and the shared folder beside it. All seven configurations ended SIGNOFF PASS. The core,
+empty HOME. All seven configurations ended SIGNOFF PASS. The core,
 start-up, bank and client OTA are drawn and every row runs on their extracted netlists (Magic,
 capacitance), except core_headroom, which reads device operating points and so runs on the schematics in
 krill_headroom. Worst case over the row's corners: tt at 1.2 V and 27 C, ss_cold with wcs R and C at
