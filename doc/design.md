@@ -252,13 +252,15 @@ more than 1e-6. The fit, the comparison and the generator have their own tests
 
 | corner | I_ref | n | s | k | k_T | C_par | temp_error_pct | ugf_error_pct |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10.118 uA | 1.714 | 0.00904 /V | 2.372 | 240 ppm/K | 306.3 fF | 1.91% at 20 C | 1.24% |
-| ss_cold | 10.597 uA | 1.713 | 0.01153 /V | 2.325 | 322 ppm/K | 303.3 fF | 1.84% at 20 C | 1.24% |
-| ff_hot | 9.599 uA | 1.721 | 0.00703 /V | 2.406 | 176 ppm/K | 312.4 fF | 2.00% at 20 C | 1.30% |
+| tt | 10.171 uA | 1.715 | 0.00754 /V | 2.531 | 285 ppm/K | 393.1 fF | 2.01% at 20 C | 1.09% |
+| ss_cold | 10.666 uA | 1.705 | 0.00963 /V | 2.482 | 351 ppm/K | 391.9 fF | 1.88% at 20 C | 1.11% |
+| ff_hot | 9.653 uA | 1.738 | 0.00577 /V | 2.569 | 253 ppm/K | 397.9 fF | 2.24% at 20 C | 1.09% |
 
-The figures are from `make model-params` on the sources of commit 0c9e3cc (`signoff sim signoff/krill.toml
-model --corner tt,ss_cold,ff_hot -j 2 --out build/model_params`). The shipped sets were written by that run,
-so every drift reads 0 and the fresh fit's errors equal the shipped model's.
+The figures are from `make model-params` on commit c2d6111 (`signoff sim signoff/krill.toml model
+--corner tt,ss_cold,ff_hot -j 2 --out build/model_params`), with the client drawn. The shipped sets were
+written by that run, so every drift reads 0 and the fresh fit's errors equal the shipped model's. The CI
+run of commit c486123, whose circuits are the same, printed the same errors. C_par grew from about 306 fF
+on the client's schematic to 393 fF on the drawn client, mostly its OUT and MIRROR wiring.
 
 The transistors' local temperature exponent rises from about 1.5 cold to about 1.8 hot, so one fitted n
 reads high in the middle of the range and low at its ends. With k constant, the same bench on commit
