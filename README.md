@@ -77,8 +77,9 @@ temperature points. Stretch rows gate nothing.
 | logic_route | 0 violations | 0 | | routed | met |
 
 The spread under mismatch stays within 0.2% of its goal. The kit's R and C corners alone spread 1.49, and
-30 samples at the slow end read a UGF sigma of 1.2%, half of it from the core pair, which already has
-twice its former area (doc/design-notes.md, UGF spread under mismatch on 30 samples). The record of
+30 samples at the slow end read a UGF sigma of 1.2%. A sensitivity run put half of that variance on the
+core pair, which now has twice its former area (doc/design-notes.md, UGF spread under mismatch on 30
+samples). The record of
 `make mismatch` is doc/mismatch.md. The client's open-loop UGF (client_ugf_mhz of the top bench) equals
 ota_ac's at every point, and the follower's closed-loop bandwidth from a 10 mV step at the operating point,
 printed beside it as client_bw_mhz, reads 47.9 MHz at tt.
@@ -110,7 +111,8 @@ controller that raises READY must also wait for the chip's own supply-good signa
 from the start-up alone in CI (bench startup_release, extracted).
 
 The outputs are constant-gm currents. They are 10 and 60 uA only at tt and 27 C. At tt and 1.08 V the tail
-reads 40.2 uA at -40 C, 59.0 uA at 27 C and 88.2 uA at 105 C (-32% and +49%, ota_ac in the drift run named below), which is what keeps the client's gm constant.
+reads 40.2 uA at -40 C, 59.0 uA at 27 C and 88.2 uA at 105 C (-32% and +49%, ota_ac in the drift run
+named below), which is what keeps the client's gm constant.
 
 ## Controller
 
@@ -173,10 +175,11 @@ It ships one fitted set for each corner (tt, ss_cold and ff_hot) in `model/krill
 `make model-params` generates from the model bench's runs. A missing or unknown corner stops the model.
 The bench `model` runs 17 transistor runs at the run's corner, prints a fresh fit, and compares the shipped
 model, with no parameter handed in, at -40 to 95 C in 15 C steps, which the fit (-35, 27 and 100 C) never
-used. In the CI run of commit c486123 the shipped model is within 2.01% of the transistors' core current at tt,
-2.24% at ff_hot and 1.88% at ss_cold, and its client UGF within 1.11% at every corner. A fresh fit in the
-same runs equals the shipped sets, so every drift reads 0. Its ALIVE is an idealisation that rises only at 1.08 V, whereas the transistors raise it
-at 0.1 to 0.5 V on a slow ramp. doc/design.md (Model) has the fitted sets.
+used. In the CI run of commit c486123 the shipped model is within 2.01% of the transistors' core current
+at tt, 2.24% at ff_hot and 1.88% at ss_cold, and its client UGF within 1.11% at every corner. A fresh fit in
+the same runs equals the shipped sets, so every drift reads 0. The model's ALIVE is an idealisation that
+rises only at 1.08 V, whereas the transistors raise it at 0.1 to 0.5 V on a slow ramp. doc/design.md
+(Model) has the fitted sets.
 
 Six planted faults, in signoff/krill.toml and the blocks' and the macro's own configurations, must each
 turn a passing check into a failing one.
