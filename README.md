@@ -247,11 +247,11 @@ holds every row not met and every part not built yet, with its reason.
 the client.
 
 CI (`.ci/run`) installs what it uses, runs `make test` and prints `signoff/pending`. `make signoff` runs
-krill.toml on every core and the smaller configurations beside it on two jobs. On a clean clone of commit
-c486123 with an empty HOME it passed in 1810 s of wall time on 8 cores (it prints its own wall time),
-against an aim of 30 minutes, with krill.toml on six jobs. krill.toml took 1642 s for its rows and 156 s
-for its faults, and the smaller configurations ran one after another beside it and were done long before
-it. krill.toml now keeps all eight jobs. CI was not timed on a 2-core machine.
+krill.toml on every core and the smaller configurations one after another beside it on two jobs. On a clean
+clone of commit 2b27726 with an empty HOME it passed in 1708 s of wall time on 8 cores (it prints its own
+wall time), against an aim of 30 minutes. krill.toml took 1548 s for its rows and 150 s for its faults, and
+every figure equalled that of the run of commit c486123 named above, which had taken 1810 s with krill.toml
+on six jobs. The commits after 2b27726 change only documents. CI was not timed on a 2-core machine.
 
 ## Open work
 
