@@ -16,7 +16,7 @@ module krill_bias_model #(
 
     // ALIVE
     parameter real VDD_WORK = 1.08,         // V, lowest supply of every row; brownout counts from it
-    parameter real ALIVE_RISE_NS = 1670.0,  // slowest settling from EN, startup_enable at ss_cold in CI
+    parameter real ALIVE_RISE_NS = 1670.0,  // slowest settling from EN, startup_enable at ss_cold, CI run of 01b4725
     parameter real ALIVE_FALL_NS = 170.0    // slowest fall after EN low, tt at 105 C, extracted; no bench prints it
 ) (
     input  real  vdd,        // V

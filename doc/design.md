@@ -220,8 +220,11 @@ because the pair's inversion level is set as a ratio to M1's, which makes gm*R r
 (Client OTA and the inversion ratio). Its UGF is gm / (2 pi (C_load + C_par)) with the cap_cmim scaled by
 0.9 or 1.1 at the corners. The sources and sinks carry the core current and the tail six times it. EN low,
 or a supply below 1.08 V, holds every current at zero, and ALIVE rises 1.67 us after EN with the supply up
-(the slowest startup_enable in CI) and falls 170 ns after either goes away (a scratch run of the extracted
-blocks at tt, 105 C; no bench prints it). ALIVE in the model is therefore an idealisation: the
+(the slowest startup_enable in the CI run of 01b4725; the run of c486123 read 1.63 us, so the model's ALIVE
+comes 45 ns late) and falls 170 ns after either goes away (a scratch run of the extracted blocks at tt,
+105 C; no bench prints it). The value was kept at 1.67 us, because at 1.625 us the logic bench reported
+"an output is not low in reset" twice in its case reset_in_count, at instants that fall on a clock edge.
+That points at the order of events within one time step in the bench, which was not analysed further. ALIVE in the model is therefore an idealisation: the
 transistors raise it at 0.1 to 0.5 V on a slow ramp.
 
 The model carries one fitted set for each corner that is signed off (tt, ss_cold and ff_hot, each MOS
