@@ -252,8 +252,8 @@ clone of commit 2b27726 with an empty HOME it passed in 1708 s of wall time on 8
 wall time), against an aim of 30 minutes. krill.toml took 1548 s for its rows and 150 s for its faults, and
 every figure equalled that of the run of commit c486123 named above, which had taken 1810 s with krill.toml
 on six jobs. The commits after 2b27726 change documents and a comment, and add the model tests' check
-that the benches' copies of the client match its schematic (54 model tests passed, run on a clean clone
-with `make model`). CI was not timed on a 2-core machine.
+that the benches' copies of the client match its schematic. On a clean clone of those commits the model
+tests read 54 passed, 0 failed, and `make model` passed at all three corners. CI was not timed on a 2-core machine.
 
 ## Open work
 
