@@ -7,7 +7,8 @@ Krill-Bias output bank: spread and systematic error of the eight outputs from re
 vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 ren vdd en 1k
 
-xdut vdd 0 en alive osrc0 osrc1 osrc2 osrc3 osnk0 osnk1 osnk2 otail pbias nbias krill_bias
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 alive osrc0 osrc1 osrc2 osrc3 osnk0 osnk1 osnk2 otail pbias nbias krill_bias
+.include trim.inc
 
 * AMMETERS AND NEXT STAGES
 vsrc0 osrc0 isrc0 0

@@ -11,7 +11,8 @@ Krill-Bias recovery from a supply dip
 vsup vdd 0 dc {vnom} pwl(0 0 1u {vnom} {tdip} {vnom} {tdip + 1u} {vdip} {tdip + 6u} {vdip} {tdip + 7u} {vnom})
 ren vdd en 1k
 
-xdut vdd 0 en alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+.include trim.inc
 
 * NEXT STAGES
 .include loads.inc

@@ -7,7 +7,8 @@ Krill-Bias output bank: output current against output voltage
 vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 ren vdd en 1k
 
-xdut vdd 0 en alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+.include trim.inc
 
 * SWEPT OUTPUT VOLTAGE
 * Every output is driven together through its own ammeter. The outputs share only gate lines, so each

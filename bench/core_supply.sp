@@ -7,7 +7,8 @@ Krill-Bias core with its start-up: core current over a slow supply ramp from res
 vsup vdd 0 dc 1.08 pwl(0 0 1u 1.08 {t_settle} 1.08 {t_settle + t_ramp} 1.32)
 ren vdd en 1k
 
-xcore vdd 0 en pbias nbias krill_core
+xcore vdd 0 en pbias nbias trim0 trim1 trim2 trim3 trim4 trim5 krill_core
+.include trim.inc
 xstartup vdd 0 en pbias nbias alive krill_startup
 
 * NEXT STAGE OF ALIVE

@@ -5,7 +5,8 @@ Krill-Bias core headroom at the bottom of the supply range
 vsup vdd 0 dc 1.08 pwl(0 0 1u 1.08)
 ren vdd en 1k
 
-xdut vdd 0 en alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+.include trim.inc
 
 * NEXT STAGES
 .include loads.inc
@@ -22,7 +23,8 @@ set vsrc_tran = "$&vsrc_end"
 
 * MARGINS AT THE OPERATING POINT
 * Every core device that conducts in operation is checked. The start-up diode MCS is reverse biased
-* once the core runs, and the EN switches and the enable inverter sit at the rails, so they are left out.
+* once the core runs, the EN switches and the enable and trim inverters sit at the rails, and the trim
+* switches are closed or open switches, so they are left out.
 op
 let vsrc_op = v(xdut.xcore.src)
 let margin = 1

@@ -9,7 +9,8 @@ Krill-Bias macro start-up from a 1 us supply ramp
 vsup vdd 0 pwl(0 0 {ramp_us*1e-6} {vdd})
 ren vdd en 1k
 
-xdut vdd 0 en alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+.include trim.inc
 
 * NEXT STAGES
 .include loads.inc

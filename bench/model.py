@@ -23,7 +23,8 @@ DECK = """Krill-Bias model fit: core current and client gm and UGF at {temp} C, 
 vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 ren vdd en 1k
 
-xdut vdd 0 en alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+.include {root}/bench/trim.inc
 
 * NEXT STAGES
 .include {root}/bench/loads.inc

@@ -12,7 +12,8 @@ vsup vdd 0 pwl(0 0 1u {vdd})
 ven enin 0 dc {vdd} pwl(0 0 {ten_us*1e-6} 0 {ten_us*1e-6 + 100e-12} {vdd})
 ren enin en 1k
 
-xdut vdd 0 en alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+.include trim.inc
 
 * NEXT STAGES
 .include loads.inc

@@ -5,7 +5,8 @@ Krill-Bias core current over the supply range
 vsup vdd 0 dc 1.08 pwl(0 0 1u 1.08)
 ren vdd en 1k
 
-xdut vdd 0 en alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+.include trim.inc
 
 * NEXT STAGES
 .include loads.inc

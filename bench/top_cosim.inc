@@ -28,7 +28,8 @@ actrl [clk_d rst_n_d en_req_d alive_d supply_ok_d] [en_d ready_d fault_d] krill_
 aoutputs [en_d ready_d fault_d] [en_drive ready fault] logic_output
 ren en_drive en 1k
 
-xbias vdd 0 en alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+xbias vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+.include trim.inc
 
 * NEXT STAGES
 .include loads.inc

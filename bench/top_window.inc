@@ -10,7 +10,8 @@ vsup vdd 0 dc {vdd}
 ven en_drive 0 dc {vdd}
 ren en_drive en 1k
 
-xbias vdd 0 en alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+xbias vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+.include trim.inc
 
 * NEXT STAGES
 .include loads.inc

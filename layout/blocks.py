@@ -46,9 +46,29 @@ def interleaved(first, second, count, width, length):
     return units
 
 
+# R from SRC down to VSS: the fixed part, then the trim sections from TRIM0 to TRIM5, each a group of one
+# rppd unit in parallel (name, units, upper net, lower net). Every other group is turned over, so that each
+# net between two groups has its pads on one side of the row only.
+UNIT_KIND, UNIT_L = "rppd", 8.365
+SECTIONS = [("RF1", 1, "SRC", "RF1"), ("RF2", 1, "RF1", "RF2"), ("RF3", 1, "RF2", "RF3"), ("RF4", 8, "RF3", "RT0"),
+            ("RB0", 32, "RT0", "RT1"), ("RB1", 16, "RT1", "RT2"), ("RB2", 8, "RT2", "RT3"),
+            ("RB3", 4, "RT3", "RT4"), ("RB4", 2, "RT4", "RT5"), ("RB5", 1, "RT5", "VSS")]
+
+LADDER = [(UNIT_KIND, "RDUMMY_L", 1, UNIT_L, "VSS", "VSS")]
+for index, (name, count, upper, lower) in enumerate(SECTIONS):
+    bottom, top = (lower, upper) if index % 2 == 0 else (upper, lower)
+    LADDER += [(UNIT_KIND, f"{name}_{unit}", 1, UNIT_L, bottom, top) for unit in range(count)]
+LADDER.append((UNIT_KIND, "RDUMMY_R", 1, UNIT_L, "VSS", "VSS"))
+
+# The switches have a row of their own below the ladder, since the ladder's pads leave no room for their
+# drops in a shared channel.
+SWITCHES = [("MSW0", 140, 0.13, 28, "RT1", "TRIMB0", "RT0"), ("MSW1", 140, 0.13, 28, "RT1", "TRIMB1", "RT2"),
+            ("MSW2", 140, 0.13, 28, "RT3", "TRIMB2", "RT2"), ("MSW3", 140, 0.13, 28, "RT3", "TRIMB3", "RT4"),
+            ("MSW4", 140, 0.13, 28, "RT5", "TRIMB4", "RT4"), ("MSW5", 140, 0.13, 28, "RT5", "TRIMB5", "VSS")]
+
 CORE = {
     "name": "krill_core",
-    "ports": ["VDD", "VSS", "EN", "PBIAS", "NBIAS"],
+    "ports": ["VDD", "VSS", "EN", "PBIAS", "NBIAS", *[f"TRIM{bit}" for bit in range(6)]],
     "probes": ["SRC"],
     "bands": [
         ("rail", "VDD", "ntap"),
@@ -61,6 +81,7 @@ CORE = {
             ("MPD", 0.7, 0.25, 1, "VCP", "VCP", "VDD"),
             ("MPUC", 1, 0.13, 1, "VCP", "EN", "VDD"),
             ("MIP", 0.5, 0.13, 1, "ENB", "EN", "VDD"),
+            *[(f"MTP{bit}", 0.5, 0.13, 1, f"TRIMB{bit}", f"TRIM{bit}", "VDD") for bit in range(6)],
         ], {"gap": 0.3}),
         ("chan",),
         ("nrow", [
@@ -78,18 +99,16 @@ CORE = {
             ("MND", 1, 0.13, 1, "NBIAS", "ENB", "VSS"),
             ("MNDC", 1, 0.13, 1, "VCN", "ENB", "VSS"),
             ("MIN", 0.3, 0.13, 1, "ENB", "EN", "VSS"),
+            *[(f"MTN{bit}", 0.3, 0.13, 1, f"TRIMB{bit}", f"TRIM{bit}", "VSS") for bit in range(6)],
         ]),
         ("chan",),
         ("rail", "VSS", "ptap"),
         ("chan",),
-        ("rrow", [
-            ("rppd", "RDUMMY_L", 1, 8.3, "VSS", "VSS"),
-            ("rppd", "R1", 1, 8.3, "SRC", "R1"),
-            ("rppd", "R2", 1, 8.3, "R2", "R1"),
-            ("rppd", "R3", 1, 8.3, "R2", "R3"),
-            ("rppd", "R4", 1, 8.3, "VSS", "R3"),
-            ("rppd", "RDUMMY_R", 1, 8.3, "VSS", "VSS"),
-        ], {"gap": 0.6}),
+        ("rrow", LADDER, {"gap": 0.6}),
+        ("chan",),
+        ("rail", "VSS", "ptap"),
+        ("chan",),
+        ("nrow", SWITCHES),
         ("chan",),
         ("rail", "VSS", "ptap"),
     ],

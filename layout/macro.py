@@ -3,6 +3,7 @@ import klayout.db as db
 from draw import LABEL, METAL1, METAL2, METAL3, VIA1, WIRE, Canvas, command_line, new_layout, picture, um
 
 OUTPUTS = ["ISRC0", "ISRC1", "ISRC2", "ISRC3", "ISNK0", "ISNK1", "ISNK2", "ITAIL"]
+TRIMS = [f"TRIM{bit}" for bit in range(6)]
 
 # SPACING (um)
 JUNCTION = 2.0       # start-up to core, room for three link columns and the rail plates
@@ -126,7 +127,8 @@ def draw_macro(layout):
     core.place(top, startup.right + JUNCTION, 0)
     bank.place(top, 0, core.top + TIER + bank.cell.dbbox().top, flip=True)
 
-    south = min(startup.bottom, core.bottom) - EDGE
+    trim_low = core.bottom - 0.8 - (len(TRIMS) - 1) * STEP
+    south = min(startup.bottom, trim_low - 0.5) - EDGE
     fan_low = bank.top + 0.8
     fan_high = fan_low + (len(OUTPUTS) - 2) * STEP
     north = fan_high + 0.5 + PIN
@@ -193,6 +195,21 @@ def draw_macro(layout):
             canvas.via2(pin_x, step_y)
         line(canvas, METAL2, pin_x, step_y, pin_x, north - PIN)
         pin(canvas, METAL2, net, pin_x - 0.24, north - PIN, pin_x + 0.24, north)
+
+    # TRIM: CORE COLUMNS DOWN PAST THE CORE, FANNED OUT EAST TO THE PIN PITCH
+    # The columns sit at the spine pitch east of NBIAS's. Each steps east on its own level, TRIM0 lowest,
+    # so that no pin's drop meets a column still coming down.
+    nbias_x = core_nbias[0]
+    for index, net in enumerate(TRIMS):
+        x, _, low, _ = core.spine(net)
+        pin_x = nbias_x + (index + 1) * PIN_PITCH
+        step_y = trim_low + index * STEP
+        line(canvas, METAL2, x, step_y, x, low + WIRE / 2)
+        line(canvas, METAL3, x, step_y, pin_x, step_y)
+        canvas.via2(x, step_y)
+        canvas.via2(pin_x, step_y)
+        line(canvas, METAL2, pin_x, south + PIN, pin_x, step_y)
+        pin(canvas, METAL2, net, pin_x - 0.24, south, pin_x + 0.24, south + PIN)
 
     # SOUTH PINS
     for net, x in (("EN", en_x), ("PBIAS", pbias_column), ("NBIAS", core_nbias[0])):
