@@ -10,7 +10,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 .PHONY: all netlist layout pictures schematics plots drift symbols model model-params test test-measure signoff crossings \
 	mismatch logic flow clean
 
-all: netlist
+# krill.toml names the drawn blocks' GDS, so the whole circuit at typical needs the layouts too.
+all: netlist layout
 	signoff sim signoff/krill.toml top --corner tt -j $(JOBS)
 
 netlist: $(NETLISTS)
