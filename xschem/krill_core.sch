@@ -342,7 +342,7 @@ C {lab_pin.sym} 3840 290 0 0 {name=ltrim84 lab=RT1 ladder=1}
 C {sg13g2_pr/rppd.sym} 3900 260 0 0 {name=RB0_31 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
 C {lab_pin.sym} 3900 230 0 0 {name=ltrim85 lab=RT0 ladder=1}
 C {lab_pin.sym} 3900 290 0 0 {name=ltrim86 lab=RT1 ladder=1}
-T {section of TRIM0, 1 LSB: 32 units in parallel} 3960 110 0 0 0.2 0.2 {ladder=1}
+T {section of TRIM0: 32 units in parallel} 3960 110 0 0 0.2 0.2 {ladder=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4360 120 0 0 {name=MSW0 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
 C {lab_pin.sym} 4380 90 0 1 {name=ltrim87 lab=RT0 ladder=1}
 C {lab_pin.sym} 4380 150 0 1 {name=ltrim88 lab=RT1 ladder=1}
@@ -406,7 +406,7 @@ C {lab_pin.sym} 3840 470 0 0 {name=ltrim128 lab=RT2 ladder=1}
 C {sg13g2_pr/rppd.sym} 3900 440 0 0 {name=RB1_15 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
 C {lab_pin.sym} 3900 410 0 0 {name=ltrim129 lab=RT1 ladder=1}
 C {lab_pin.sym} 3900 470 0 0 {name=ltrim130 lab=RT2 ladder=1}
-T {section of TRIM1, 2 LSB: 16 units in parallel} 3960 430 0 0 0.2 0.2 {ladder=1}
+T {section of TRIM1: 16 units in parallel} 3960 430 0 0 0.2 0.2 {ladder=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4360 440 0 0 {name=MSW1 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
 C {lab_pin.sym} 4380 410 0 1 {name=ltrim131 lab=RT1 ladder=1}
 C {lab_pin.sym} 4380 470 0 1 {name=ltrim132 lab=RT2 ladder=1}
@@ -446,7 +446,7 @@ C {lab_pin.sym} 3360 650 0 0 {name=ltrim156 lab=RT3 ladder=1}
 C {sg13g2_pr/rppd.sym} 3420 620 0 0 {name=RB2_7 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
 C {lab_pin.sym} 3420 590 0 0 {name=ltrim157 lab=RT2 ladder=1}
 C {lab_pin.sym} 3420 650 0 0 {name=ltrim158 lab=RT3 ladder=1}
-T {section of TRIM2, 4 LSB: 8 units in parallel} 3960 610 0 0 0.2 0.2 {ladder=1}
+T {section of TRIM2: 8 units in parallel} 3960 610 0 0 0.2 0.2 {ladder=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4360 620 0 0 {name=MSW2 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
 C {lab_pin.sym} 4380 590 0 1 {name=ltrim159 lab=RT2 ladder=1}
 C {lab_pin.sym} 4380 650 0 1 {name=ltrim160 lab=RT3 ladder=1}
@@ -474,7 +474,7 @@ C {lab_pin.sym} 3120 830 0 0 {name=ltrim176 lab=RT4 ladder=1}
 C {sg13g2_pr/rppd.sym} 3180 800 0 0 {name=RB3_3 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
 C {lab_pin.sym} 3180 770 0 0 {name=ltrim177 lab=RT3 ladder=1}
 C {lab_pin.sym} 3180 830 0 0 {name=ltrim178 lab=RT4 ladder=1}
-T {section of TRIM3, 8 LSB: 4 units in parallel} 3960 790 0 0 0.2 0.2 {ladder=1}
+T {section of TRIM3: 4 units in parallel} 3960 790 0 0 0.2 0.2 {ladder=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4360 800 0 0 {name=MSW3 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
 C {lab_pin.sym} 4380 770 0 1 {name=ltrim179 lab=RT3 ladder=1}
 C {lab_pin.sym} 4380 830 0 1 {name=ltrim180 lab=RT4 ladder=1}
@@ -496,7 +496,7 @@ C {lab_pin.sym} 3000 1010 0 0 {name=ltrim192 lab=RT5 ladder=1}
 C {sg13g2_pr/rppd.sym} 3060 980 0 0 {name=RB4_1 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
 C {lab_pin.sym} 3060 950 0 0 {name=ltrim193 lab=RT4 ladder=1}
 C {lab_pin.sym} 3060 1010 0 0 {name=ltrim194 lab=RT5 ladder=1}
-T {section of TRIM4, 16 LSB: 2 units in parallel} 3960 970 0 0 0.2 0.2 {ladder=1}
+T {section of TRIM4: 2 units in parallel} 3960 970 0 0 0.2 0.2 {ladder=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4360 980 0 0 {name=MSW4 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
 C {lab_pin.sym} 4380 950 0 1 {name=ltrim195 lab=RT4 ladder=1}
 C {lab_pin.sym} 4380 1010 0 1 {name=ltrim196 lab=RT5 ladder=1}
@@ -515,7 +515,7 @@ C {lab_pin.sym} 4640 1040 0 0 {name=ltrim206 lab=TRIM4 ladder=1}
 C {sg13g2_pr/rppd.sym} 3000 1160 0 0 {name=RB5 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
 C {lab_pin.sym} 3000 1130 0 0 {name=ltrim207 lab=RT5 ladder=1}
 C {lab_pin.sym} 3000 1190 0 0 {name=ltrim208 lab=VSS ladder=1}
-T {section of TRIM5, 32 LSB: one unit} 3960 1150 0 0 0.2 0.2 {ladder=1}
+T {section of TRIM5: one unit} 3960 1150 0 0 0.2 0.2 {ladder=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4360 1160 0 0 {name=MSW5 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
 C {lab_pin.sym} 4380 1130 0 1 {name=ltrim209 lab=RT5 ladder=1}
 C {lab_pin.sym} 4380 1190 0 1 {name=ltrim210 lab=VSS ladder=1}

@@ -47,8 +47,7 @@ def lines():
         if bit is None:
             what = "fixed part of R, one unit" if count == 1 else f"fixed part of R, {count} units in parallel"
         else:
-            what = f"section of TRIM{bit}, {2 ** bit} LSB: " + (
-                "one unit" if count == 1 else f"{count} units in parallel")
+            what = f"section of TRIM{bit}: " + ("one unit" if count == 1 else f"{count} units in parallel")
         rows = (count + 15) // 16
         out.append(f"T {{{what}}} {X0 + PITCH_X * 16} {y - 10} 0 0 0.2 0.2 {{ladder=1}}")
 
