@@ -433,3 +433,33 @@ The rest of the wiring moved with it:
 
 After the move macro_startup read 1.289 us at ss_cold (-40 C, 1.08 V) in `signoff run
 signoff/krill_bias.toml`, against 1.288 us before it.
+
+## Trim ladder
+
+R is a ladder of one rppd unit (1u x 8.365u, about 2.22 kOhm at tt, 27 C). With LSB = R0/127, the
+fixed part is 100 LSB (three units in series and eight in parallel) and the section of TRIMi is 2^i LSB
+(one unit for TRIM5 down to 32 in parallel for TRIM0). So code 27 (011011) is 127 LSB, the R of the four
+8.3u segments before the trim, and the range runs from 0.787 to 1.283 of it. The unit is 8.365u instead of
+8.3u so that four of today's segments equal 128/127 of four units at tt.
+
+Five bits could not meet the range and the step together (design review, finding 33), and with six the
+window is narrow. Any 6-bit ladder with a step of at most 1% of R at code 0 needs a fixed part of at
+least 100 LSB, and a range of -21% to +27% then allows only codes 27 or 28 as the untrimmed code and a
+fixed part of 100 or 101 LSB. We took 100 LSB, whose nominal step at code 0 is exactly 1.0% of R, because
+101 LSB needs 32 more units in parallel for one LSB of the fixed part. A closed switch subtracts its own
+resistance from the step at code 0, so no real step there reaches 1%.
+
+Each switch is an lv NMOS of 140u/0.13u in 28 fingers, with its gate from a minimum inverter on its TRIM
+bit, so that a low bit closes it. At code 27 the switches of TRIM2 and TRIM5 are closed. On the schematic
+(`signoff sim signoff/krill_headroom.toml trim_switch --corner ss_cold,ss_bcs,ff_hot --samples 0 --at
+temp=-40,105`, commit 7e417c9) they take 0.107 to 0.160% of R at 1.08 V, the most at ss MOS with bcs R at
+105 C, and all six closed at code 0 take 0.40 to 0.58%. 100u would have taken 0.22% at ss, 105 C. With
+every switch open (code 63), the one across TRIM5's section leaks 0.85% of the M2 branch current at ff_hot,
+105 C, which lowers R by about a fifth of that share, since the section is a fifth of R there. It is
+under 0.002% below 27 C.
+
+The ladder's pads sit every 2.4 um on both sides of its row. In a channel shared with the switches the
+layout script found no place for a switch whose gate and drain drops both cleared them ("no clear
+position for MSW0"), so the switches have a row of their own under a VSS rail below the ladder. Every
+other section group is turned over, so that the nodes between groups keep their pads on one side of the
+row and only RT0, RT2 and RT4 need a spine to reach the switches.
