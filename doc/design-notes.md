@@ -453,10 +453,11 @@ Each switch is an lv NMOS of 140u/0.13u in 28 fingers, with its gate from a mini
 bit, so that a low bit closes it. At code 27 the switches of TRIM2 and TRIM5 are closed. On the schematic
 (`signoff sim signoff/krill_headroom.toml trim_switch --corner ss_cold,ss_bcs,ff_hot --samples 0 --at
 temp=-40,105`, commit 7e417c9) they take 0.107 to 0.160% of R at 1.08 V, the most at ss MOS with bcs R at
-105 C, and all six closed at code 0 take 0.40 to 0.58%. 100u would have taken 0.22% at ss, 105 C. With
+105 C, and all six closed at code 0 take 0.40 to 0.58%. A lone 100u switch read 9.8 Ohm at ss, 105 C
+with 1.08 V on its gate, which for two is 0.22% of R. With
 every switch open (code 63), the one across TRIM5's section leaks 0.85% of the M2 branch current at ff_hot,
-105 C, which lowers R by about a fifth of that share, since the section is a fifth of R there. It is
-under 0.002% below 27 C.
+105 C, which lowers R by about a fifth of that share, since the section is a fifth of R there. At
+-40 C it is 0.002%.
 
 The ladder's pads sit every 2.4 um on both sides of its row. In a channel shared with the switches the
 layout script found no place for a switch whose gate and drain drops both cleared them ("no clear
