@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 .PHONY: all netlist layout pictures schematics plots drift symbols model model-params test test-measure signoff crossings \
-	mismatch logic flow clean
+	mismatch trim-sweep logic flow clean
 
 # krill.toml names the drawn blocks' GDS, so the whole circuit at typical needs the layouts too.
 all: netlist layout
@@ -128,36 +128,60 @@ signoff: netlist layout
 	done; exit $$status
 
 # Crossings of the MOS and passive corners, outside CI. Failed runs are kept in the table. The headroom
-# bench reads device operating points, so it runs on the schematics of krill_headroom.
+# bench reads device operating points, so it runs on the schematics of krill_headroom. The trim bench sets
+# its own supply and temperature, so it runs once at each crossing. It holds its code at two points at a
+# time, so its runs get half the jobs.
+TRIM_JOBS := $(shell echo $$(( $(JOBS) / 2 > 1 ? $(JOBS) / 2 : 1 )))
 CROSSINGS := ss_wcs,ss_bcs,ff_wcs,ff_bcs,sf_wcs,sf_bcs,fs_wcs,fs_bcs
 CROSSING_RUN := signoff sim bench/crossings/krill_crossings.toml ota_ac startup_enable --corner $(CROSSINGS) \
 	--samples 0 --at vdd=1.08,1.32 --at temp=-40,27,105 -j $(JOBS) --out build/crossings
 HEADROOM_CROSSING_RUN := signoff sim bench/crossings/krill_headroom_crossings.toml headroom --corner $(CROSSINGS) \
 	--samples 0 --at temp=-40,27,105 -j $(JOBS) --out build/crossings_headroom
-CROSSING_NETLISTS := ota_ac and startup_enable ran on the extracted core, start-up, bank and client OTA, and \
+TRIM_CROSSING_RUN := signoff sim bench/crossings/krill_crossings.toml trim --corner $(CROSSINGS) --samples 0 \
+	-j $(TRIM_JOBS) --out build/crossings_trim
+CROSSING_NETLISTS := ota_ac, startup_enable and trim ran on the extracted core, start-up, bank and client OTA, and \
 	headroom on their schematics.
 
 crossings: netlist layout
 	@mkdir -p build
 	$(CROSSING_RUN) > build/crossings.log 2>&1 || true
 	$(HEADROOM_CROSSING_RUN) > build/crossings_headroom.log 2>&1 || true
-	python3 bench/crossings/table.py build/crossings.log build/crossings_headroom.log \
-		--command "$(CROSSING_RUN)" --command "$(HEADROOM_CROSSING_RUN)" --netlists "$(CROSSING_NETLISTS)" \
-		--corners $(CROSSINGS) --benches ota_ac,startup_enable,headroom --runs 48,48,24 > doc/crossings.md
+	$(TRIM_CROSSING_RUN) > build/crossings_trim.log 2>&1 || true
+	python3 bench/crossings/table.py build/crossings.log build/crossings_headroom.log build/crossings_trim.log \
+		--command "$(CROSSING_RUN)" --command "$(HEADROOM_CROSSING_RUN)" --command "$(TRIM_CROSSING_RUN)" \
+		--netlists "$(CROSSING_NETLISTS)" --corners $(CROSSINGS) --benches ota_ac,startup_enable,headroom,trim \
+		--runs 48,48,24,8 --commit $(COMMIT) > doc/crossings.md
 
-# The client UGF under mismatch at both ends of the spread, 30 fixed-seed samples each, outside CI.
-# signoff's own tables of the two runs are kept in doc/mismatch.md, failures too.
+# The client UGF under mismatch at both ends of the spread, 30 fixed-seed samples each, outside CI, untrimmed
+# and with each sample trimmed on its own as a die would be. signoff's own tables of the runs are kept in
+# doc/mismatch.md, failures too.
 MISMATCH_LOW := signoff sim signoff/krill.toml ota_ac --corner ss_cold --at temp=-40 --samples 30 -j $(JOBS) \
 	--out build/mismatch_low
 MISMATCH_HIGH := signoff sim signoff/krill.toml ota_ac --corner ff_hot --at temp=105 --samples 30 -j $(JOBS) \
 	--out build/mismatch_high
+MISMATCH_TRIM := signoff sim signoff/krill.toml trim --corner ss_cold,ff_hot --samples 30 \
+	-j $(TRIM_JOBS) --out build/mismatch_trim
 
 mismatch: netlist layout
 	@mkdir -p build
 	$(MISMATCH_LOW) > build/mismatch_low.log 2>&1 || true
 	$(MISMATCH_HIGH) > build/mismatch_high.log 2>&1 || true
+	$(MISMATCH_TRIM) > build/mismatch_trim.log 2>&1 || true
 	python3 bench/mismatch_record.py --run "$(MISMATCH_LOW)" build/mismatch_low \
-		--run "$(MISMATCH_HIGH)" build/mismatch_high --commit $(COMMIT) > doc/mismatch.md
+		--run "$(MISMATCH_HIGH)" build/mismatch_high --trim-run "$(MISMATCH_TRIM)" build/mismatch_trim \
+		--commit $(COMMIT) > doc/mismatch.md
+
+# Every trim code at tt and at ss with wcs passives, 1.08 V and 105 C, outside CI; the record and its plot
+# need matplotlib.
+TRIM_SWEEP_CORNERS := tt,ss_hot
+TRIM_SWEEP_RUN := signoff sim bench/trim_sweep/krill_trim_sweep.toml trim_sweep --corner $(TRIM_SWEEP_CORNERS) \
+	--samples 0 -j $(JOBS) --out build/trim_sweep
+
+trim-sweep: netlist layout
+	@mkdir -p build
+	$(TRIM_SWEEP_RUN) > build/trim_sweep.log 2>&1 || true
+	python3 bench/trim_sweep/record.py build/trim_sweep/spec/trim_sweep --corners $(TRIM_SWEEP_CORNERS) \
+		--command "$(TRIM_SWEEP_RUN)" --commit $(COMMIT) --png doc/trim_sweep.png > doc/trim-sweep.md
 
 # The controller's bench around the model with its reset test, and its place and route, in build/.
 logic:

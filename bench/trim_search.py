@@ -205,3 +205,90 @@ def read_run(log):
     if figures:
         raise TrimError("the run printed only %s" % ", ".join(sorted(figures)))
     return {}
+
+
+# CODE SWEEP
+# A code's R is read as V(SRC) over the tail current, which copies the current through R, so that switch
+# resistance and section mismatch are in it. Operating point and ramp must agree as in ota_ac.
+AGREEMENT = 0.01
+LEAST_TAIL_A = 1e-6
+
+
+def read_sweep(log):
+    """{code: (ugf_mhz, tail_op_a, tail_ramp_a, src_v)} of the lines 'sweep_point CODE UGF TAIL_OP TAIL_RAMP
+    SRC', with nan for a UGF printed as none. A garbled or repeated line fails."""
+    points = {}
+    for line in log.split("\n"):
+        if not line.startswith("sweep_point"):
+            continue
+        words = line.split()
+        if len(words) != 6 or not re.fullmatch(r"\d+", words[1]):
+            raise TrimError("garbled sweep line %r" % line)
+        code = int(words[1])
+        resistance(code)
+        if code in points:
+            raise TrimError("code %d printed twice" % code)
+        values = []
+        for index, word in enumerate(words[2:]):
+            if index == 0 and word == "none":
+                values.append(math.nan)
+            elif re.fullmatch(NUMBER, word) and math.isfinite(float(word)):
+                values.append(float(word))
+            else:
+                raise TrimError("garbled sweep line %r" % line)
+        points[code] = tuple(values)
+    return points
+
+
+def sweep_faults(points):
+    """Why each code of a sweep cannot be used: missing, no UGF, too little current, ramp apart."""
+    faults = {}
+    for code in CODES:
+        if code not in points:
+            faults[code] = "missing"
+            continue
+        ugf, tail_op, tail_ramp, src = points[code]
+        if not ugf > 0:
+            faults[code] = "no UGF"
+        elif not (tail_op >= LEAST_TAIL_A and src > 0):
+            faults[code] = "core off"
+        elif abs(tail_ramp - tail_op) > AGREEMENT * tail_op:
+            faults[code] = "operating point and ramp apart"
+    return faults
+
+
+def sweep_steps(points):
+    """[(code, R step %, UGF step %, current step %)] from each code to the next. The R step is
+    100 (R(c + 1) / R(c) - 1); the UGF step 100 (UGF(c) - UGF(c + 1)) / UGF(c); the current step
+    100 (sqrt(I(c) / I(c + 1)) - 1), since I goes as R^-2. Each is positive when the code raises R."""
+    faults = sweep_faults(points)
+    if faults:
+        raise TrimError("the sweep is not whole: " + ", ".join("code %d %s" % item for item in sorted(faults.items())))
+    steps = []
+    for code in CODES[:-1]:
+        ugf, tail, _, src = points[code]
+        next_ugf, next_tail, _, next_src = points[code + 1]
+        steps.append((code, 100.0 * ((next_src / next_tail) / (src / tail) - 1.0),
+                      100.0 * (ugf - next_ugf) / ugf, 100.0 * (math.sqrt(tail / next_tail) - 1.0)))
+    return steps
+
+
+def sweep_figures(points):
+    """The sweep's figures: the largest step of R in magnitude and its code, the smallest, the largest UGF
+    and current steps, whether R rises and UGF falls at every code, and R at the ends against the
+    untrimmed code."""
+    steps = sweep_steps(points)
+    largest = max(steps, key=lambda step: abs(step[1]))
+    r_untrimmed = points[UNTRIMMED_CODE][3] / points[UNTRIMMED_CODE][1]
+    return {
+        "sweep_largest_step_pct": abs(largest[1]),
+        "sweep_largest_step_code": largest[0],
+        "sweep_smallest_step_pct": min(step[1] for step in steps),
+        "sweep_largest_ugf_step_pct": max(abs(step[2]) for step in steps),
+        "sweep_largest_current_step_pct": max(abs(step[3]) for step in steps),
+        "sweep_monotonic": int(all(step[1] > 0 and step[2] > 0 for step in steps)),
+        "sweep_r_lowest": points[CODES[0]][3] / points[CODES[0]][1] / r_untrimmed,
+        "sweep_r_highest": points[CODES[-1]][3] / points[CODES[-1]][1] / r_untrimmed,
+        "sweep_ugf_lowest_code_mhz": points[CODES[0]][0],
+        "sweep_ugf_highest_code_mhz": points[CODES[-1]][0],
+    }

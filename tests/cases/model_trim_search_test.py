@@ -284,5 +284,87 @@ class ReadRun(unittest.TestCase):
                 trim.read_run(log)
 
 
+# CODE SWEEP
+
+def sweep_log(switch_share=0.0, swap=False, r_of=None, drop=(), extra=""):
+    """A sweep's lines for a die whose R at each code is (100 + code) / 127 plus switch_share per zero bit,
+    with I ~ R^-2 and UGF ~ R^-0.87; swap exchanges TRIM4 and TRIM5 inside the core."""
+    lines = []
+    for code in trim.CODES:
+        if code in drop:
+            continue
+        inside = (code & 0b001111) | (code >> 5 & 1) << 4 | (code >> 4 & 1) << 5 if swap else code
+        zeros = sum(1 for bit in range(6) if not inside >> bit & 1)
+        r = r_of(code) if r_of else trim.resistance(inside) + switch_share * zeros
+        tail = 60e-6 * r ** -2
+        lines.append("sweep_point %d %.7g %.6g %.6g %.6g" % (code, 33.5 * r ** -0.87, tail, tail, 1.125 * tail * 8800 * r))
+    return "\n".join(lines) + "\n" + extra
+
+
+class Sweep(unittest.TestCase):
+
+    def test_ideal_sections(self):
+        figures = trim.sweep_figures(trim.read_sweep(sweep_log()))
+        # 1 / (100 + code): largest at code 0, smallest at code 62
+        self.assertAlmostEqual(figures["sweep_largest_step_pct"], 1.0, delta=1e-3)
+        self.assertEqual(figures["sweep_largest_step_code"], 0)
+        self.assertAlmostEqual(figures["sweep_smallest_step_pct"], 100 / 162, delta=1e-3)
+        self.assertAlmostEqual(figures["sweep_largest_ugf_step_pct"], 100 * (1 - 1.01 ** -0.87), delta=1e-3)
+        self.assertAlmostEqual(figures["sweep_largest_current_step_pct"], 1.0, delta=1e-3)
+        self.assertEqual(figures["sweep_monotonic"], 1)
+        self.assertAlmostEqual(figures["sweep_r_lowest"], 100 / 127, delta=1e-5)
+        self.assertAlmostEqual(figures["sweep_r_highest"], 163 / 127, delta=1e-5)
+
+    def test_largest_step_at_a_carry(self):
+        # 31 to 32 closes four switches more: (132 / 127 + 0.010) / (131 / 127 + 0.002) = 1.01536
+        figures = trim.sweep_figures(trim.read_sweep(sweep_log(switch_share=0.002)))
+        self.assertAlmostEqual(figures["sweep_largest_step_pct"], 1.536, delta=0.002)
+        self.assertEqual(figures["sweep_largest_step_code"], 31)
+
+    def test_largest_step_at_the_top(self):
+        def r_of(code):
+            return trim.resistance(code) * (1.02 if code == 63 else 1.0)
+        figures = trim.sweep_figures(trim.read_sweep(sweep_log(r_of=r_of)))
+        self.assertEqual(figures["sweep_largest_step_code"], 62)
+        self.assertAlmostEqual(figures["sweep_largest_step_pct"], 100 * (163 * 1.02 / 162 - 1), delta=1e-3)
+
+    def test_swapped_bits(self):
+        figures = trim.sweep_figures(trim.read_sweep(sweep_log(swap=True)))
+        self.assertEqual(figures["sweep_monotonic"], 0)
+        self.assertLess(figures["sweep_smallest_step_pct"], -10)
+        self.assertGreater(figures["sweep_largest_step_pct"], 10)
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(trim.TrimError):
+            trim.sweep_figures(trim.read_sweep(sweep_log(drop=(40,))))
+
+    def test_no_ugf_fails(self):
+        lines = sweep_log().split("\n")
+        words = lines[12].split()
+        lines[12] = " ".join(words[:2] + ["none"] + words[3:])
+        points = trim.read_sweep("\n".join(lines))
+        self.assertEqual(trim.sweep_faults(points), {12: "no UGF"})
+        with self.assertRaises(trim.TrimError):
+            trim.sweep_figures(points)
+
+    def test_ramp_apart_fails(self):
+        points = trim.read_sweep(sweep_log())
+        ugf, tail, _, src = points[5]
+        points[5] = (ugf, tail, tail * 1.02, src)
+        self.assertEqual(trim.sweep_faults(points), {5: "operating point and ramp apart"})
+        with self.assertRaises(trim.TrimError):
+            trim.sweep_figures(points)
+
+    def test_garbled_fails(self):
+        for extra in ("sweep_point 64 33 6e-05 6e-05 0.1\n", "sweep_point 3 33 6e-05 6e-05\n",
+                      "sweep_point 3 33 6e-05 6e-05 0.1x\n", "sweep_point x 33 6e-05 6e-05 0.1\n"):
+            with self.subTest(extra=extra), self.assertRaises(trim.TrimError):
+                trim.read_sweep(sweep_log(drop=(3,), extra=extra))
+
+    def test_code_twice_fails(self):
+        with self.assertRaises(trim.TrimError):
+            trim.read_sweep(sweep_log(extra="sweep_point 3 33 6e-05 6e-05 0.1\n"))
+
+
 if __name__ == "__main__":
     unittest.main()
