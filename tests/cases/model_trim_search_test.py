@@ -213,6 +213,16 @@ class Search(unittest.TestCase):
             with self.subTest(scale=scale, exponent=exponent):
                 self.check_found(core(scale, exponent, switch))
 
+    def test_every_die_within_the_range(self):
+        # The code sweep reads UGF ~ R^-0.95 against R as measured at tt, so the law runs well past 0.87.
+        for exponent in (0.80, 0.87, 0.92, 0.97):
+            for step in range(91):
+                ugf = core(0.80 + 0.005 * step, exponent, 0.001)
+                if not ugf(0) >= 33.5 > ugf(63):
+                    continue
+                with self.subTest(exponent=exponent, scale=0.80 + 0.005 * step):
+                    self.check_found(ugf)
+
     def test_slow_die_outside_the_range(self):
         run, runs = counted(core(0.70))
         found = trim.search(run)
