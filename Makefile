@@ -159,7 +159,7 @@ MISMATCH_LOW := signoff sim signoff/krill.toml ota_ac --corner ss_cold --at temp
 	--out build/mismatch_low
 MISMATCH_HIGH := signoff sim signoff/krill.toml ota_ac --corner ff_hot --at temp=105 --samples 30 -j $(JOBS) \
 	--out build/mismatch_high
-MISMATCH_TRIM := signoff sim signoff/krill.toml trim --corner ss_cold,ff_hot --samples 30 \
+MISMATCH_TRIM := signoff sim bench/trim_mismatch/krill_trim_mismatch.toml trim --corner ss_cold,ff_hot --samples 30 \
 	-j $(TRIM_JOBS) --out build/mismatch_trim
 
 mismatch: netlist layout

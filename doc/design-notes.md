@@ -464,3 +464,19 @@ layout script found no place for a switch whose gate and drain drops both cleare
 position for MSW0"), so the switches have a row of their own under a VSS rail below the ladder. Every
 other section group is turned over, so that the nodes between groups keep their pads on one side of the
 row and only RT0, RT2 and RT4 need a spine to reach the switches.
+
+## Trim search at the fast corners
+
+The trim bench predicts the code from the untrimmed UGF with UGF ~ R^-0.87 and confirms it in at most
+three more runs. At ff with bcs passives the prediction came out two codes high: the untrimmed
+40.217 MHz gave code 57, which read 33.150 MHz, and the bracket of codes 55 and 56 took the third and
+fourth runs. Every crossing with bcs passives used all four runs and every one with wcs passives three
+(Crossings, trim table, from `make crossings` on 8285504). Against the ladder's nominal R the UGF at
+27 C and 1.2 V falls as R^-0.916 from code 27 to 56 at ff_hot and from code 27 to 6 at ss_cold. The
+exponent of 0.87 was read over the crossings, where C moves with R.
+
+The search does not rely on the exponent beyond its first run, since it fits the next code from its
+two points nearest the target. The search test over laws from R^-0.80 to R^-0.97, with 0.1% of R for
+each closed switch, finds the nearest code within four runs at every untrimmed UGF that the range can
+trim. We kept 0.87. On the points measured at ff_hot, an exponent of 0.92 would have run code 55
+and then 56, one ota_ac run fewer.
