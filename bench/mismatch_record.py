@@ -89,7 +89,7 @@ def trim_record(command, folder):
     missing = []
     table = os.path.join(folder, "spec", "table.md")
     if os.path.exists(table):
-        out.append("signoff's table of the run's rows, at each corner without mismatch:")
+        out.append("signoff's table of the run's rows:")
         out.append("")
         with open(table) as handle:
             out += [line.rstrip("\n") for line in handle]
