@@ -3,23 +3,30 @@
 
 module logic_reset_tb;
 
-    logic clk, rst_n, en_req, alive, supply_ok;
+    logic clk, rst_n, en_req, alive, supply_ok, trim_load;
+    logic [5:0] trim_code;
     logic en, ready, fault;
+    logic [5:0] trim;
     int unknowns = 0;
     int samples = 0;
 
     krill_ctrl dut (
         .clk(clk), .rst_n(rst_n), .en_req(en_req), .alive(alive), .supply_ok(supply_ok),
-        .en(en), .ready(ready), .fault(fault));
+        .trim_load(trim_load), .trim_code(trim_code), .en(en), .trim(trim), .ready(ready), .fault(fault));
 
     task automatic sample(string point);
-        logic [2:0] outputs;
-        outputs = {en, ready, fault};
+        logic [8:0] outputs;
+        string name;
+        outputs = {en, ready, fault, trim};
         samples++;
-        for (int i = 0; i < 3; i++)
+        for (int i = 0; i < 9; i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
                 unknowns++;
-                $display("UNKNOWN %s is %b %s", i == 2 ? "en" : i == 1 ? "ready" : "fault", outputs[i], point);
+                if (i >= 6)
+                    name = i == 8 ? "en" : i == 7 ? "ready" : "fault";
+                else
+                    name = $sformatf("trim[%0d]", i);
+                $display("UNKNOWN %s is %b %s", name, outputs[i], point);
             end
     endtask
 
@@ -34,6 +41,8 @@ module logic_reset_tb;
         en_req = level;
         alive = level;
         supply_ok = level;
+        trim_load = level;
+        trim_code = {6{level}};
     endtask
 
     initial begin
@@ -73,6 +82,8 @@ module logic_reset_tb;
         en_req = 1'bx;
         alive = 1'bz;
         supply_ok = 1'bx;
+        trim_load = 1'bx;
+        trim_code = 'x;
         #7 rst_n = 1'b0;
         #5 sample("reset again, inputs unknown");
         clocks(3);

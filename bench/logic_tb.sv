@@ -8,6 +8,7 @@ module logic_tb;
     localparam real SLOW_GAP_NS = 60000.0;     // EN low after a miss once FAULT is up: 64 us period
     localparam real LATENCY_NS = 250.0;        // two synchroniser flops, the output flop and a clock of phase
     localparam real EDGE_NS = 30.0;            // timer edges land on clock edges
+    localparam logic [5:0] UNTRIMMED = 6'd27;
 
     // BENCH STIMULI
     // Supply-good at 1.00 V rising and 0.97 V falling, power-on reset released at 0.60 V and
@@ -31,8 +32,11 @@ module logic_tb;
     logic en_req = 1'b0;
     logic hold_alive_low = 1'b0;
     logic early_alive = 1'b0;
+    logic trim_load = 1'b0;
+    logic [5:0] trim_code = '0;
 
     logic rst_n, model_alive, early_model_alive, alive, en, ready, fault;
+    logic [5:0] trim;
 
     always #25ns clk = ~clk;
 
@@ -40,16 +44,16 @@ module logic_tb;
     assign alive = (early_alive ? early_model_alive : model_alive) && !hold_alive_low;
 
     krill_bias_model #(.CORNER("tt")) model (
-        .vdd(vdd), .temp_c(temp_c), .en(en), .alive(model_alive), .i_core(), .i_src(), .i_snk(),
-        .i_tail(), .gm_client(), .ugf_hz());
+        .vdd(vdd), .temp_c(temp_c), .en(en), .trim(trim), .alive(model_alive), .i_core(), .i_src(),
+        .i_snk(), .i_tail(), .gm_client(), .ugf_hz());
 
     krill_bias_model #(.CORNER("tt"), .VDD_WORK(EARLY_ALIVE_V)) early_model (
-        .vdd(vdd), .temp_c(temp_c), .en(en), .alive(early_model_alive), .i_core(), .i_src(), .i_snk(),
-        .i_tail(), .gm_client(), .ugf_hz());
+        .vdd(vdd), .temp_c(temp_c), .en(en), .trim(trim), .alive(early_model_alive), .i_core(), .i_src(),
+        .i_snk(), .i_tail(), .gm_client(), .ugf_hz());
 
     krill_ctrl dut (
         .clk(clk), .rst_n(rst_n), .en_req(en_req), .alive(alive), .supply_ok(supply_ok),
-        .en(en), .ready(ready), .fault(fault));
+        .trim_load(trim_load), .trim_code(trim_code), .en(en), .trim(trim), .ready(ready), .fault(fault));
 
     // FAILURES
     int failures = 0;
@@ -93,6 +97,7 @@ module logic_tb;
         en_req = 1'b0;
         hold_alive_low = 1'b0;
         early_alive = 1'b0;
+        trim_load = 1'b0;
         set_vdd(0.0);
         #5000ns;
         @(posedge clk);
@@ -106,10 +111,13 @@ module logic_tb;
     real t_all_high = 0.0, t_drop = 0.0;
     real t_en_rise = 0.0, t_en_fall = 0.0, t_alive_rise = -1.0e9, t_alive_fall = -1.0e9;
     real t_req_rise = 0.0, t_req_fall = 0.0, t_reset_end = 0.0, t_fault_event = 0.0;
+    real t_load = -1.0e9;
+    logic [5:0] trim_expected = UNTRIMMED;
     int misses = 0;            // consecutive misses with SUPPLY_OK high, as the bench counts them
     logic last_fall_missed = 1'b0;
     int ready_rises = 0, fault_rises = 0, slow_retries = 0;
     logic ready_flagged = 1'b0, en_flagged = 1'b0, fault_flagged = 1'b0, reset_flagged = 1'b0;
+    logic trim_flagged = 1'b0;
 
     always @(posedge all_high) t_all_high = $realtime;
     always @(negedge all_high) t_drop = $realtime;
@@ -123,7 +131,16 @@ module logic_tb;
         set_misses(0);
     end
 
-    always @(negedge rst_n) set_misses(0);
+    always @(negedge rst_n) begin
+        set_misses(0);
+        trim_expected = UNTRIMMED;
+    end
+
+    // A load takes the fuse word as the offset from the untrimmed code.
+    always @(posedge trim_load) begin
+        t_load = $realtime;
+        trim_expected = trim_code ^ UNTRIMMED;
+    end
 
     always @(posedge alive) begin
         t_alive_rise = $realtime;
@@ -178,27 +195,39 @@ module logic_tb;
     end
 
     always @(negedge clk) begin
-        real now;
+        real now, count_start;
         now = $realtime;
 
         if (!rst_n) begin
-            if ((en || ready || fault) !== 1'b0 && !reset_flagged) begin
-                fail("an output is not low in reset");
+            if (((en || ready || fault) !== 1'b0 || trim !== UNTRIMMED) && !reset_flagged) begin
+                fail($sformatf("EN, READY, FAULT read %b%b%b and trim %0d in reset, 000 and 27 expected", en,
+                               ready, fault, trim));
                 reset_flagged = 1'b1;
             end
         end else
             reset_flagged = 1'b0;
 
-        // READY follows 2.4 us of ALIVE and SUPPLY_OK, and drops with either.
+        // trim holds the last load, or the untrimmed code since reset.
+        if (rst_n && trim !== trim_expected && now - t_load > LATENCY_NS) begin
+            if (!trim_flagged) fail($sformatf("trim reads %0d, %0d expected", trim, trim_expected));
+            trim_flagged = 1'b1;
+        end else
+            trim_flagged = 1'b0;
+
+        // READY follows 2.4 us of ALIVE and SUPPLY_OK since the last load, and drops with either or on a load.
+        count_start = t_load > t_all_high ? t_load : t_all_high;
         if (ready && !all_high && now - t_drop > LATENCY_NS) begin
             if (!ready_flagged) fail("READY still high after ALIVE, SUPPLY_OK, EN_REQ or reset fell");
+            ready_flagged = 1'b1;
+        end else if (ready && now - t_load > LATENCY_NS && now - t_load < READY_NS) begin
+            if (!ready_flagged) fail($sformatf("READY high %0.3f us after a load", (now - t_load) / 1000.0));
             ready_flagged = 1'b1;
         end else if (ready && all_high && now - t_all_high < READY_NS) begin
             if (!ready_flagged)
                 fail($sformatf("READY after %0.3f us of ALIVE and SUPPLY_OK", (now - t_all_high) / 1000.0));
             ready_flagged = 1'b1;
-        end else if (!ready && all_high && now - t_all_high > READY_NS + LATENCY_NS) begin
-            if (!ready_flagged) fail("READY missing after 2.4 us of ALIVE and SUPPLY_OK");
+        end else if (!ready && all_high && now - count_start > READY_NS + LATENCY_NS) begin
+            if (!ready_flagged) fail("READY missing after 2.4 us of ALIVE and SUPPLY_OK since the last load");
             ready_flagged = 1'b1;
         end else
             ready_flagged = 1'b0;
@@ -239,6 +268,35 @@ module logic_tb;
     task automatic expect_running(string when);
         expect_true(en && ready && !fault, $sformatf("EN, READY, FAULT read %b%b%b %s, 110 expected", en, ready,
                                                      fault, when));
+    endtask
+
+    task automatic expect_trim(logic [5:0] expected, string when);
+        expect_true(trim === expected, $sformatf("trim reads %0d %s, %0d expected", trim, when, expected));
+    endtask
+
+    // The strobe rises 100 ns after the word and lasts 200 ns, and the word stays until the next load.
+    task automatic load_trim(logic [5:0] word);
+        trim_code = word;
+        #100ns;
+        trim_load = 1'b1;
+        #200ns;
+        trim_load = 1'b0;
+    endtask
+
+    // READY drops within 300 ns of the strobe and returns 2.4 us after it, with the new code.
+    // The synchronisers put its return 2.5 to 2.55 us after the strobe.
+    task automatic expect_reload(logic [5:0] expected, string word);
+        int ready_before;
+        ready_before = ready_rises;
+        #100ns;
+        expect_true(!ready, $sformatf("READY still high 300 ns after loading %s", word));
+        expect_trim(expected, $sformatf("after loading %s", word));
+        #2050ns;
+        expect_true(!ready && ready_rises == ready_before,
+                    $sformatf("READY high 2.35 us after loading %s", word));
+        #400ns;
+        expect_true(ready && ready_rises == ready_before + 1,
+                    $sformatf("READY did not rise again by 2.75 us after loading %s", word));
     endtask
 
     initial begin
@@ -353,8 +411,68 @@ module logic_tb;
         #10us;
         expect_running("10 us after the reset");
 
+        // Loads while READY stands: to the top of the range, to the bottom, and below the untrimmed code
+        power_off("trim_load_ready");
+        en_req = 1'b1;
+        ramp(1.2, 1000.0);
+        #10us;
+        expect_running("10 us after a 1 us ramp");
+        expect_trim(6'd27, "after reset");
+        load_trim(6'd36);
+        expect_reload(6'd63, "36");
+        load_trim(6'd27);
+        expect_reload(6'd0, "27");
+        load_trim(6'd1);
+        expect_reload(6'd26, "1");
+        #5us;
+        expect_running("5 us after the last load");
+
+        // A load in the middle of the first count
+        power_off("trim_load_in_count");
+        ramp(1.2, 1000.0);
+        #5us;
+        en_req = 1'b1;
+        @(posedge alive);
+        #1200ns;
+        load_trim(6'd63);
+        expect_reload(6'd36, "63 1.5 us after ALIVE");
+
+        // A blank fuse word keeps the untrimmed code
+        power_off("trim_blank");
+        en_req = 1'b1;
+        ramp(1.2, 1000.0);
+        #10us;
+        load_trim(6'd0);
+        expect_reload(6'd27, "a blank word");
+
+        // trim kept with EN_REQ low and loaded there, restored only by reset
+        power_off("trim_kept");
+        en_req = 1'b1;
+        ramp(1.2, 1000.0);
+        #10us;
+        load_trim(6'd3);
+        expect_reload(6'd24, "3");
+        en_req = 1'b0;
+        #2us;
+        expect_true(!en && !ready && !fault, "outputs not low with EN_REQ low");
+        expect_trim(6'd24, "2 us after EN_REQ fell");
+        load_trim(6'd2);
+        #1us;
+        expect_trim(6'd25, "after loading 2 with EN_REQ low");
+        en_req = 1'b1;
+        #10us;
+        expect_running("10 us after EN_REQ returned");
+        expect_trim(6'd25, "10 us after EN_REQ returned");
+        forced_reset = 1'b1;
+        #500ns;
+        expect_trim(6'd27, "in reset");
+        forced_reset = 1'b0;
+        #10us;
+        expect_running("10 us after the reset");
+        expect_trim(6'd27, "10 us after the reset");
+
         case_name = "end";
-        expect_true(ready_rises == 13, $sformatf("READY rose %0d times, 13 expected", ready_rises));
+        expect_true(ready_rises == 24, $sformatf("READY rose %0d times, 24 expected", ready_rises));
         $display("failures = %0d", failures);
         $finish;
     end

@@ -24,7 +24,10 @@ apor [vdd] [rst_n_d] power_on_reset
 ainputs [clk en_req alive] [clk_d en_req_d alive_d] logic_input
 
 * CONTROLLER
-actrl [clk_d rst_n_d en_req_d alive_d supply_ok_d] [en_d ready_d fault_d] krill_ctrl_cosim
+* The fuse strobe and word stay low, so the controller keeps the untrimmed code.
+afuse [0 0 0 0 0 0 0] [trim_load_d code5_d code4_d code3_d code2_d code1_d code0_d] logic_input
+actrl [clk_d rst_n_d en_req_d alive_d supply_ok_d trim_load_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [en_d ready_d fault_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] krill_ctrl_cosim
 aoutputs [en_d ready_d fault_d] [en_drive ready fault] logic_output
 ren en_drive en 1k
 

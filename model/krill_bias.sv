@@ -22,6 +22,7 @@ module krill_bias_model #(
     input  real  vdd,        // V
     input  real  temp_c,     // C
     input  logic en,
+    input  logic [5:0] trim,
     output logic alive,
     output real  i_core,     // A, core M2 branch
     output real  i_src,      // A, each of ISRC0..3
