@@ -433,3 +433,12 @@ The rest of the wiring moved with it:
 
 After the move macro_startup read 1.289 us at ss_cold (-40 C, 1.08 V) in `signoff run
 signoff/krill_bias.toml`, against 1.288 us before it.
+
+## Controller: hold repair ran out of buffers
+
+The trim register's first version passed each bit of the fuse word through two synchroniser flops, like
+the other inputs. Every direct flop-to-flop path needs hold buffers at the fast corner to reach the 0.3 ns
+hold margin, and with twelve more of them the stock flow stopped in clock-tree synthesis with "Max buffer
+count reached" (RSZ-0060) after inserting 102 hold buffers. The fuse word stands still around its strobe,
+so it now goes straight into the trim register at the strobe's synchronised edge, and only the strobe is
+synchronised. The flow then inserted 92 hold buffers and closed hold at 0.310 ns.

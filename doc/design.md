@@ -278,10 +278,23 @@ fit's 1.91%, and i_ref_drift_pct reads +5.000.
 
 ## Controller
 
-krill_ctrl (`rtl/krill_ctrl.sv`) sequences the IP's power-up on a 20 MHz clock. The chip's power-on reset
-clears it asynchronously. EN_REQ, ALIVE and SUPPLY_OK each pass two synchroniser flops, and EN, READY and
-FAULT come straight from flops. The reset's release needs no synchroniser of its own, because the request
-comes through a synchroniser that the reset cleared, so every flop holds its reset value for two more clocks.
+krill_ctrl (`rtl/krill_ctrl.sv`) sequences the IP's power-up on a 20 MHz clock and holds its trim code.
+The chip's power-on reset clears it asynchronously. EN_REQ, ALIVE, SUPPLY_OK and the fuse strobe TRIM_LOAD
+each pass two synchroniser flops, and EN, TRIM, READY and FAULT come straight from flops. The reset's
+release needs no synchroniser of its own, because the request comes through a synchroniser that the reset
+cleared, so every flop holds its reset value for two more clocks.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 20 MHz |
+| rst_n | in | power-on reset, asynchronous, active low |
+| en_req, alive, supply_ok | in | request, krill_bias's ALIVE, supply monitor, each synchronised in two flops |
+| trim_load | in | fuse strobe, synchronised in two flops, acted on at its rising edge |
+| trim_code[5:0] | in | fuse word, the offset from the untrimmed code, taken at the strobe's synchronised edge |
+| en | out | krill_bias's EN |
+| trim[5:0] | out | krill_bias's TRIM5..TRIM0, 27 from reset |
+| ready | out | the outputs have settled |
+| fault | out | three attempts without ALIVE |
 
 | state | EN | what it waits for |
 |---|---|---|
@@ -314,6 +327,24 @@ We settled the cases that the requirements leave open as follows.
 - The 64 us is a period from one EN rise to the next, like the 5 us before FAULT.
 - ALIVE seen in OFF is ignored, since EN is low there and the core is powered down.
 
+### Trim register
+
+The chip senses its fuses after the power-on reset, so the trim code is not valid at power-up (the design
+review, finding 31). trim holds the untrimmed code 27 (6'b011011) from reset, and a load sets it to the
+fuse word xor 27. A blank die, whose fuses read zero, therefore keeps the untrimmed code instead of an end
+of the range (finding 38).
+
+- A load is the synchronised rising edge of TRIM_LOAD, 100 to 150 ns after the strobe rises. The strobe
+  must stay high for at least two clocks (100 ns) so that the synchroniser sees it.
+- The fuse word has no synchroniser of its own. It must stand still from before the strobe rises until
+  at least 150 ns after, which a fuse block's sensed word does. It is taken straight into trim at the
+  synchronised edge.
+- Every load drops READY on the same clock as trim changes and restarts the 2.4 us count, in whatever
+  state the controller is. READY therefore rises 2.5 to 2.55 us after the strobe at the earliest, with
+  ALIVE and SUPPLY_OK high throughout. A load outside RUN changes trim alone, and the count starts from
+  scratch when RUN is entered.
+- trim keeps its value when EN_REQ falls and while EN is low. Only the power-on reset restores 27.
+
 ### Logic bench
 
 `bench/logic.sh` (bench `logic`) builds two tests in the run's own folder. The first is a Verilator
@@ -339,20 +370,29 @@ READY rises and slow retries. Each broken rule prints one line and adds one to `
 | brownout_early_alive | dips to 0.95 and 0.7 V with ALIVE held: SUPPLY_OK alone drops READY |
 | en_req_toggle | EN_REQ low for 1 us and for 300 ns in the middle of a count |
 | reset_in_count | a 500 ns reset in the middle of a count |
+| trim_load_ready | loads with READY up giving trim 63, 0 and 26: READY low within 300 ns, back 2.4 us after the strobe and not before |
+| trim_load_in_count | a load 1.5 us into the first count: READY only 2.4 us after the load, not at the first count's end |
+| trim_blank | a blank fuse word: trim stays 27, READY still drops and returns |
+| trim_kept | trim kept with EN_REQ low and loaded there, and 27 again after a reset |
 
 The second is a reset test in Icarus (`bench/logic_reset_tb.sv`). It holds the reset with the inputs unknown,
 high and low, releases it with the inputs driven, and resets again with the inputs lost, and counts each
 output that is X or Z at eleven sampled points (`reset_unknowns`). A failed build, a test that stops early
-or a missing count fails the bench. The planted fault `tests/faults/ready_ignores_supply_ok.patch` lets
-READY count on ALIVE alone, and the bench finds 8 failures with it.
+or a missing count fails the bench. Two planted faults aim at the bench.
 
-`signoff sim signoff/krill.toml logic` printed failures = 0 and reset_unknowns = 0 in 10 s.
+| fault | slip | failures |
+|---|---|---|
+| `tests/faults/ready_ignores_supply_ok.patch` | READY counts on ALIVE alone | 8 |
+| `tests/faults/trim_load_keeps_ready.patch` | a load leaves READY standing and the count running | 23 |
+
+`signoff sim signoff/krill.toml logic` printed failures = 0 and reset_unknowns = 0 in 8 s, and
+`bench/logic.sh` on a patched copy printed the failures above (commit ab9207d).
 
 ### Place and route
 
 `flow/run.sh` (bench `flow`, `make flow`) runs the kit's stock OpenROAD flow from `flow/config.mk` with
 `flow/krill_ctrl.sdc`. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
-with a hold margin of 0.1 ns. The SDC sets the 50 ns clock, 0.25 ns of uncertainty, a 5% derate and 10 ns
+with a hold margin of 0.3 ns. The SDC sets the 50 ns clock, 0.25 ns of uncertainty, a 5% derate and 10 ns
 budgets on every port. The core is held at 5% utilisation so that the power straps fit. The script then
 reads 6_final.odb, the SDC and the SPEF into OpenSTA with the clock propagated. The flow extracts one
 SPEF, which both corners read. Violations add up the detailed router's DRC errors, its antenna nets, the
@@ -360,13 +400,13 @@ filler step's violations and the final slew, capacitance and fanout checks.
 
 | figure | value |
 |---|---|
-| setup slack, slow corner | 38.66 ns |
-| hold slack, fast corner | 0.096 ns |
+| setup slack, slow corner | 38.30 ns |
+| hold slack, fast corner | 0.310 ns |
 | violations | 0 |
-| cells after synthesis | 127 (26 flip-flops), 2264 um2 |
-| cells placed, besides fill | 187, with 54 repair buffers and 5 clock buffers |
-| die | 61410 um2 |
-| wall time on 2 cores | 75 to 85 s in the flow, 76 to 87 s for the whole bench, over three runs |
+| cells after synthesis | 154 (35 flip-flops), 2796 um2 |
+| cells placed, besides fill | 285, with 118 repair buffers (92 of them for hold) and 9 clock buffers |
+| die | 73699 um2 |
+| wall time on 2 cores | 74 to 75 s in the flow, 75 to 76 s for the whole bench, over two runs |
 
-These figures come from `signoff sim signoff/krill.toml flow`. The kit's KLayout DRC is not run on the
-routed block.
+These figures come from `signoff sim signoff/krill.toml flow --out build/ctrl/flow` on commit ab9207d. The
+kit's KLayout DRC is not run on the routed block.
