@@ -1,12 +1,20 @@
-// Co-simulation shell of krill_ctrl with one input and one output vector.
+// Co-simulation shell of krill_ctrl with one input and one output vector, and the chip's 20 MHz clock.
 `timescale 1ns/1ps
 
 module krill_ctrl_cosim (
-    input  logic [11:0] inputs,   // clk, rst_n, en_req, alive, supply_ok, trim_load, trim_code[5:0]
+    input  logic [10:0] inputs,   // rst_n, en_req, alive, supply_ok, trim_load, trim_code[5:0]
     output logic [8:0]  outputs   // en, ready, fault, trim[5:0]
 );
+
+    // CLOCK
+    // The clock runs here and not in the deck, because ngspice would take several time steps at each of
+    // its edges, which cost more than half of the run, while no analog node sees the clock.
+    logic clk = 1'b0;
+
+    always #25 clk = ~clk;
+
     krill_ctrl ctrl (
-        .clk       (inputs[11]),
+        .clk       (clk),
         .rst_n     (inputs[10]),
         .en_req    (inputs[9]),
         .alive     (inputs[8]),
@@ -18,4 +26,5 @@ module krill_ctrl_cosim (
         .fault     (outputs[6]),
         .trim      (outputs[5:0])
     );
+
 endmodule

@@ -46,10 +46,13 @@ iverilog -g2012 -o krill_ctrl.vvp "$root/bench/krill_ctrl_cosim.sv" "$root/rtl/k
     > iverilog.log 2>&1 || fail "krill_ctrl does not compile in Icarus (iverilog.log)"
 
 # FROM REST UNDER THE CONTROLLER
+# d_cosim passes each output on 25 ns after the clock edge, longer than the largest time step (20 ns). A
+# shorter delay lets an output fall inside a step that ngspice has already taken, and when the shortened
+# step then fails, Icarus is left ahead of ngspice ("time reversal").
 {
     deck "Krill-Bias whole circuit from rest under krill_ctrl"
     echo ".param held_vcm=$held_vcm idd_op_ua=$idd_op"
-    echo ".model krill_ctrl_cosim d_cosim simulation=\"ivlng\" sim_args=[\"$PWD/krill_ctrl.vvp\"] delay=200p"
+    echo ".model krill_ctrl_cosim d_cosim simulation=\"ivlng\" sim_args=[\"$PWD/krill_ctrl.vvp\"] delay=25n"
     echo ".include $root/bench/top_cosim.inc"
     echo ".end"
 } > cosim.sp
@@ -61,7 +64,7 @@ for name in cm_margin_mv client_bw_mhz client_ugf_mhz client_ugf_pm_deg; do
     [ -n "$value" ] || fail "no $name (window.log)"
     echo "$name = $value"
 done
-for name in idd_ua idd_off_ua ready_us ready_error_pct; do
+for name in idd_ua idd_off_ua ready_us ready_error_pct trim_settle_us trim_ready_error_pct; do
     value=$(figure $name cosim.log)
     [ -n "$value" ] || fail "no $name (cosim.log)"
     echo "$name = $value"
