@@ -87,8 +87,9 @@ printed beside it as client_bw_mhz, reads 47.9 MHz at tt.
 The top bench runs the whole circuit from rest under krill_ctrl, which runs in Icarus inside ngspice
 (d_cosim), with a 20 MHz clock of 1 ns edges, the supply monitor at 1.0 V and the power-on reset at 0.8 V
 as bench comparators on VDD. READY rose 2.61 to 3.19 us after SUPPLY_OK over the 13 points, and the core
-current was within 0.73% of its final value whenever READY stood. The supply current with EN low is read
-2 us after EN_REQ falls, while the nodes still discharge, so it reads above the settled value.
+current was within 0.73% of its final value whenever READY stood. The supply current with EN low
+(power_down) is the mean over 45 to 50 us after EN_REQ falls. That is the settled leakage where it is
+largest, at the hot end, and cold it still falls slowly at a few nA.
 
 ## Ports of krill_bias
 

@@ -473,3 +473,40 @@ hold margin, and with twelve more of them the stock flow stopped in clock-tree s
 count reached" (RSZ-0060) after inserting 102 hold buffers. The fuse word stands still around its strobe,
 so it now goes straight into the trim register at the strobe's synchronised edge, and only the strobe is
 synchronised. The flow then inserted 92 hold buffers and closed hold at 0.310 ns.
+
+## Top bench: READY error read at its own falling edge
+
+ready_error_pct read 0.43% at tt and at most 0.73% in CI, but the core current never moved while READY
+stood. The largest deviation lay at 12.114 us at tt, the sample at which READY and EN fell together after
+EN_REQ fell: both leave the controller on the same clock edge, and EN had already begun to turn the core
+off while READY was still above half the supply. Each stretch of the run is now judged from its start to
+100 ns after the next strobe or the fall of EN_REQ, before the synchroniser can pass either on. The figure
+from rest then reads 0.0001 to 0.0029% over the 13 points.
+
+## Top bench: the clock set the time steps
+
+The code changes and a settled power-down reading needed about 70 us more transient than the 15.5 us that
+the run from rest took, and that run already cost 80 to 88 s a point at tt. About 26 time points fell in
+each 50 ns clock period, most of them around the 1 ns edges of the clock source, although the clock reaches
+no analog node. The clock now runs inside the co-simulation shell, and the step limit went from 5 to
+20 ns. The 86 us run takes 46 to 73 s a point, and the five points at tt took 4 min 28 s on two jobs
+against 6 min 18 s before (`time signoff sim signoff/krill.toml top --corner tt --samples 0 -j 2`).
+
+## Controller outputs inside a step already taken
+
+With a 50 ns step limit, EN rose at 825 ns inside a step that ngspice had taken to a later time. d_cosim
+cut the step back to the edge, the shortened step failed in turn, and ngspice went on from 817.8 ns while
+Icarus stood at 825 ns ("Error: time reversal ... in Icarus Shim VPI", then "XSPICE time is behind
+vtime"). The controller's outputs now leave d_cosim 25 ns after the clock edge, longer than the 20 ns step
+limit, so every output lies ahead of the step in which Icarus made it and no step is cut. READY, EN and
+TRIM come 25 ns later than before, which with the clock's new phase moved ready_us by 37 to 88 ns at tt.
+
+## Power-down read while the core discharged
+
+power_down was read 2 us after EN_REQ fell (design review, finding 43). Cold, the nodes were still
+discharging then, and at tt, -40 C, 1.08 V the reading fell from 0.044 uA to 0.009 uA when read 45 to
+50 us after the fall (`signoff sim signoff/krill.toml top --corner tt --samples 0` on commits bb46168
+and 3cf0b8f). At the hot end the leakage has settled within microseconds. A scratch run at ff_hot, 105 C,
+1.32 V, outside the bench, read 0.895 uA at 2 us, 0.894 uA at 40 us and 0.898 uA at 100 us, and an
+operating point with EN low 0.902 uA. The bench now reads the mean over 45 to 50 us with EN_REQ low, which
+gave 0.895 uA there.

@@ -161,7 +161,7 @@ is held at PBIAS, which carries MP2's own current.
 | krill | supply | change_pct | supply |
 | krill | bank | sigma_pct, bank_error_pct | mismatch, bank_error |
 | krill | compliance | change_pct | compliance |
-| krill | top | idd_ua, client_ugf_mhz, client_bw_mhz, idd_off_ua, ready_us, ready_error_pct | supply_current, function_typical, function, power_down, ready_settled |
+| krill | top | idd_ua, client_ugf_mhz, client_bw_mhz, idd_off_ua, ready_us, ready_error_pct, trim_settle_us, trim_ready_error_pct | supply_current, function_typical, function, power_down, ready_settled, trim_settle, trim_ready |
 | krill | model | temp_error_pct, ugf_error_pct (fresh fit and drifts beside them) | model, model_corners, model_ugf |
 | krill | logic | failures, reset_unknowns | logic_bench, logic_reset |
 | krill | flow | setup_slack_ns, hold_slack_ns, violations | logic_setup_slack, logic_hold_slack, logic_route |
@@ -181,16 +181,34 @@ plots (`waveform.inc`, with its own tests), which no row reads.
 
 The top bench (`bench/top.sh`) runs two ngspice sessions, because Icarus runs only once in a session and
 the held common mode needs DC sweeps before any transient. The first (`top_window.inc`) holds EN high
-through 1 kOhm, finds the held VCM, takes the operating point, applies the follower's 10 mV step from that
-point (client_bw_mhz) and reads the client's open-loop UGF through the loop break. The second
-(`top_cosim.inc`) starts from rest at the held VCM with EN driven by krill_ctrl, compiled by Icarus and run
-in d_cosim. The chip's side is stated as stimuli: a 20 MHz clock with 1 ns edges, the supply monitor as a
-comparator at 1.0 V on VDD, the power-on reset at 0.8 V and EN_REQ, which stands high until 12 us. ALIVE
-reaches the controller through an inverter load and a bridge at half the supply, and EN leaves it through a
-bridge with 200 ps edges and 1 kOhm. The run prints the time from the supply crossing 1.0 V (SUPPLY_OK) to
-READY and the largest deviation of the core current from its final value while READY stands, checks its
-supply current against the first session's operating point, and gives no figure if FAULT rises. It reads
-the supply current with EN low 2 us after EN_REQ falls.
+through 1 kOhm and the untrimmed code, finds the held VCM, takes the operating point, applies the
+follower's 10 mV step from that point (client_bw_mhz) and reads the client's open-loop UGF through the loop
+break. The second (`top_cosim.inc`) starts from rest at the held VCM with EN and TRIM0..TRIM5 driven by
+krill_ctrl, compiled by Icarus and run in d_cosim. The chip's side is stated as stimuli: the supply
+monitor as a comparator at 1.0 V on VDD, the power-on reset at 0.8 V, EN_REQ, and the fuse strobe and
+word. The 20 MHz clock runs inside the co-simulation shell (`bench/krill_ctrl_cosim.sv`), because its edges
+in the deck set most of ngspice's time steps. ALIVE reaches the controller through an inverter load and a
+bridge at half the supply. EN and TRIM leave it 25 ns after the clock edge, through bridges with 200 ps
+edges and 1 kOhm. The delay exceeds the 20 ns step limit, so an output never lands inside a step that
+ngspice has already taken.
+
+| time | stimulus | figures |
+|---|---|---|
+| 0 to 12 us | 1 us supply ramp, the controller holding the untrimmed code 27 from reset | ready_us, ready_error_pct, idd_ua |
+| 12 to 36 us | a strobe every 4 us loading codes 0, 63, 0, 20, 34 and 27 (words 27, 36, 27, 15, 57 and 0) | trim_settle_us, trim_ready_error_pct |
+| 36 to 86 us | EN_REQ low | idd_off_ua |
+
+R changes with the code, so the core current is read as V(SRC) against its final value at the same code,
+where R cancels. A code's final value is the mean over the 0.5 us before the next strobe, or over 10 to
+11.9 us for the start from rest. ready_us runs from the supply crossing 1.0 V (SUPPLY_OK) to READY.
+ready_error_pct and trim_ready_error_pct are the largest deviation from the final value while READY stands.
+Each code is judged from its arrival on TRIM to 100 ns after the next strobe, or after EN_REQ falls,
+because the synchroniser passes neither on sooner. trim_settle_us is the longest time from a code's
+arrival to its last exit from 2% of the final value. The run checks that TRIM holds 27 before the first
+load and the expected code after every load, checks its supply current against the first session's
+operating point, and gives no figure if FAULT rises. idd_off_ua is the mean supply current from 45 to 50 us
+after EN_REQ falls. By then the leakage has settled where it is largest, at the hot end, and cold it
+still falls slowly at a few nA (the design notes, Power-down read while the core discharged).
 
 The model bench (`bench/model.py`, with the fit in `bench/model_fit.py`) is described under Model.
 
@@ -344,6 +362,15 @@ of the range (finding 38).
   ALIVE and SUPPLY_OK high throughout. A load outside RUN changes trim alone, and the count starts from
   scratch when RUN is entered.
 - trim keeps its value when EN_REQ falls and while EN is low. Only the power-on reset restores 27.
+
+In the top bench the controller's TRIM drives krill_bias's TRIM0..TRIM5, and six loads run on the extracted
+blocks (Benches). Over 13 points (tt, ss_cold and ff_hot at 1.08 and 1.32 V, -40 and 105 C, and tt's own
+point), the core current came within 2% of its new final value 0.77 to 0.93 us after each code arrived, the
+slowest being 0 to 63 at ss_cold, -40 C, 1.08 V. READY returned 2.40 us after the code, and while it stood
+the core current was never more than 0.011% from its final value. These figures come from `signoff sim
+signoff/krill.toml top --samples 0` at `--corner tt` and at `--corner ss_cold,ff_hot` on commit 3cf0b8f. Run
+outside the bench with the planted fault `trim_load_keeps_ready.patch`, the same bench read 67% for
+trim_ready_error_pct at tt, so it catches a load that leaves READY standing as well.
 
 ### Logic bench
 
