@@ -199,7 +199,7 @@ Review of the drawn build
 The drawn build (every row met with the core, start-up and bank drawn) was run from a clean clone and
 outside CI on cases that its benches did not hold. The plan's new part (the macro, the client drawn, the
 model as shipped and the trimmed mode) was then read by hand calculation. Findings 29 to 31 concern the
-trimmed mode, which is not built yet.
+trimmed mode, which was built after the macro build's review (finding 33).
 
 .. list-table::
    :header-rows: 1
@@ -262,22 +262,121 @@ trimmed mode, which is not built yet.
      - A trim range of -22 to +20% would leave a fast die 3.2% above the target, and a fixed 2.8% step is
        3.6% of R at the low end.
      - medium
-     - Range at least -18 to +24% in five bits, steps of at most 1.6%.
-     - Not built yet: the trimmed mode.
+     - Range at least -18 to +24% in five bits, steps of at most 1.6%. Replaced by finding 33: six bits.
+     - Rows trim_bracketed and trim_step at every corner (bench trim), and ``make trim-sweep``.
    * - 30
      - Trim switches have about 0.45 V of overdrive at ss, 1.08 V, -40 C, so switches sized for 1 V reach
        1% of R and move the current with the supply.
      - medium
      - Switches sized at ss, 1.08 V, both temperatures, for under 0.2% of R, leakage checked at ff, 105 C.
-     - Not built yet: the trimmed mode.
+     - Row trim_switch_share at ss_cold and ss_bcs, -40 and 105 C (configuration krill_headroom), whose
+       bench also prints the share at code 0 and the leakage across TRIM5's section at ff_hot, 105 C.
+       The rows supply and core_headroom run with the switches in place.
    * - 31
      - The trim code is not valid at power-up, and a later load moves the currents with READY high.
      - medium
      - krill_ctrl holds the untrimmed code from reset, loads on a strobe and drops READY on every load.
-     - Not built yet: the trimmed mode.
+     - Rows logic_bench (a load while READY stands, a load during the count, a blank word) and
+       logic_reset (trim[5:0] from reset), the planted fault trim_load_keeps_ready (logic_bench), and the
+       top bench's code changes under krill_ctrl (rows trim_settled and ready_settled).
    * - 32
      - CI would overrun its 30-minute aim with the macro, the client and the model at three corners.
      - medium
      - No run twice. The smaller configurations run beside krill.toml, and the crossings, the 30-sample
        record and the model's fit are make targets with recorded results.
      - CI's wall time in the README.
+
+Review of the macro build
+-------------------------
+
+The macro build (krill_bias drawn as one macro with its LEF, the client drawn, the model judged as it
+ships) was run from a clean clone and outside CI on cases that its benches did not hold: the client on the
+extracted macro, an ideal continuous trim of R at all eleven corners, the headroom bench at the trimmed R
+and at the eight crossings, supply rejection and noise, and OpenROAD reading the LEF. The revised plan was
+then read by hand calculation (findings 36 to 40).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - Trimmed at 27 C and 1.2 V to the untrimmed tt UGF, an ideal trim scales R by 0.8235 at ss_cold and
+       1.2334 at ff_hot, and three sigma of die mismatch widens that to 0.79 and 1.26. Five linear bits
+       over -18 to +24% step 1.65% of R at the low end, and the fast corner cannot bracket.
+     - high
+     - Six binary sections of one rppd unit, -21.3 to +28.3% of R in steps of 1/127 of the untrimmed R
+       (1.0% of R at code 0), and a target of 33.5 MHz, so that tt keeps the untrimmed code 27.
+     - Rows trim_bracketed, trimmed_ugf, trimmed_ugf_top, trimmed_window and trim_step at every corner
+       (bench trim), the goal trimmed_spread, the planted fault trim_bits_swapped, and the trimmed runs
+       in ``make crossings`` and ``make mismatch``.
+   * - 34
+     - OpenROAD reads the macro's LEF with every signal pin as an input, so ALIVE has no driver in a
+       chip's netlist and the analog outputs are treated as digital inputs.
+     - medium
+     - Each port's class and use set in Magic before the LEF is written, a Verilog blackbox view, and a
+       check that OpenROAD reads the directions and links krill_ctrl with the macro.
+     - Not built yet: the abstract with pin directions.
+   * - 35
+     - Supply ripple reaches the outputs unfiltered: ITAIL moves 130%/V and ISRC0 113%/V at 1 MHz
+       (ss_cold, -40 C, extracted macro), and no figure of supply rejection or noise is given.
+     - medium
+     - Supply-rejection and noise benches at every corner, and the bank's gate lines decoupled.
+     - Not built yet: supply rejection and noise.
+   * - 36
+     - A capacitor on the core's own PBIAS large enough to filter at 1 MHz (about 150 pF) would take
+       13 us to charge at ss_cold, -40 C, 1.08 V and break startup_enable.
+     - high
+     - The core's lines stay light. Series resistors feed bank-local lines decoupled with cap_cmim, and a
+       row holds every output within 2% of its final value from READY on.
+     - Not built yet: supply rejection and noise.
+   * - 37
+     - At a carry several switches change and the largest section's mismatch adds, so a nominal step of
+       0.96% reads 1.4 to 1.6% of R.
+     - medium
+     - A nominal step of at most 1% of R, binary sections of one identical unit in parallel, and every real
+       step held within 1.5% with switches and mismatch included.
+     - ``make trim-sweep`` (every code at tt and at ss, 105 C, each step as a share of R), row trim_step
+       at every corner's bracketing codes, and the trimmed mismatch samples in ``make mismatch``.
+   * - 38
+     - Fuses read zero before trim, and code 0 leaves the core about 23 mV of margin at ss with bcs R and
+       C, 105 C, 1.08 V.
+     - medium
+     - The fuse word is the offset from the untrimmed code (trim = word xor 27), so that a blank word keeps
+       the untrimmed code.
+     - Row logic_bench (the blank word's case).
+   * - 39
+     - A sequential search of eight ota_ac runs a corner would push CI past its 30-minute aim.
+     - medium
+     - The search predicts the code from the untrimmed run (UGF as R^-0.87) and confirms it in at most
+       three more runs.
+     - The trim bench's own tests of the search, and CI's wall time in the README.
+   * - 40
+     - The abstract's plan left out TRIM0..TRIM5 and named only ALIVE and EN.
+     - low
+     - Every pin's class and use, TRIM as inputs, compared with the schematic's ports.
+     - Not built yet: the abstract with pin directions.
+   * - 41
+     - ``make``, the README's first command, stopped on a fresh clone because ``all`` built the netlists
+       but not the layouts that krill.toml names.
+     - medium
+     - ``all`` builds the netlists and the layouts, and CI runs ``make`` on its clean checkout before
+       ``make test``.
+     - .ci/run.
+   * - 42
+     - The model's client gm had no supply term, and its rows compared temperature at the corner's own
+       supply only: +3.3% at ff_hot, -40 C, 1.08 V against the crossing table's transistor figures.
+     - medium
+     - A supply term in gm, and the model's rows at both supplies and both ends of the temperature range
+       at every corner, the core current over supply included.
+     - Rows model, model_corners and model_ugf.
+   * - 43
+     - The README said that power_down reads above the settled value, while at the worst point (ff_hot,
+       105 C, 1.32 V) it is the settled leakage itself.
+     - low
+     - The bench reads the supply current where the leakage has settled, and the documents say so.
+     - Row power_down (bench top).

@@ -11,9 +11,10 @@ sequences EN and reports READY and FAULT, and a real-number model in SystemVeril
 currents and the client's gm at each signed-off corner. The datasheet is doc/datasheet.md.
 
 ```
-                    krill_bias (macro, 378 x 146 um, LEF in build/lef)
-   EN ──┬──────────────────────────────────────────────────────┐
-        │  ┌───────────────┐ PBIAS  ┌──────────────┐  PBIAS ┌───┴──────────┐
+                    krill_bias (macro, 389 x 181 um, LEF in build/lef)
+                                   TRIM0..5
+   EN ──┬──────────────────────────────┼───────────────────────┐
+        │  ┌───────────────┐ PBIAS  ┌──▼───────────┐  PBIAS ┌───┴──────────┐
         ├─►│ krill_startup ├───────►│  krill_core  ├───────►│  krill_bank  ├──► ISRC0..3   10 uA sourced
         │  │ sense, hyst,  │◄───────┤ K = 4, rppd, │        │ 4 sources,   ├──◄ ISNK0..2   10 uA sunk
         │  │ injector      │ NBIAS  │  cascodes    │        │ NMOS ref,    ├──◄ ITAIL      60 uA sunk
@@ -96,6 +97,7 @@ current was within 0.73% of its final value whenever READY stood. The supply cur
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply, substrate at VSS |
 | EN | in | CMOS | high runs the core, low powers every branch down |
+| TRIM0..TRIM5 | in | CMOS | trim code of R, TRIM5 the most significant bit; 27 (011011) is the untrimmed code |
 | ALIVE | out | CMOS | high while the core carries current: rises at 0.74 to 2.38 uA, falls at 0.46 to 1.80 uA of sense current |
 | ISRC0..ISRC3 | out | VSS + 0.25 V to VDD - 0.25 V | 10 uA sourced at tt, 27 C |
 | ISNK0..ISNK2 | out | 0.25 V to VDD | 10 uA sunk |
@@ -206,8 +208,8 @@ not committed.
 
 | cell | size | area | configuration verdict |
 |---|---|---|---|
-| krill_bias (macro) | 378.0 x 145.6 um | 55055 um2 | SIGNOFF PASS, LEF check passed, the planted wiring fault caught by LVS |
-| krill_core | 274.5 x 54.4 um | 14923 um2 | SIGNOFF PASS, the planted layout fault caught by LVS |
+| krill_bias (macro) | 388.8 x 181.1 um | 70414 um2 | SIGNOFF PASS, LEF check passed, the planted wiring fault caught by LVS |
+| krill_core | 305.7 x 85.0 um | 25998 um2 | SIGNOFF PASS, the planted layout fault caught by LVS |
 | krill_startup | 67.6 x 34.1 um | 2306 um2 | SIGNOFF PASS, the planted start-up fault caught by startup_release |
 | krill_bank | 367.5 x 81.2 um | 29832 um2 | SIGNOFF PASS |
 | krill_ota | 194.6 x 29.9 um | 5813 um2 | SIGNOFF PASS |

@@ -10,7 +10,7 @@ themselves move with temperature. The outputs are 10 and 60 uA only at tt and 27
 
 | cell | view | function |
 |---|---|---|
-| krill_core | xschem, drawn | beta multiplier with K = 4 and an rppd R of 8.81 kOhm under M2, NMOS and PMOS cascodes, EN switches on every gate line |
+| krill_core | xschem, drawn | beta multiplier with K = 4 and an rppd R of 8.81 kOhm under M2 at the untrimmed code, trimmed in six binary sections, NMOS and PMOS cascodes, EN switches on every gate line |
 | krill_startup | xschem, drawn | sense copy of the mirror against a pull-down with hysteresis, injector into NBIAS while the core rests, ALIVE flag |
 | krill_bank | xschem, drawn | feeder and four PMOS sources from PBIAS, split NMOS reference, three 10 uA sinks and a six-unit 60 uA tail, EN footer |
 | krill_bias | SPICE, hand-written; drawn as the macro | the IP's top: core, start-up and bank as one cell with its LEF abstract |
@@ -26,6 +26,7 @@ biases the client.
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply, substrate at VSS |
 | EN | in | CMOS | high runs the core, low powers every branch down |
+| TRIM0..TRIM5 | in | CMOS | trim code of R, TRIM5 the most significant bit; 27 (011011) is the untrimmed code |
 | ALIVE | out | CMOS | high while the core carries current above the trip |
 | ISRC0..ISRC3 | out | VSS + 0.25 V to VDD - 0.25 V | 10 uA sourced at tt, 27 C |
 | ISNK0..ISNK2 | out | 0.25 V to VDD | 10 uA sunk at tt, 27 C |
@@ -63,7 +64,7 @@ The timings, states and the settled corner cases are in the Controller section o
 | supply | 1.08 to 1.32 V |
 | temperature | -40 to 105 C |
 | process corners | tt at 1.2 V and 27 C, ss_cold (ss MOS, wcs R and C, 1.08 V, -40 C), ff_hot (ff MOS, bcs R and C, 1.32 V, 105 C), each also at the row's own supply and temperature points |
-| trim | none |
+| trim | the untrimmed code 27, unless a row names another |
 | EN drive | through 1 kOhm with 100 ps edges |
 | source loads | NMOS diode 4u/2u on each ISRC |
 | sink loads | PMOS diode 10u/2u on each ISNK |
@@ -208,8 +209,8 @@ signoff/krill_bias.toml. `make pictures` draws the PNGs below from the GDS.
 
 | cell | size | area |
 |---|---|---|
-| krill_bias (macro) | 378.0 x 145.6 um | 55055 um2 |
-| krill_core | 274.5 x 54.4 um | 14923 um2 |
+| krill_bias (macro) | 388.8 x 181.1 um | 70414 um2 |
+| krill_core | 305.7 x 85.0 um | 25998 um2 |
 | krill_startup | 67.6 x 34.1 um | 2306 um2 |
 | krill_bank | 367.5 x 81.2 um | 29832 um2 |
 | krill_ota (client, not in the macro) | 194.6 x 29.9 um | 5813 um2 |
@@ -217,8 +218,8 @@ signoff/krill_bias.toml. `make pictures` draws the PNGs below from the GDS.
 ### Macro pins
 
 Every pin is a 1 um deep Metal2 rectangle at the macro's edge. The table gives each pin's left edge in the
-GDS frame, which the LEF's rectangles share (the LEF's ORIGIN is 1.50, 1.93). The outputs leave at the north edge at a
-1.44 um pitch. The supplies and the bench probes PBIAS and NBIAS leave at the south edge. The start-up is
+GDS frame, which the LEF's rectangles share (the LEF's ORIGIN is 1.50, 6.73). The outputs leave at the north edge at a
+1.44 um pitch. The supplies, EN, TRIM0..TRIM5 and the bench probes PBIAS and NBIAS leave at the south edge. The start-up is
 placed mirrored, so that its PBIAS and NBIAS face the core's across a 2 um junction, and those two links
 are 6.7 and 10.2 um long. PBIAS reaches the bank along the tier between the VDD rails, clear of every
 output.
@@ -232,8 +233,9 @@ output.
 | EN | Metal2 | south | 1.50 | 1.00 |
 | PBIAS | Metal2 | south | 71.07 | 1.00 |
 | NBIAS | Metal2 | south | 74.77 | 1.00 |
-| VSS | Metal2 | south | 368.02 | 4.00 |
-| VDD | Metal2 | south | 372.52 | 4.00 |
+| TRIM0 .. TRIM5 | Metal2 | south | 76.47, 77.91, 79.35, 80.79, 82.23, 83.67 | 0.48 |
+| VSS | Metal2 | south | 378.80 | 4.00 |
+| VDD | Metal2 | south | 383.30 | 4.00 |
 
 Substrate ties sit inside each block, within 15 um of every N+ area outside a well. The VDD and VSS pins
 feed 3 um Metal2 straps that join every block's rails.
