@@ -3,7 +3,7 @@
 ## Core
 
 M1 (14.3u/10u, two fingers) is the diode that sets NBIAS. M2 is four repeated instances of the M1 unit over
-an rppd resistor of four 1u/8.3u segments, and a 1:1 PMOS mirror (160u/2u, sixteen fingers) sets equal
+the trimmed rppd resistor R (below), and a 1:1 PMOS mirror (160u/2u, sixteen fingers) sets equal
 branch currents with its diode MP2 on M2's branch. The M2 branch carries 9.95 uA at tt, 1.2 V, 27 C.
 
 The core departs from the textbook beta multiplier in three ways.
@@ -33,6 +33,26 @@ The core departs from the textbook beta multiplier in three ways.
   rails. MCS is 16u wide, so that VCN follows NBIAS closely during start-up and MC2 can slew PBIAS.
 
 EN low pulls PBIAS and VCP to VDD and NBIAS and VCN to VSS, so every branch rests at zero current.
+
+### Trim of R
+
+R is built from one rppd unit U (1u/8.365u, about 2.2 kOhm at tt, 27 C). The fixed part is three U in series
+and eight in parallel, 100 LSB with LSB = U/32, and below it sit six binary sections: TRIM0's section is 32 U
+in parallel (1 LSB), TRIM5's a single U (32 LSB). A TRIM bit high puts its section in series, so
+R = (100 + code) LSB plus the closed switches, and code 27 (011011) gives the untrimmed R of 8.81 kOhm. The
+range is 0.787 to 1.283 of the untrimmed R, and one step is 1/127 of it, at most 1.0% of R at code 0.
+
+Each section is bypassed by an NMOS switch (140u/0.13u, 28 fingers) at the low end of R, where the nodes sit
+below 0.15 V and the gates see the full supply. The switches are on when their bit is low, through minimum
+inverters inside the core (gates TRIMB0 to TRIMB5). They were sized at ss, 1.08 V, -40 and 105 C, where a
+switch has about 0.45 V of overdrive. At code 27 the two closed switches add 0.107 to 0.160% of R and at
+code 0 all six add 0.40 to 0.58% (bench trim_switch on the schematics, run as given in the design notes
+under "Trim ladder"). At code 63 the open switch across TRIM5's section leaks 0.85% of the M2 branch
+current at ff_hot, 105 C, which lowers R by about a fifth of that share. The code is chosen at 27 C, where
+the leakage is negligible, so the leakage shows in the trimmed figures at 105 C.
+
+The ladder is typed into the schematic by xschem/trim_ladder.py. A die is trimmed at test, at 27 C and
+1.2 V, to a client UGF of 33.5 MHz, and the code is held over supply and temperature (bench trim).
 
 ## Start-up, enable and ALIVE
 
@@ -118,7 +138,7 @@ to its channel runs straight to the rail in Metal1. No router is used.
 
 | block | placement |
 |---|---|
-| krill_core | MP1 and MP2 interleaved finger by finger; dummy, M2A, M2B, M1, M2C, M2D, dummy in one row; R's four segments side by side with a dummy at each end, below their own VSS rail |
+| krill_core | MP1 and MP2 interleaved finger by finger; dummy, M2A, M2B, M1, M2C, M2D, dummy in one row; R's fixed part and trim sections side by side in one row, every other section turned over, with a dummy at each end, below their own VSS rail; the six trim switches in a row of their own under a further VSS rail |
 | krill_bank | the feeder and the four sources as single fingers in rounds (every other round reversed, so each device's fingers share one centroid), with dummies; the upper halves in one row and the lower halves as single fingers placed at mirrored positions about the row's centre, with the reference's two halves in the middle |
 | krill_startup | plain rows, the 50 um pull-down MD2 in a row of its own |
 | krill_ota | the load's 48 fingers of 5u/1u in pairs, M3 and M4 alternating, with a dummy at each end; the pair as M1 M2 M2 M1 units of 7.4u/2.9u between dummies; C1 beside the rows, its top plate on OUT through a via stack to TopMetal1 and its bottom plate on VSS |
