@@ -66,6 +66,17 @@ SWITCHES = [("MSW0", 140, 0.13, 28, "RT1", "TRIMB0", "RT0"), ("MSW1", 140, 0.13,
             ("MSW2", 140, 0.13, 28, "RT3", "TRIMB2", "RT2"), ("MSW3", 140, 0.13, 28, "RT3", "TRIMB3", "RT4"),
             ("MSW4", 140, 0.13, 28, "RT5", "TRIMB4", "RT4"), ("MSW5", 140, 0.13, 28, "RT5", "TRIMB5", "VSS")]
 
+# Each switch gate is a NOR of its TRIM bit and ENB, so that EN low holds every switch off. A closed
+# switch's gate leaks about 55 nA at ff, 105 C, and the power-down current would otherwise follow the
+# code. The NMOS halves stand beside the switches, where that row has room. MTP's source is on TRIMB, so
+# that TMID stays in one channel.
+PULL_DOWNS = [device for bit in range(6) for device in (
+    (f"MTN{bit}", 0.3, 0.13, 1, f"TRIMB{bit}", f"TRIM{bit}", "VSS"),
+    (f"MTNE{bit}", 0.3, 0.13, 1, f"TRIMB{bit}", "ENB", "VSS"))]
+PULL_UPS = [device for bit in range(6) for device in (
+    (f"MTPE{bit}", 0.5, 0.13, 1, f"TMID{bit}", "ENB", "VDD"),
+    (f"MTP{bit}", 0.5, 0.13, 1, f"TMID{bit}", f"TRIM{bit}", f"TRIMB{bit}"))]
+
 CORE = {
     "name": "krill_core",
     "ports": ["VDD", "VSS", "EN", "PBIAS", "NBIAS", *[f"TRIM{bit}" for bit in range(6)]],
@@ -81,7 +92,7 @@ CORE = {
             ("MPD", 0.7, 0.25, 1, "VCP", "VCP", "VDD"),
             ("MPUC", 1, 0.13, 1, "VCP", "EN", "VDD"),
             ("MIP", 0.5, 0.13, 1, "ENB", "EN", "VDD"),
-            *[(f"MTP{bit}", 0.5, 0.13, 1, f"TRIMB{bit}", f"TRIM{bit}", "VDD") for bit in range(6)],
+            *PULL_UPS,
         ], {"gap": 0.3}),
         ("chan",),
         ("nrow", [
@@ -99,7 +110,6 @@ CORE = {
             ("MND", 1, 0.13, 1, "NBIAS", "ENB", "VSS"),
             ("MNDC", 1, 0.13, 1, "VCN", "ENB", "VSS"),
             ("MIN", 0.3, 0.13, 1, "ENB", "EN", "VSS"),
-            *[(f"MTN{bit}", 0.3, 0.13, 1, f"TRIMB{bit}", f"TRIM{bit}", "VSS") for bit in range(6)],
         ]),
         ("chan",),
         ("rail", "VSS", "ptap"),
@@ -108,7 +118,7 @@ CORE = {
         ("chan",),
         ("rail", "VSS", "ptap"),
         ("chan",),
-        ("nrow", SWITCHES),
+        ("nrow", SWITCHES + PULL_DOWNS),
         ("chan",),
         ("rail", "VSS", "ptap"),
     ],

@@ -348,190 +348,253 @@ C {lab_pin.sym} 4380 90 0 1 {name=ltrim87 lab=RT0 ladder=1}
 C {lab_pin.sym} 4380 150 0 1 {name=ltrim88 lab=RT1 ladder=1}
 C {lab_pin.sym} 4380 120 0 1 {name=ltrim89 lab=VSS ladder=1}
 C {lab_pin.sym} 4340 120 0 0 {name=ltrim90 lab=TRIMB0 ladder=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4660 80 0 0 {name=MTP0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ladder=1}
-C {lab_pin.sym} 4680 50 0 1 {name=ltrim91 lab=VDD ladder=1}
-C {lab_pin.sym} 4680 80 0 1 {name=ltrim92 lab=VDD ladder=1}
-C {lab_pin.sym} 4680 110 0 1 {name=ltrim93 lab=TRIMB0 ladder=1}
-C {lab_pin.sym} 4640 80 0 0 {name=ltrim94 lab=TRIM0 ladder=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4660 180 0 0 {name=MTN0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
-C {lab_pin.sym} 4680 150 0 1 {name=ltrim95 lab=TRIMB0 ladder=1}
-C {lab_pin.sym} 4680 210 0 1 {name=ltrim96 lab=VSS ladder=1}
-C {lab_pin.sym} 4680 180 0 1 {name=ltrim97 lab=VSS ladder=1}
-C {lab_pin.sym} 4640 180 0 0 {name=ltrim98 lab=TRIM0 ladder=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4660 120 0 0 {name=MTPE0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 4680 90 0 1 {name=ltrim91 lab=VDD ladder=1}
+C {lab_pin.sym} 4680 120 0 1 {name=ltrim92 lab=VDD ladder=1}
+C {lab_pin.sym} 4680 150 0 1 {name=ltrim93 lab=TMID0 ladder=1}
+C {lab_pin.sym} 4640 120 0 0 {name=ltrim94 lab=ENB ladder=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4860 120 0 0 {name=MTP0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 4880 90 0 1 {name=ltrim95 lab=TMID0 ladder=1}
+C {lab_pin.sym} 4880 120 0 1 {name=ltrim96 lab=VDD ladder=1}
+C {lab_pin.sym} 4880 150 0 1 {name=ltrim97 lab=TRIMB0 ladder=1}
+C {lab_pin.sym} 4840 120 0 0 {name=ltrim98 lab=TRIM0 ladder=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5060 120 0 0 {name=MTN0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 5080 90 0 1 {name=ltrim99 lab=TRIMB0 ladder=1}
+C {lab_pin.sym} 5080 120 0 1 {name=ltrim100 lab=VSS ladder=1}
+C {lab_pin.sym} 5080 150 0 1 {name=ltrim101 lab=VSS ladder=1}
+C {lab_pin.sym} 5040 120 0 0 {name=ltrim102 lab=TRIM0 ladder=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5260 120 0 0 {name=MTNE0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 5280 90 0 1 {name=ltrim103 lab=TRIMB0 ladder=1}
+C {lab_pin.sym} 5280 120 0 1 {name=ltrim104 lab=VSS ladder=1}
+C {lab_pin.sym} 5280 150 0 1 {name=ltrim105 lab=VSS ladder=1}
+C {lab_pin.sym} 5240 120 0 0 {name=ltrim106 lab=ENB ladder=1}
 C {sg13g2_pr/rppd.sym} 3000 440 0 0 {name=RB1_0 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3000 410 0 0 {name=ltrim99 lab=RT1 ladder=1}
-C {lab_pin.sym} 3000 470 0 0 {name=ltrim100 lab=RT2 ladder=1}
+C {lab_pin.sym} 3000 410 0 0 {name=ltrim107 lab=RT1 ladder=1}
+C {lab_pin.sym} 3000 470 0 0 {name=ltrim108 lab=RT2 ladder=1}
 C {sg13g2_pr/rppd.sym} 3060 440 0 0 {name=RB1_1 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3060 410 0 0 {name=ltrim101 lab=RT1 ladder=1}
-C {lab_pin.sym} 3060 470 0 0 {name=ltrim102 lab=RT2 ladder=1}
+C {lab_pin.sym} 3060 410 0 0 {name=ltrim109 lab=RT1 ladder=1}
+C {lab_pin.sym} 3060 470 0 0 {name=ltrim110 lab=RT2 ladder=1}
 C {sg13g2_pr/rppd.sym} 3120 440 0 0 {name=RB1_2 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3120 410 0 0 {name=ltrim103 lab=RT1 ladder=1}
-C {lab_pin.sym} 3120 470 0 0 {name=ltrim104 lab=RT2 ladder=1}
+C {lab_pin.sym} 3120 410 0 0 {name=ltrim111 lab=RT1 ladder=1}
+C {lab_pin.sym} 3120 470 0 0 {name=ltrim112 lab=RT2 ladder=1}
 C {sg13g2_pr/rppd.sym} 3180 440 0 0 {name=RB1_3 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3180 410 0 0 {name=ltrim105 lab=RT1 ladder=1}
-C {lab_pin.sym} 3180 470 0 0 {name=ltrim106 lab=RT2 ladder=1}
+C {lab_pin.sym} 3180 410 0 0 {name=ltrim113 lab=RT1 ladder=1}
+C {lab_pin.sym} 3180 470 0 0 {name=ltrim114 lab=RT2 ladder=1}
 C {sg13g2_pr/rppd.sym} 3240 440 0 0 {name=RB1_4 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3240 410 0 0 {name=ltrim107 lab=RT1 ladder=1}
-C {lab_pin.sym} 3240 470 0 0 {name=ltrim108 lab=RT2 ladder=1}
+C {lab_pin.sym} 3240 410 0 0 {name=ltrim115 lab=RT1 ladder=1}
+C {lab_pin.sym} 3240 470 0 0 {name=ltrim116 lab=RT2 ladder=1}
 C {sg13g2_pr/rppd.sym} 3300 440 0 0 {name=RB1_5 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3300 410 0 0 {name=ltrim109 lab=RT1 ladder=1}
-C {lab_pin.sym} 3300 470 0 0 {name=ltrim110 lab=RT2 ladder=1}
+C {lab_pin.sym} 3300 410 0 0 {name=ltrim117 lab=RT1 ladder=1}
+C {lab_pin.sym} 3300 470 0 0 {name=ltrim118 lab=RT2 ladder=1}
 C {sg13g2_pr/rppd.sym} 3360 440 0 0 {name=RB1_6 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3360 410 0 0 {name=ltrim111 lab=RT1 ladder=1}
-C {lab_pin.sym} 3360 470 0 0 {name=ltrim112 lab=RT2 ladder=1}
+C {lab_pin.sym} 3360 410 0 0 {name=ltrim119 lab=RT1 ladder=1}
+C {lab_pin.sym} 3360 470 0 0 {name=ltrim120 lab=RT2 ladder=1}
 C {sg13g2_pr/rppd.sym} 3420 440 0 0 {name=RB1_7 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3420 410 0 0 {name=ltrim113 lab=RT1 ladder=1}
-C {lab_pin.sym} 3420 470 0 0 {name=ltrim114 lab=RT2 ladder=1}
+C {lab_pin.sym} 3420 410 0 0 {name=ltrim121 lab=RT1 ladder=1}
+C {lab_pin.sym} 3420 470 0 0 {name=ltrim122 lab=RT2 ladder=1}
 C {sg13g2_pr/rppd.sym} 3480 440 0 0 {name=RB1_8 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3480 410 0 0 {name=ltrim115 lab=RT1 ladder=1}
-C {lab_pin.sym} 3480 470 0 0 {name=ltrim116 lab=RT2 ladder=1}
+C {lab_pin.sym} 3480 410 0 0 {name=ltrim123 lab=RT1 ladder=1}
+C {lab_pin.sym} 3480 470 0 0 {name=ltrim124 lab=RT2 ladder=1}
 C {sg13g2_pr/rppd.sym} 3540 440 0 0 {name=RB1_9 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3540 410 0 0 {name=ltrim117 lab=RT1 ladder=1}
-C {lab_pin.sym} 3540 470 0 0 {name=ltrim118 lab=RT2 ladder=1}
+C {lab_pin.sym} 3540 410 0 0 {name=ltrim125 lab=RT1 ladder=1}
+C {lab_pin.sym} 3540 470 0 0 {name=ltrim126 lab=RT2 ladder=1}
 C {sg13g2_pr/rppd.sym} 3600 440 0 0 {name=RB1_10 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3600 410 0 0 {name=ltrim119 lab=RT1 ladder=1}
-C {lab_pin.sym} 3600 470 0 0 {name=ltrim120 lab=RT2 ladder=1}
+C {lab_pin.sym} 3600 410 0 0 {name=ltrim127 lab=RT1 ladder=1}
+C {lab_pin.sym} 3600 470 0 0 {name=ltrim128 lab=RT2 ladder=1}
 C {sg13g2_pr/rppd.sym} 3660 440 0 0 {name=RB1_11 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3660 410 0 0 {name=ltrim121 lab=RT1 ladder=1}
-C {lab_pin.sym} 3660 470 0 0 {name=ltrim122 lab=RT2 ladder=1}
+C {lab_pin.sym} 3660 410 0 0 {name=ltrim129 lab=RT1 ladder=1}
+C {lab_pin.sym} 3660 470 0 0 {name=ltrim130 lab=RT2 ladder=1}
 C {sg13g2_pr/rppd.sym} 3720 440 0 0 {name=RB1_12 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3720 410 0 0 {name=ltrim123 lab=RT1 ladder=1}
-C {lab_pin.sym} 3720 470 0 0 {name=ltrim124 lab=RT2 ladder=1}
+C {lab_pin.sym} 3720 410 0 0 {name=ltrim131 lab=RT1 ladder=1}
+C {lab_pin.sym} 3720 470 0 0 {name=ltrim132 lab=RT2 ladder=1}
 C {sg13g2_pr/rppd.sym} 3780 440 0 0 {name=RB1_13 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3780 410 0 0 {name=ltrim125 lab=RT1 ladder=1}
-C {lab_pin.sym} 3780 470 0 0 {name=ltrim126 lab=RT2 ladder=1}
+C {lab_pin.sym} 3780 410 0 0 {name=ltrim133 lab=RT1 ladder=1}
+C {lab_pin.sym} 3780 470 0 0 {name=ltrim134 lab=RT2 ladder=1}
 C {sg13g2_pr/rppd.sym} 3840 440 0 0 {name=RB1_14 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3840 410 0 0 {name=ltrim127 lab=RT1 ladder=1}
-C {lab_pin.sym} 3840 470 0 0 {name=ltrim128 lab=RT2 ladder=1}
+C {lab_pin.sym} 3840 410 0 0 {name=ltrim135 lab=RT1 ladder=1}
+C {lab_pin.sym} 3840 470 0 0 {name=ltrim136 lab=RT2 ladder=1}
 C {sg13g2_pr/rppd.sym} 3900 440 0 0 {name=RB1_15 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3900 410 0 0 {name=ltrim129 lab=RT1 ladder=1}
-C {lab_pin.sym} 3900 470 0 0 {name=ltrim130 lab=RT2 ladder=1}
+C {lab_pin.sym} 3900 410 0 0 {name=ltrim137 lab=RT1 ladder=1}
+C {lab_pin.sym} 3900 470 0 0 {name=ltrim138 lab=RT2 ladder=1}
 T {section of TRIM1: 16 units in parallel} 3960 430 0 0 0.2 0.2 {ladder=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4360 440 0 0 {name=MSW1 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
-C {lab_pin.sym} 4380 410 0 1 {name=ltrim131 lab=RT1 ladder=1}
-C {lab_pin.sym} 4380 470 0 1 {name=ltrim132 lab=RT2 ladder=1}
-C {lab_pin.sym} 4380 440 0 1 {name=ltrim133 lab=VSS ladder=1}
-C {lab_pin.sym} 4340 440 0 0 {name=ltrim134 lab=TRIMB1 ladder=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4660 400 0 0 {name=MTP1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ladder=1}
-C {lab_pin.sym} 4680 370 0 1 {name=ltrim135 lab=VDD ladder=1}
-C {lab_pin.sym} 4680 400 0 1 {name=ltrim136 lab=VDD ladder=1}
-C {lab_pin.sym} 4680 430 0 1 {name=ltrim137 lab=TRIMB1 ladder=1}
-C {lab_pin.sym} 4640 400 0 0 {name=ltrim138 lab=TRIM1 ladder=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4660 500 0 0 {name=MTN1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
-C {lab_pin.sym} 4680 470 0 1 {name=ltrim139 lab=TRIMB1 ladder=1}
-C {lab_pin.sym} 4680 530 0 1 {name=ltrim140 lab=VSS ladder=1}
-C {lab_pin.sym} 4680 500 0 1 {name=ltrim141 lab=VSS ladder=1}
-C {lab_pin.sym} 4640 500 0 0 {name=ltrim142 lab=TRIM1 ladder=1}
+C {lab_pin.sym} 4380 410 0 1 {name=ltrim139 lab=RT1 ladder=1}
+C {lab_pin.sym} 4380 470 0 1 {name=ltrim140 lab=RT2 ladder=1}
+C {lab_pin.sym} 4380 440 0 1 {name=ltrim141 lab=VSS ladder=1}
+C {lab_pin.sym} 4340 440 0 0 {name=ltrim142 lab=TRIMB1 ladder=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4660 440 0 0 {name=MTPE1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 4680 410 0 1 {name=ltrim143 lab=VDD ladder=1}
+C {lab_pin.sym} 4680 440 0 1 {name=ltrim144 lab=VDD ladder=1}
+C {lab_pin.sym} 4680 470 0 1 {name=ltrim145 lab=TMID1 ladder=1}
+C {lab_pin.sym} 4640 440 0 0 {name=ltrim146 lab=ENB ladder=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4860 440 0 0 {name=MTP1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 4880 410 0 1 {name=ltrim147 lab=TMID1 ladder=1}
+C {lab_pin.sym} 4880 440 0 1 {name=ltrim148 lab=VDD ladder=1}
+C {lab_pin.sym} 4880 470 0 1 {name=ltrim149 lab=TRIMB1 ladder=1}
+C {lab_pin.sym} 4840 440 0 0 {name=ltrim150 lab=TRIM1 ladder=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5060 440 0 0 {name=MTN1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 5080 410 0 1 {name=ltrim151 lab=TRIMB1 ladder=1}
+C {lab_pin.sym} 5080 440 0 1 {name=ltrim152 lab=VSS ladder=1}
+C {lab_pin.sym} 5080 470 0 1 {name=ltrim153 lab=VSS ladder=1}
+C {lab_pin.sym} 5040 440 0 0 {name=ltrim154 lab=TRIM1 ladder=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5260 440 0 0 {name=MTNE1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 5280 410 0 1 {name=ltrim155 lab=TRIMB1 ladder=1}
+C {lab_pin.sym} 5280 440 0 1 {name=ltrim156 lab=VSS ladder=1}
+C {lab_pin.sym} 5280 470 0 1 {name=ltrim157 lab=VSS ladder=1}
+C {lab_pin.sym} 5240 440 0 0 {name=ltrim158 lab=ENB ladder=1}
 C {sg13g2_pr/rppd.sym} 3000 620 0 0 {name=RB2_0 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3000 590 0 0 {name=ltrim143 lab=RT2 ladder=1}
-C {lab_pin.sym} 3000 650 0 0 {name=ltrim144 lab=RT3 ladder=1}
+C {lab_pin.sym} 3000 590 0 0 {name=ltrim159 lab=RT2 ladder=1}
+C {lab_pin.sym} 3000 650 0 0 {name=ltrim160 lab=RT3 ladder=1}
 C {sg13g2_pr/rppd.sym} 3060 620 0 0 {name=RB2_1 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3060 590 0 0 {name=ltrim145 lab=RT2 ladder=1}
-C {lab_pin.sym} 3060 650 0 0 {name=ltrim146 lab=RT3 ladder=1}
+C {lab_pin.sym} 3060 590 0 0 {name=ltrim161 lab=RT2 ladder=1}
+C {lab_pin.sym} 3060 650 0 0 {name=ltrim162 lab=RT3 ladder=1}
 C {sg13g2_pr/rppd.sym} 3120 620 0 0 {name=RB2_2 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3120 590 0 0 {name=ltrim147 lab=RT2 ladder=1}
-C {lab_pin.sym} 3120 650 0 0 {name=ltrim148 lab=RT3 ladder=1}
+C {lab_pin.sym} 3120 590 0 0 {name=ltrim163 lab=RT2 ladder=1}
+C {lab_pin.sym} 3120 650 0 0 {name=ltrim164 lab=RT3 ladder=1}
 C {sg13g2_pr/rppd.sym} 3180 620 0 0 {name=RB2_3 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3180 590 0 0 {name=ltrim149 lab=RT2 ladder=1}
-C {lab_pin.sym} 3180 650 0 0 {name=ltrim150 lab=RT3 ladder=1}
+C {lab_pin.sym} 3180 590 0 0 {name=ltrim165 lab=RT2 ladder=1}
+C {lab_pin.sym} 3180 650 0 0 {name=ltrim166 lab=RT3 ladder=1}
 C {sg13g2_pr/rppd.sym} 3240 620 0 0 {name=RB2_4 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3240 590 0 0 {name=ltrim151 lab=RT2 ladder=1}
-C {lab_pin.sym} 3240 650 0 0 {name=ltrim152 lab=RT3 ladder=1}
+C {lab_pin.sym} 3240 590 0 0 {name=ltrim167 lab=RT2 ladder=1}
+C {lab_pin.sym} 3240 650 0 0 {name=ltrim168 lab=RT3 ladder=1}
 C {sg13g2_pr/rppd.sym} 3300 620 0 0 {name=RB2_5 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3300 590 0 0 {name=ltrim153 lab=RT2 ladder=1}
-C {lab_pin.sym} 3300 650 0 0 {name=ltrim154 lab=RT3 ladder=1}
+C {lab_pin.sym} 3300 590 0 0 {name=ltrim169 lab=RT2 ladder=1}
+C {lab_pin.sym} 3300 650 0 0 {name=ltrim170 lab=RT3 ladder=1}
 C {sg13g2_pr/rppd.sym} 3360 620 0 0 {name=RB2_6 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3360 590 0 0 {name=ltrim155 lab=RT2 ladder=1}
-C {lab_pin.sym} 3360 650 0 0 {name=ltrim156 lab=RT3 ladder=1}
+C {lab_pin.sym} 3360 590 0 0 {name=ltrim171 lab=RT2 ladder=1}
+C {lab_pin.sym} 3360 650 0 0 {name=ltrim172 lab=RT3 ladder=1}
 C {sg13g2_pr/rppd.sym} 3420 620 0 0 {name=RB2_7 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3420 590 0 0 {name=ltrim157 lab=RT2 ladder=1}
-C {lab_pin.sym} 3420 650 0 0 {name=ltrim158 lab=RT3 ladder=1}
+C {lab_pin.sym} 3420 590 0 0 {name=ltrim173 lab=RT2 ladder=1}
+C {lab_pin.sym} 3420 650 0 0 {name=ltrim174 lab=RT3 ladder=1}
 T {section of TRIM2: 8 units in parallel} 3960 610 0 0 0.2 0.2 {ladder=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4360 620 0 0 {name=MSW2 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
-C {lab_pin.sym} 4380 590 0 1 {name=ltrim159 lab=RT2 ladder=1}
-C {lab_pin.sym} 4380 650 0 1 {name=ltrim160 lab=RT3 ladder=1}
-C {lab_pin.sym} 4380 620 0 1 {name=ltrim161 lab=VSS ladder=1}
-C {lab_pin.sym} 4340 620 0 0 {name=ltrim162 lab=TRIMB2 ladder=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4660 580 0 0 {name=MTP2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ladder=1}
-C {lab_pin.sym} 4680 550 0 1 {name=ltrim163 lab=VDD ladder=1}
-C {lab_pin.sym} 4680 580 0 1 {name=ltrim164 lab=VDD ladder=1}
-C {lab_pin.sym} 4680 610 0 1 {name=ltrim165 lab=TRIMB2 ladder=1}
-C {lab_pin.sym} 4640 580 0 0 {name=ltrim166 lab=TRIM2 ladder=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4660 680 0 0 {name=MTN2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
-C {lab_pin.sym} 4680 650 0 1 {name=ltrim167 lab=TRIMB2 ladder=1}
-C {lab_pin.sym} 4680 710 0 1 {name=ltrim168 lab=VSS ladder=1}
-C {lab_pin.sym} 4680 680 0 1 {name=ltrim169 lab=VSS ladder=1}
-C {lab_pin.sym} 4640 680 0 0 {name=ltrim170 lab=TRIM2 ladder=1}
+C {lab_pin.sym} 4380 590 0 1 {name=ltrim175 lab=RT2 ladder=1}
+C {lab_pin.sym} 4380 650 0 1 {name=ltrim176 lab=RT3 ladder=1}
+C {lab_pin.sym} 4380 620 0 1 {name=ltrim177 lab=VSS ladder=1}
+C {lab_pin.sym} 4340 620 0 0 {name=ltrim178 lab=TRIMB2 ladder=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4660 620 0 0 {name=MTPE2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 4680 590 0 1 {name=ltrim179 lab=VDD ladder=1}
+C {lab_pin.sym} 4680 620 0 1 {name=ltrim180 lab=VDD ladder=1}
+C {lab_pin.sym} 4680 650 0 1 {name=ltrim181 lab=TMID2 ladder=1}
+C {lab_pin.sym} 4640 620 0 0 {name=ltrim182 lab=ENB ladder=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4860 620 0 0 {name=MTP2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 4880 590 0 1 {name=ltrim183 lab=TMID2 ladder=1}
+C {lab_pin.sym} 4880 620 0 1 {name=ltrim184 lab=VDD ladder=1}
+C {lab_pin.sym} 4880 650 0 1 {name=ltrim185 lab=TRIMB2 ladder=1}
+C {lab_pin.sym} 4840 620 0 0 {name=ltrim186 lab=TRIM2 ladder=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5060 620 0 0 {name=MTN2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 5080 590 0 1 {name=ltrim187 lab=TRIMB2 ladder=1}
+C {lab_pin.sym} 5080 620 0 1 {name=ltrim188 lab=VSS ladder=1}
+C {lab_pin.sym} 5080 650 0 1 {name=ltrim189 lab=VSS ladder=1}
+C {lab_pin.sym} 5040 620 0 0 {name=ltrim190 lab=TRIM2 ladder=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5260 620 0 0 {name=MTNE2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 5280 590 0 1 {name=ltrim191 lab=TRIMB2 ladder=1}
+C {lab_pin.sym} 5280 620 0 1 {name=ltrim192 lab=VSS ladder=1}
+C {lab_pin.sym} 5280 650 0 1 {name=ltrim193 lab=VSS ladder=1}
+C {lab_pin.sym} 5240 620 0 0 {name=ltrim194 lab=ENB ladder=1}
 C {sg13g2_pr/rppd.sym} 3000 800 0 0 {name=RB3_0 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3000 770 0 0 {name=ltrim171 lab=RT3 ladder=1}
-C {lab_pin.sym} 3000 830 0 0 {name=ltrim172 lab=RT4 ladder=1}
+C {lab_pin.sym} 3000 770 0 0 {name=ltrim195 lab=RT3 ladder=1}
+C {lab_pin.sym} 3000 830 0 0 {name=ltrim196 lab=RT4 ladder=1}
 C {sg13g2_pr/rppd.sym} 3060 800 0 0 {name=RB3_1 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3060 770 0 0 {name=ltrim173 lab=RT3 ladder=1}
-C {lab_pin.sym} 3060 830 0 0 {name=ltrim174 lab=RT4 ladder=1}
+C {lab_pin.sym} 3060 770 0 0 {name=ltrim197 lab=RT3 ladder=1}
+C {lab_pin.sym} 3060 830 0 0 {name=ltrim198 lab=RT4 ladder=1}
 C {sg13g2_pr/rppd.sym} 3120 800 0 0 {name=RB3_2 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3120 770 0 0 {name=ltrim175 lab=RT3 ladder=1}
-C {lab_pin.sym} 3120 830 0 0 {name=ltrim176 lab=RT4 ladder=1}
+C {lab_pin.sym} 3120 770 0 0 {name=ltrim199 lab=RT3 ladder=1}
+C {lab_pin.sym} 3120 830 0 0 {name=ltrim200 lab=RT4 ladder=1}
 C {sg13g2_pr/rppd.sym} 3180 800 0 0 {name=RB3_3 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3180 770 0 0 {name=ltrim177 lab=RT3 ladder=1}
-C {lab_pin.sym} 3180 830 0 0 {name=ltrim178 lab=RT4 ladder=1}
+C {lab_pin.sym} 3180 770 0 0 {name=ltrim201 lab=RT3 ladder=1}
+C {lab_pin.sym} 3180 830 0 0 {name=ltrim202 lab=RT4 ladder=1}
 T {section of TRIM3: 4 units in parallel} 3960 790 0 0 0.2 0.2 {ladder=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4360 800 0 0 {name=MSW3 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
-C {lab_pin.sym} 4380 770 0 1 {name=ltrim179 lab=RT3 ladder=1}
-C {lab_pin.sym} 4380 830 0 1 {name=ltrim180 lab=RT4 ladder=1}
-C {lab_pin.sym} 4380 800 0 1 {name=ltrim181 lab=VSS ladder=1}
-C {lab_pin.sym} 4340 800 0 0 {name=ltrim182 lab=TRIMB3 ladder=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4660 760 0 0 {name=MTP3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ladder=1}
-C {lab_pin.sym} 4680 730 0 1 {name=ltrim183 lab=VDD ladder=1}
-C {lab_pin.sym} 4680 760 0 1 {name=ltrim184 lab=VDD ladder=1}
-C {lab_pin.sym} 4680 790 0 1 {name=ltrim185 lab=TRIMB3 ladder=1}
-C {lab_pin.sym} 4640 760 0 0 {name=ltrim186 lab=TRIM3 ladder=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4660 860 0 0 {name=MTN3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
-C {lab_pin.sym} 4680 830 0 1 {name=ltrim187 lab=TRIMB3 ladder=1}
-C {lab_pin.sym} 4680 890 0 1 {name=ltrim188 lab=VSS ladder=1}
-C {lab_pin.sym} 4680 860 0 1 {name=ltrim189 lab=VSS ladder=1}
-C {lab_pin.sym} 4640 860 0 0 {name=ltrim190 lab=TRIM3 ladder=1}
+C {lab_pin.sym} 4380 770 0 1 {name=ltrim203 lab=RT3 ladder=1}
+C {lab_pin.sym} 4380 830 0 1 {name=ltrim204 lab=RT4 ladder=1}
+C {lab_pin.sym} 4380 800 0 1 {name=ltrim205 lab=VSS ladder=1}
+C {lab_pin.sym} 4340 800 0 0 {name=ltrim206 lab=TRIMB3 ladder=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4660 800 0 0 {name=MTPE3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 4680 770 0 1 {name=ltrim207 lab=VDD ladder=1}
+C {lab_pin.sym} 4680 800 0 1 {name=ltrim208 lab=VDD ladder=1}
+C {lab_pin.sym} 4680 830 0 1 {name=ltrim209 lab=TMID3 ladder=1}
+C {lab_pin.sym} 4640 800 0 0 {name=ltrim210 lab=ENB ladder=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4860 800 0 0 {name=MTP3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 4880 770 0 1 {name=ltrim211 lab=TMID3 ladder=1}
+C {lab_pin.sym} 4880 800 0 1 {name=ltrim212 lab=VDD ladder=1}
+C {lab_pin.sym} 4880 830 0 1 {name=ltrim213 lab=TRIMB3 ladder=1}
+C {lab_pin.sym} 4840 800 0 0 {name=ltrim214 lab=TRIM3 ladder=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5060 800 0 0 {name=MTN3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 5080 770 0 1 {name=ltrim215 lab=TRIMB3 ladder=1}
+C {lab_pin.sym} 5080 800 0 1 {name=ltrim216 lab=VSS ladder=1}
+C {lab_pin.sym} 5080 830 0 1 {name=ltrim217 lab=VSS ladder=1}
+C {lab_pin.sym} 5040 800 0 0 {name=ltrim218 lab=TRIM3 ladder=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5260 800 0 0 {name=MTNE3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 5280 770 0 1 {name=ltrim219 lab=TRIMB3 ladder=1}
+C {lab_pin.sym} 5280 800 0 1 {name=ltrim220 lab=VSS ladder=1}
+C {lab_pin.sym} 5280 830 0 1 {name=ltrim221 lab=VSS ladder=1}
+C {lab_pin.sym} 5240 800 0 0 {name=ltrim222 lab=ENB ladder=1}
 C {sg13g2_pr/rppd.sym} 3000 980 0 0 {name=RB4_0 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3000 950 0 0 {name=ltrim191 lab=RT4 ladder=1}
-C {lab_pin.sym} 3000 1010 0 0 {name=ltrim192 lab=RT5 ladder=1}
+C {lab_pin.sym} 3000 950 0 0 {name=ltrim223 lab=RT4 ladder=1}
+C {lab_pin.sym} 3000 1010 0 0 {name=ltrim224 lab=RT5 ladder=1}
 C {sg13g2_pr/rppd.sym} 3060 980 0 0 {name=RB4_1 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3060 950 0 0 {name=ltrim193 lab=RT4 ladder=1}
-C {lab_pin.sym} 3060 1010 0 0 {name=ltrim194 lab=RT5 ladder=1}
+C {lab_pin.sym} 3060 950 0 0 {name=ltrim225 lab=RT4 ladder=1}
+C {lab_pin.sym} 3060 1010 0 0 {name=ltrim226 lab=RT5 ladder=1}
 T {section of TRIM4: 2 units in parallel} 3960 970 0 0 0.2 0.2 {ladder=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4360 980 0 0 {name=MSW4 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
-C {lab_pin.sym} 4380 950 0 1 {name=ltrim195 lab=RT4 ladder=1}
-C {lab_pin.sym} 4380 1010 0 1 {name=ltrim196 lab=RT5 ladder=1}
-C {lab_pin.sym} 4380 980 0 1 {name=ltrim197 lab=VSS ladder=1}
-C {lab_pin.sym} 4340 980 0 0 {name=ltrim198 lab=TRIMB4 ladder=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4660 940 0 0 {name=MTP4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ladder=1}
-C {lab_pin.sym} 4680 910 0 1 {name=ltrim199 lab=VDD ladder=1}
-C {lab_pin.sym} 4680 940 0 1 {name=ltrim200 lab=VDD ladder=1}
-C {lab_pin.sym} 4680 970 0 1 {name=ltrim201 lab=TRIMB4 ladder=1}
-C {lab_pin.sym} 4640 940 0 0 {name=ltrim202 lab=TRIM4 ladder=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4660 1040 0 0 {name=MTN4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
-C {lab_pin.sym} 4680 1010 0 1 {name=ltrim203 lab=TRIMB4 ladder=1}
-C {lab_pin.sym} 4680 1070 0 1 {name=ltrim204 lab=VSS ladder=1}
-C {lab_pin.sym} 4680 1040 0 1 {name=ltrim205 lab=VSS ladder=1}
-C {lab_pin.sym} 4640 1040 0 0 {name=ltrim206 lab=TRIM4 ladder=1}
+C {lab_pin.sym} 4380 950 0 1 {name=ltrim227 lab=RT4 ladder=1}
+C {lab_pin.sym} 4380 1010 0 1 {name=ltrim228 lab=RT5 ladder=1}
+C {lab_pin.sym} 4380 980 0 1 {name=ltrim229 lab=VSS ladder=1}
+C {lab_pin.sym} 4340 980 0 0 {name=ltrim230 lab=TRIMB4 ladder=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4660 980 0 0 {name=MTPE4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 4680 950 0 1 {name=ltrim231 lab=VDD ladder=1}
+C {lab_pin.sym} 4680 980 0 1 {name=ltrim232 lab=VDD ladder=1}
+C {lab_pin.sym} 4680 1010 0 1 {name=ltrim233 lab=TMID4 ladder=1}
+C {lab_pin.sym} 4640 980 0 0 {name=ltrim234 lab=ENB ladder=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4860 980 0 0 {name=MTP4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 4880 950 0 1 {name=ltrim235 lab=TMID4 ladder=1}
+C {lab_pin.sym} 4880 980 0 1 {name=ltrim236 lab=VDD ladder=1}
+C {lab_pin.sym} 4880 1010 0 1 {name=ltrim237 lab=TRIMB4 ladder=1}
+C {lab_pin.sym} 4840 980 0 0 {name=ltrim238 lab=TRIM4 ladder=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5060 980 0 0 {name=MTN4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 5080 950 0 1 {name=ltrim239 lab=TRIMB4 ladder=1}
+C {lab_pin.sym} 5080 980 0 1 {name=ltrim240 lab=VSS ladder=1}
+C {lab_pin.sym} 5080 1010 0 1 {name=ltrim241 lab=VSS ladder=1}
+C {lab_pin.sym} 5040 980 0 0 {name=ltrim242 lab=TRIM4 ladder=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5260 980 0 0 {name=MTNE4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 5280 950 0 1 {name=ltrim243 lab=TRIMB4 ladder=1}
+C {lab_pin.sym} 5280 980 0 1 {name=ltrim244 lab=VSS ladder=1}
+C {lab_pin.sym} 5280 1010 0 1 {name=ltrim245 lab=VSS ladder=1}
+C {lab_pin.sym} 5240 980 0 0 {name=ltrim246 lab=ENB ladder=1}
 C {sg13g2_pr/rppd.sym} 3000 1160 0 0 {name=RB5 w=1u l=8.365u model=rppd body=VSS spiceprefix=X b=0 m=1 ladder=1}
-C {lab_pin.sym} 3000 1130 0 0 {name=ltrim207 lab=RT5 ladder=1}
-C {lab_pin.sym} 3000 1190 0 0 {name=ltrim208 lab=VSS ladder=1}
+C {lab_pin.sym} 3000 1130 0 0 {name=ltrim247 lab=RT5 ladder=1}
+C {lab_pin.sym} 3000 1190 0 0 {name=ltrim248 lab=VSS ladder=1}
 T {section of TRIM5: one unit} 3960 1150 0 0 0.2 0.2 {ladder=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4360 1160 0 0 {name=MSW5 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
-C {lab_pin.sym} 4380 1130 0 1 {name=ltrim209 lab=RT5 ladder=1}
-C {lab_pin.sym} 4380 1190 0 1 {name=ltrim210 lab=VSS ladder=1}
-C {lab_pin.sym} 4380 1160 0 1 {name=ltrim211 lab=VSS ladder=1}
-C {lab_pin.sym} 4340 1160 0 0 {name=ltrim212 lab=TRIMB5 ladder=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4660 1120 0 0 {name=MTP5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ladder=1}
-C {lab_pin.sym} 4680 1090 0 1 {name=ltrim213 lab=VDD ladder=1}
-C {lab_pin.sym} 4680 1120 0 1 {name=ltrim214 lab=VDD ladder=1}
-C {lab_pin.sym} 4680 1150 0 1 {name=ltrim215 lab=TRIMB5 ladder=1}
-C {lab_pin.sym} 4640 1120 0 0 {name=ltrim216 lab=TRIM5 ladder=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4660 1220 0 0 {name=MTN5 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
-C {lab_pin.sym} 4680 1190 0 1 {name=ltrim217 lab=TRIMB5 ladder=1}
-C {lab_pin.sym} 4680 1250 0 1 {name=ltrim218 lab=VSS ladder=1}
-C {lab_pin.sym} 4680 1220 0 1 {name=ltrim219 lab=VSS ladder=1}
-C {lab_pin.sym} 4640 1220 0 0 {name=ltrim220 lab=TRIM5 ladder=1}
+C {lab_pin.sym} 4380 1130 0 1 {name=ltrim249 lab=RT5 ladder=1}
+C {lab_pin.sym} 4380 1190 0 1 {name=ltrim250 lab=VSS ladder=1}
+C {lab_pin.sym} 4380 1160 0 1 {name=ltrim251 lab=VSS ladder=1}
+C {lab_pin.sym} 4340 1160 0 0 {name=ltrim252 lab=TRIMB5 ladder=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4660 1160 0 0 {name=MTPE5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 4680 1130 0 1 {name=ltrim253 lab=VDD ladder=1}
+C {lab_pin.sym} 4680 1160 0 1 {name=ltrim254 lab=VDD ladder=1}
+C {lab_pin.sym} 4680 1190 0 1 {name=ltrim255 lab=TMID5 ladder=1}
+C {lab_pin.sym} 4640 1160 0 0 {name=ltrim256 lab=ENB ladder=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4860 1160 0 0 {name=MTP5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 4880 1130 0 1 {name=ltrim257 lab=TMID5 ladder=1}
+C {lab_pin.sym} 4880 1160 0 1 {name=ltrim258 lab=VDD ladder=1}
+C {lab_pin.sym} 4880 1190 0 1 {name=ltrim259 lab=TRIMB5 ladder=1}
+C {lab_pin.sym} 4840 1160 0 0 {name=ltrim260 lab=TRIM5 ladder=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5060 1160 0 0 {name=MTN5 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 5080 1130 0 1 {name=ltrim261 lab=TRIMB5 ladder=1}
+C {lab_pin.sym} 5080 1160 0 1 {name=ltrim262 lab=VSS ladder=1}
+C {lab_pin.sym} 5080 1190 0 1 {name=ltrim263 lab=VSS ladder=1}
+C {lab_pin.sym} 5040 1160 0 0 {name=ltrim264 lab=TRIM5 ladder=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5260 1160 0 0 {name=MTNE5 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
+C {lab_pin.sym} 5280 1130 0 1 {name=ltrim265 lab=TRIMB5 ladder=1}
+C {lab_pin.sym} 5280 1160 0 1 {name=ltrim266 lab=VSS ladder=1}
+C {lab_pin.sym} 5280 1190 0 1 {name=ltrim267 lab=VSS ladder=1}
+C {lab_pin.sym} 5240 1160 0 0 {name=ltrim268 lab=ENB ladder=1}
 T {trim switch: on when its TRIM bit is low, sized at ss, 1.08 V,
 -40 and 105 C so that the two closed at code 27 add
-under 0.2% of R; gate inverters are minimum} 4360 -720 0 0 0.2 0.2 {ladder=1}
+under 0.2% of R; gate NORs are minimum} 4360 -720 0 0 0.2 0.2 {ladder=1}
+T {Each gate is a NOR of TRIM and ENB, so that every switch is off
+with EN low. A closed switch's gate leaks about 55 nA at ff, 105 C,
+and the power-down current would otherwise depend on the code.} 4810 -720 0 0 0.2 0.2 {ladder=1}
 T {trim ladder typed out by xschem/trim_ladder.py} 3000 -720 0 0 0.3 0.3 {ladder=1}

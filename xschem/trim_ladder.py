@@ -1,5 +1,5 @@
 """Types out the trim ladder of krill_core.sch: R's fixed part, the six binary sections, their switches and
-the switches' gate inverters. Every line it writes carries ladder=1, and a run replaces the lines of the
+the switches' gate NORs. Every line it writes carries ladder=1, and a run replaces the lines of the
 previous one, so the rest of the schematic stays hand-drawn."""
 import re
 import sys
@@ -9,6 +9,7 @@ UNIT = "w=1u l=8.365u"       # one quarter of 127/128 of the untrimmed R, so tha
 SWITCH = "w=140u l=0.13u ng=28"
 X0, Y0 = 3000, -600          # upper left corner of the ladder
 PITCH_X, PITCH_Y = 60, 140
+NOR_PITCH = 200
 
 # Sections from SRC down to VSS: (name, units in parallel, units in series, upper net, lower net, bit).
 SECTIONS = [
@@ -51,7 +52,7 @@ def lines():
         rows = (count + 15) // 16
         out.append(f"T {{{what}}} {X0 + PITCH_X * 16} {y - 10} 0 0 0.2 0.2 {{ladder=1}}")
 
-        # SWITCH AND GATE INVERTER
+        # SWITCH AND GATE NOR
         if bit is not None:
             sx = X0 + PITCH_X * 16 + 400
             out.append(f"C {{sg13g2_pr/sg13_lv_nmos.sym}} {sx} {y} 0 0 {{name=MSW{bit} {SWITCH} m=1 "
@@ -60,23 +61,26 @@ def lines():
             pin(sx + 20, y + 30, lower, 1)
             pin(sx + 20, y, "VSS", 1)
             pin(sx - 20, y, f"TRIMB{bit}")
-            ix = sx + 300
-            out.append(f"C {{sg13g2_pr/sg13_lv_pmos.sym}} {ix} {y - 40} 0 0 {{name=MTP{bit} w=0.5u l=0.13u ng=1 m=1 "
-                       f"model=sg13_lv_pmos spiceprefix=X ladder=1}}")
-            pin(ix + 20, y - 70, "VDD", 1)
-            pin(ix + 20, y - 40, "VDD", 1)
-            pin(ix + 20, y - 10, f"TRIMB{bit}", 1)
-            pin(ix - 20, y - 40, f"TRIM{bit}")
-            out.append(f"C {{sg13g2_pr/sg13_lv_nmos.sym}} {ix} {y + 60} 0 0 {{name=MTN{bit} w=0.3u l=0.13u ng=1 m=1 "
-                       f"model=sg13_lv_nmos spiceprefix=X ladder=1}}")
-            pin(ix + 20, y + 30, f"TRIMB{bit}", 1)
-            pin(ix + 20, y + 90, "VSS", 1)
-            pin(ix + 20, y + 60, "VSS", 1)
-            pin(ix - 20, y + 60, f"TRIM{bit}")
+            for place, (device, kind, gate, top, bottom, body) in enumerate([
+                    (f"MTPE{bit}", "pmos", "ENB", "VDD", f"TMID{bit}", "VDD"),
+                    (f"MTP{bit}", "pmos", f"TRIM{bit}", f"TMID{bit}", f"TRIMB{bit}", "VDD"),
+                    (f"MTN{bit}", "nmos", f"TRIM{bit}", f"TRIMB{bit}", "VSS", "VSS"),
+                    (f"MTNE{bit}", "nmos", "ENB", f"TRIMB{bit}", "VSS", "VSS")]):
+                ix = sx + 300 + NOR_PITCH * place
+                size = "w=0.5u" if kind == "pmos" else "w=0.3u"
+                out.append(f"C {{sg13g2_pr/sg13_lv_{kind}.sym}} {ix} {y} 0 0 {{name={device} {size} l=0.13u ng=1 m=1 "
+                           f"model=sg13_lv_{kind} spiceprefix=X ladder=1}}")
+                pin(ix + 20, y - 30, top, 1)
+                pin(ix + 20, y, body, 1)
+                pin(ix + 20, y + 30, bottom, 1)
+                pin(ix - 20, y, gate)
         y += PITCH_Y * max(rows, 1) + 40
     out.append(f"T {{trim switch: on when its TRIM bit is low, sized at ss, 1.08 V,\n"
                f"-40 and 105 C so that the two closed at code 27 add\n"
-               f"under 0.2% of R; gate inverters are minimum}} {X0 + PITCH_X * 16 + 400} {Y0 - 120} 0 0 0.2 0.2 {{ladder=1}}")
+               f"under 0.2% of R; gate NORs are minimum}} {X0 + PITCH_X * 16 + 400} {Y0 - 120} 0 0 0.2 0.2 {{ladder=1}}")
+    out.append(f"T {{Each gate is a NOR of TRIM and ENB, so that every switch is off\n"
+               f"with EN low. A closed switch's gate leaks about 55 nA at ff, 105 C,\n"
+               f"and the power-down current would otherwise depend on the code.}} {X0 + PITCH_X * 16 + 850} {Y0 - 120} 0 0 0.2 0.2 {{ladder=1}}")
     out.append(f"T {{trim ladder typed out by xschem/trim_ladder.py}} {X0} {Y0 - 120} 0 0 0.3 0.3 {{ladder=1}}")
     return out
 
