@@ -43,9 +43,12 @@ R = (100 + code) LSB plus the closed switches, and code 27 (011011) gives the un
 range is 0.787 to 1.283 of the untrimmed R, and one step is 1/127 of it, at most 1.0% of R at code 0.
 
 Each section is bypassed by an NMOS switch (140u/0.13u, 28 fingers) at the low end of R, where the nodes sit
-below 0.15 V and the gates see the full supply. The switches are on when their bit is low, through minimum
-inverters inside the core (gates TRIMB0 to TRIMB5). They were sized at ss, 1.08 V, -40 and 105 C, where a
-switch has about 0.45 V of overdrive. At code 27 the two closed switches add 0.107 to 0.160% of R and at
+below 0.15 V and the gates see the full supply. A switch is on when its bit is low and EN is high. Its gate
+(TRIMB0 to TRIMB5) is driven by a minimum NOR of the bit and ENB inside the core, so that EN low holds every
+switch off whatever the code. A closed switch's gate leaks about 55 nA at ff_hot, 105 C, 1.32 V, which
+would otherwise add to the power-down current at every low bit (design notes, "Trim switch gates in
+power-down"). The switches were sized at ss, 1.08 V, -40 and 105 C, where a switch has about 0.45 V of
+overdrive. At code 27 the two closed switches add 0.107 to 0.160% of R and at
 code 0 all six add 0.40 to 0.58% (bench trim_switch on the schematics, run as given in the design notes
 under "Trim ladder"). At code 63 the open switch across TRIM5's section leaks 0.85% of the M2 branch
 current at ff_hot, 105 C, which lowers R by about a fifth of that share. The code is chosen at 27 C, where
