@@ -93,8 +93,9 @@ model: $(MODEL_DIR)/krill_bias_tb
 
 # The model's fitted sets and their planted fault, written from the model bench's runs at every corner.
 # The runs' verdict is not the generator's: it reads each corner's fit, which is printed before the
-# shipped model is compared, and fails where a fit is missing.
-MODEL_PARAMS_RUN := signoff sim signoff/krill.toml model --corner $(MODEL_CORNERS) -j 2 \
+# shipped model is compared, and fails where a fit is missing. The bench runs two ngspice at a time,
+# so the corners run one after another.
+MODEL_PARAMS_RUN := signoff sim signoff/krill.toml model --corner $(MODEL_CORNERS) -j 1 \
 	--out build/model_params
 
 model-params: netlist layout

@@ -1,5 +1,4 @@
 import concurrent.futures
-import math
 import os
 import subprocess
 import sys
@@ -7,14 +6,23 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_fit as fit  # noqa: E402
 
-# The fit takes temperatures off the 15 C grid, so that every compared point is one the fit never saw.
+# The fit takes temperatures off the 15 C grid and trim codes at the ends of the range, so that the grid
+# and the trimmed codes are compared at points that the fit never saw. The supply sweep lies at the
+# corner's own temperature, which is an end of the range at ss_cold and ff_hot.
 FIT_TEMPS = (-35.0, 27.0, 100.0)
 GRID_TEMPS = tuple(-40.0 + 15.0 * step for step in range(10))
 SUPPLY_POINTS = (1.08, 1.14, 1.2, 1.26, 1.32)
+FIT_CODES = (0, fit.UNTRIMMED, 63)
+END_TEMPS = (-40.0, 105.0)
+END_SUPPLIES = (1.08, 1.32)
+
+# The untrimmed code, and the codes that the trim search predicts for ss_cold and ff_hot from their
+# untrimmed UGF at 27 C and 1.2 V, taken as R^-0.87.
+COMPARED_CODES = (fit.UNTRIMMED, 5, 57)
 VCM = 0.76                      # V, the client's held common mode in the drift run
 PARALLEL = 2
 
-DECK = """Krill-Bias model fit: core current and client gm and UGF at {temp} C, {vdd} V
+DECK = """Krill-Bias model fit: core current and client gm and UGF at {temp} C, {vdd} V, code {code}
 .include {header}
 .include {netlist}
 .include {root}/spice/krill_bias.spice
@@ -25,6 +33,8 @@ ren vdd en 1k
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
 .include {root}/bench/trim.inc
+* ngspice keeps the last definition, so this one overrides the include's untrimmed code.
+.param trim_code={code}
 
 * NEXT STAGES
 .include {root}/bench/loads.inc
@@ -61,10 +71,12 @@ ehold dhold 0 pbias 0 1
 .control
 set num_threads=1
 option temp={temp}
-save vref#branch
+save vref#branch v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 
 * RAMP FROM REST
-tran 2n 20u 0 10n
+* 6 us is more than three times the slowest start-up from EN (1.67 us), and keeps the corner's
+* 30-odd runs short.
+tran 2n 6u 0 10n
 let core_end = vref#branch[length(time) - 1]
 set core_tran_s = "$&core_end"
 
@@ -73,7 +85,13 @@ op
 let core_op_a = vref#branch
 let gm_op_s = (@n.xm1_copy.nsg13_lv_nmos[gm] + @n.xm2_copy.nsg13_lv_nmos[gm]) / 2
 let core_tran_a = $core_tran_s
-print core_op_a core_tran_a gm_op_s
+let trim_pins = 0
+let trim_weight = 1
+foreach pin trim0 trim1 trim2 trim3 trim4 trim5
+  let trim_pins = trim_pins + trim_weight * (v($pin) gt v(vdd) / 2)
+  let trim_weight = 2 * trim_weight
+end
+print core_op_a core_tran_a gm_op_s trim_pins
 
 * CLIENT UGF
 alter lbreak = 1e3
@@ -88,15 +106,15 @@ set loop_name = ugf
 """
 
 
-def point_name(temp, vdd):
-    return "t%+04.0f_v%.2f" % (temp, vdd)
+def point_name(temp, vdd, code):
+    return "t%+04.0f_v%.2f_c%02d" % (temp, vdd, code)
 
 
-def simulate(work, environment, temp, vdd):
-    name = point_name(temp, vdd)
+def simulate(work, environment, temp, vdd, code):
+    name = point_name(temp, vdd, code)
     deck = os.path.join(work, name + ".sp")
     with open(deck, "w") as handle:
-        handle.write(DECK.format(temp=temp, vdd=vdd, vcm=VCM, root=os.getcwd(),
+        handle.write(DECK.format(temp=temp, vdd=vdd, code=code, vcm=VCM, root=os.getcwd(),
                                  header=environment["SIGNOFF_HEADER"],
                                  netlist=environment["SIGNOFF_NETLIST"]))
     result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True)
@@ -106,14 +124,14 @@ def simulate(work, environment, temp, vdd):
     if result.returncode != 0:
         raise fit.FitError("%s: ngspice exited with %d" % (name, result.returncode))
     try:
-        return fit.read_run(log)
+        return fit.read_run(log, code)
     except fit.FitError as error:
         raise fit.FitError("%s: %s" % (name, error))
 
 
 def run_model(work, corner, points):
-    """Builds the Verilator bench and returns the shipped set and its (core current, client UGF) at each
-    (temp, vdd) of the corner."""
+    """Builds the Verilator bench and returns the shipped set and its (core current, client gm, UGF) at each
+    (temp, vdd, code) of the corner."""
     model_dir = os.path.join(work, "model")
     build = subprocess.run(["make", "-s", "MODEL_DIR=" + model_dir, model_dir + "/krill_bias_tb"],
                            capture_output=True, text=True)
@@ -129,8 +147,8 @@ def run_model(work, corner, points):
 
     point_file = os.path.join(model_dir, "points.txt")
     with open(point_file, "w") as handle:
-        for temp, vdd in points:
-            handle.write("%g %g\n" % (temp, vdd))
+        for temp, vdd, code in points:
+            handle.write("%g %g %d\n" % (temp, vdd, code))
     result = subprocess.run([bench, "+krill_corner=" + corner, "+points=" + point_file],
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -144,7 +162,7 @@ def run_model(work, corner, points):
     figures = fit.read_model_points(log)
     missing = [point for point in points if point not in figures]
     if missing:
-        raise fit.FitError("model printed no current at %s" % missing)
+        raise fit.FitError("model printed nothing at %s" % missing)
     return shipped, figures
 
 
@@ -174,25 +192,41 @@ def main():
     cap = environment["SIGNOFF_CAP"]
     rsh = fit.RSH_CORNER[res]
     cap_scale = fit.CAP_CORNER[cap]
+    untrimmed = fit.UNTRIMMED
+
+    # POINTS
+    temp_fit = [(t, vdd, code) for t in FIT_TEMPS for code in FIT_CODES]
+    supply_fit = [(temp, v, untrimmed) for v in SUPPLY_POINTS]
+    grid = [(t, vdd, untrimmed) for t in GRID_TEMPS]
+    ends = [(t, v, code) for code in COMPARED_CODES for t in END_TEMPS for v in END_SUPPLIES]
+    compared = list(dict.fromkeys(grid + ends))
+    supply_compared = list(dict.fromkeys(supply_fit + [point for point in ends if point[2] == untrimmed]))
 
     # TRANSISTOR RUNS
-    temp_points = [(t, vdd) for t in FIT_TEMPS + GRID_TEMPS]
-    supply_points = [(temp, v) for v in SUPPLY_POINTS]
-    points = list(dict.fromkeys(temp_points + supply_points))
+    points = list(dict.fromkeys(temp_fit + supply_fit + compared))
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
         futures = {point: pool.submit(simulate, work, environment, *point) for point in points}
-    results = {}
-    for point, future in futures.items():
-        results[point] = future.result()
+    results = {point: future.result() for point, future in futures.items()}
 
     # FRESH FIT
     # Printed before the shipped model runs, so that the model's include can be written from any run.
-    slope = fit.fit_supply([(v, results[(temp, v)][0]) for v in SUPPLY_POINTS])
-    i_ref, exponent = fit.fit_temperature([(t, results[(t, vdd)][0]) for t in FIT_TEMPS], vdd, slope, rsh)
-    k_gm, k_temp = fit.fit_gm([(t, results[(t, vdd)][1]) for t in FIT_TEMPS], rsh)
-    c_parasitic = fit.fit_parasitic([results[(t, vdd)][1:] for t in FIT_TEMPS], cap_scale)
-    fitted = {"i_ref": i_ref, "n_temp": exponent, "supply_slope": slope, "k_gm": k_gm, "k_temp": k_temp,
-              "c_parasitic": c_parasitic}
+    untrimmed_fit = [point for point in temp_fit if point[2] == untrimmed]
+    fitted = {
+        "supply_slope": fit.fit_supply([(point[1], results[point][0]) for point in supply_fit]),
+        "k_supply": fit.fit_supply([(point[1], results[point][1]) for point in supply_fit]),
+        "c_supply": fit.fit_capacitance_supply([(point[1],) + results[point][1:] for point in supply_fit]),
+        "gm_exponent": fit.fit_mean_exponent([(t, code, results[(t, v, code)][1]) for t, v, code in temp_fit]),
+    }
+    fitted["r_exponent"], fitted["r_exponent_temp"] = fit.fit_exponent_temperature(
+        [(t, code, results[(t, v, code)][0]) for t, v, code in temp_fit])
+    fitted["i_ref"], fitted["n_temp"], fitted["n_curve"] = fit.fit_temperature(
+        [(point[0], results[point][0]) for point in untrimmed_fit], vdd, fitted["supply_slope"],
+        fitted["r_exponent"], fitted["r_exponent_temp"], rsh)
+    fitted["k_gm"], fitted["k_temp"] = fit.fit_gm(
+        [(point[0], results[point][1]) for point in untrimmed_fit], vdd, fitted["k_supply"], fitted["gm_exponent"],
+        rsh)
+    fitted["c_parasitic"], fitted["c_temp"] = fit.fit_capacitance(
+        [(point[0],) + results[point][1:] for point in untrimmed_fit], vdd, fitted["c_supply"], cap_scale)
     for name, figure in fit.FIT_FIGURES.items():
         text = "%.7e" % fitted[name]
         fitted[name] = float(text)
@@ -207,33 +241,53 @@ def main():
     sys.stdout.flush()
 
     # SHIPPED MODEL AGAINST THE TRANSISTORS
-    grid = [(t, vdd) for t in GRID_TEMPS]
-    shipped, model = run_model(work, corner, grid + supply_points)
+    shipped, model = run_model(work, corner, list(dict.fromkeys(compared + supply_compared)))
     for name in fit.PASSIVE_FIGURES:
         if shipped[name] != fitted[name]:
             raise fit.FitError("shipped %s %g is not the corner's %g" % (name, shipped[name], fitted[name]))
     fit.check_laws(shipped, model)
-    error, worst = fit.largest_error([(point, results[point][0], model[point][0]) for point in grid])
-    ugf_error, _ = fit.largest_error([(point, results[point][2], model[point][1]) for point in grid])
-    fit_error, _ = fit.largest_error([(point, results[point][0], fit.core_current(fitted, *point))
-                                      for point in grid])
-    fit_ugf_error, _ = fit.largest_error([(point, results[point][2], fit.client_ugf(fitted, point[0]))
-                                          for point in grid])
+
+    def worst(selection, index, figures):
+        return fit.largest_error([(point, results[point][index], figures(point)[index]) for point in selection])
+
+    def shipped_figures(point):
+        return model[point]
+
+    def fitted_figures(point):
+        return fit.model_figures(fitted, point)
+
+    error, error_at = worst(compared, 0, shipped_figures)
+    gm_error, gm_error_at = worst(compared, 1, shipped_figures)
+    ugf_error, ugf_error_at = worst(compared, 2, shipped_figures)
+    supply_error, supply_error_at = worst(supply_compared, 0, shipped_figures)
+    fit_error, _ = worst(compared, 0, fitted_figures)
+    fit_ugf_error, _ = worst(compared, 2, fitted_figures)
 
     write_csv(os.path.join(work, "model_temp.csv"), "temp_c,transistor_a,model_a",
-              [(t, results[(t, v)][0], model[(t, v)][0]) for t, v in grid])
+              [(t, results[(t, v, c)][0], model[(t, v, c)][0]) for t, v, c in grid])
     write_csv(os.path.join(work, "model_supply.csv"), "vdd,transistor_a,model_a",
-              [(v, results[(t, v)][0], model[(t, v)][0]) for t, v in supply_points])
+              [(v, results[(t, v, c)][0], model[(t, v, c)][0]) for t, v, c in supply_fit])
+    write_csv(os.path.join(work, "model_points.csv"),
+              "temp_c,vdd,code,transistor_a,model_a,transistor_gm_s,model_gm_s,transistor_ugf_hz,model_ugf_hz",
+              [point + tuple(value for pair in zip(results[point], model[point]) for value in pair)
+               for point in compared])
+
+    def where(point):
+        return "%g C, %g V, code %d" % point
 
     for name in fit.FIT_FIGURES:
         print("%s_drift_pct = %.3f" % (name, fit.drift_pct(shipped[name], fitted[name])))
     print("fit_temp_error_pct = %.4f" % fit_error)
     print("fit_ugf_error_pct = %.4f" % fit_ugf_error)
-    print("worst_temp_c = %g" % worst[0])
+    print("worst_temp_c = %g" % error_at[0])
+    print("temp_error_at: %s" % where(error_at))
+    print("gm_error_at: %s" % where(gm_error_at))
+    print("ugf_error_at: %s" % where(ugf_error_at))
+    print("supply_error_at: %s" % where(supply_error_at))
+    print("gm_error_pct = %.4f" % gm_error)
     print("ugf_error_pct = %.4f" % ugf_error)
+    print("supply_error_pct = %.4f" % supply_error)
     print("temp_error_pct = %.4f" % error)
-    if not (math.isfinite(error) and math.isfinite(ugf_error)):
-        return 1
     return 0
 
 

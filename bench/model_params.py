@@ -14,7 +14,8 @@ STALE_CORNER = "tt"
 STALE_NAME = "i_ref"
 STALE_FACTOR = 1.05
 
-UNITS = {"i_ref": "A", "supply_slope": "1/V", "k_temp": "1/K", "c_parasitic": "F", "rsh": "ohm/sq"}
+UNITS = {"i_ref": "A", "r_exponent_temp": "1/K", "supply_slope": "1/V", "k_temp": "1/K", "k_supply": "1/V",
+         "c_parasitic": "F", "c_temp": "F/K", "c_supply": "F/V", "rsh": "ohm/sq"}
 
 FAULT_NOTE = """Deliberate test bug: tt's I_REF in the model's parameter include is left 5% high, as if the core had
 changed and the include had not been regenerated. The row model compares the shipped model with the
@@ -67,7 +68,7 @@ def include_text(corners, sets, command, source):
         for name in fit.SET_NAMES:
             unit = UNITS.get(name)
             statement = "    %s = %s;" % (name, values[name])
-            lines.append("%-36s// %s" % (statement, unit) if unit else statement)
+            lines.append("%-40s// %s" % (statement, unit) if unit else statement)
         lines.append("end")
     return "\n".join(lines) + "\n"
 

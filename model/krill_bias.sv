@@ -6,7 +6,10 @@ module krill_bias_model #(
 
     // KIT AND DRAWING
     parameter real RSH_TYP = 260.0,         // ohm/sq, rppd typical
-    parameter real SQUARES = 33.2,          // four rppd segments of 8.3u/1u
+    parameter real UNIT_SQUARES = 8.365,    // trim unit, rppd 8.365u/1u
+    parameter real UNIT_LSB = 32.0,         // LSB in one unit
+    parameter real FIXED_LSB = 100.0,       // 3 units in series and 8 in parallel
+    parameter int UNTRIMMED = 27,           // code of the untrimmed R
     parameter real TC1 = 170e-6,            // 1/K, res_rppd
     parameter real TC2 = 0.4e-6,            // 1/K^2, res_rppd
     parameter real C_LOAD = 1e-12,          // F, client's cap_cmim
@@ -22,6 +25,7 @@ module krill_bias_model #(
     input  real  vdd,        // V
     input  real  temp_c,     // C
     input  logic en,
+    input  logic [5:0] trim,
     output logic alive,
     output real  i_core,     // A, core M2 branch
     output real  i_src,      // A, each of ISRC0..3
@@ -36,12 +40,19 @@ module krill_bias_model #(
 
     // FITTED SET
     string corner;
-    real i_ref;              // A, M2 branch at 27 C, 1.2 V, typical R
-    real n_temp;             // exponent of T
+    real i_ref;              // A, M2 branch at 27 C, 1.2 V, typical R at the untrimmed code
+    real n_temp;             // exponent of T at 27 C
+    real n_curve;            // rise of the exponent of T per unit of ln(T / 300.15 K)
+    real r_exponent;         // core current goes as R^-r_exponent at 27 C
+    real r_exponent_temp;    // 1/K, rise of r_exponent
     real supply_slope;       // 1/V, core current per volt about 1.2 V
-    real k_gm;               // client gm times R at 27 C
+    real k_gm;               // client gm times R at 27 C, 1.2 V, the untrimmed R
     real k_temp;             // 1/K, rise of gm times R
-    real c_parasitic;        // F, client output beside its cap_cmim
+    real gm_exponent;        // client gm goes as R^-gm_exponent
+    real k_supply;           // 1/V, client gm per volt about 1.2 V
+    real c_parasitic;        // F, client output beside its cap_cmim, at 27 C and 1.2 V
+    real c_temp;             // F/K
+    real c_supply;           // F/V
     real rsh;                // ohm/sq, the corner's rppd
     real cap_scale;          // the corner's cap_cmim against typical
 
@@ -58,28 +69,35 @@ module krill_bias_model #(
 
     // RESISTOR AND CORE
     // Square law with mobility falling as T^-n: I = 2 (1 - 1/sqrt K)^2 / (mu Cox W/L R^2), so
-    // I follows T^n / R^2, and the fit takes n and I_REF from the transistors.
+    // I follows T^n / R^2. The core runs in moderate inversion, where the current goes as about R^-1.6
+    // and the exponents of both R and T rise with temperature, so each has a temperature term. The fit
+    // takes the exponent of R from the trim codes, and n and I_REF from temperature. The trim switches
+    // are left out of R.
     real dt;
+    real log_t;
     real r_t;
-    real r_t0;
+    real r_ref;
     real i_on;
 
     always_comb begin
         dt = temp_c - 27.0;
-        r_t = rsh * SQUARES * (1.0 + TC1 * dt + TC2 * dt * dt);
-        r_t0 = RSH_TYP * SQUARES;
-        i_on = i_ref * ((temp_c + 273.15) / T0) ** n_temp * (r_t0 / r_t) ** 2
-            * (1.0 + supply_slope * (vdd - 1.2));
+        log_t = $ln((temp_c + 273.15) / T0);
+        r_t = rsh * UNIT_SQUARES / UNIT_LSB * (FIXED_LSB + real'(trim)) * (1.0 + TC1 * dt + TC2 * dt * dt);
+        r_ref = RSH_TYP * UNIT_SQUARES / UNIT_LSB * (FIXED_LSB + real'(UNTRIMMED));
+        i_on = i_ref * ((temp_c + 273.15) / T0) ** (n_temp + n_curve * log_t)
+            * (r_ref / r_t) ** (r_exponent + r_exponent_temp * dt) * (1.0 + supply_slope * (vdd - 1.2));
     end
 
     // CLIENT
     // The pair's inversion level is set against M1's, so gm R rises with temperature as k(T).
     real k_t;
     real gm_on;
+    real c_out;
 
     always_comb begin
         k_t = k_gm * (1.0 + k_temp * dt);
-        gm_on = k_t / r_t;
+        gm_on = k_t * (1.0 + k_supply * (vdd - 1.2)) * (r_ref / r_t) ** gm_exponent / r_ref;
+        c_out = C_LOAD * cap_scale + c_parasitic + c_temp * dt + c_supply * (vdd - 1.2);
     end
 
     // OUTPUTS
@@ -96,7 +114,7 @@ module krill_bias_model #(
         i_src = SOURCE_RATIO * i_core;
         i_snk = SINK_RATIO * i_core;
         i_tail = TAIL_RATIO * i_core;
-        ugf_hz = gm_client / (2.0 * PI * (C_LOAD * cap_scale + c_parasitic));
+        ugf_hz = gm_client / (2.0 * PI * c_out);
     end
 
     // ALIVE

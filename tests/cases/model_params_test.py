@@ -12,8 +12,12 @@ NETLISTS = "extracted krill_core, extracted krill_startup, extracted krill_bank,
 
 
 def run_log(corner, i_ref="1.0120000e-05", k_temp="2.1345670e-04", netlists=NETLISTS):
-    return ("fit_i_ref_a = %s\nfit_n_temp = 1.7138900e+00\nfit_supply_slope_per_v = 9.0400000e-03\n"
-            "fit_k_gm = 2.3741300e+00\nfit_k_temp_per_k = %s\nfit_c_parasitic_f = 3.0633000e-13\n"
+    return ("fit_i_ref_a = %s\nfit_n_temp = 1.7138900e+00\nfit_n_curve = 5.8620000e-01\n"
+            "fit_r_exponent = 1.6012000e+00\nfit_r_exponent_temp_per_k = 6.4760000e-04\n"
+            "fit_supply_slope_per_v = 9.0400000e-03\nfit_k_gm = 2.3741300e+00\nfit_k_temp_per_k = %s\n"
+            "fit_gm_exponent = 9.3400000e-01\nfit_k_supply_per_v = 4.0100000e-02\n"
+            "fit_c_parasitic_f = 3.0633000e-13\nfit_c_temp_f_per_k = -1.6470000e-16\n"
+            "fit_c_supply_f_per_v = -5.5800000e-14\n"
             "rsh_ohm_sq = 286\ncap_scale = 1.1\n"
             "fitted at %s: ss MOS, wcs R, wcs C, 1.08 V, -40 C\nnetlists: %s\n"
             "model: model bench exited with 1\n" % (i_ref, k_temp, corner, netlists))
@@ -32,8 +36,18 @@ class ReadCorner(unittest.TestCase):
         self.assertEqual(netlists, NETLISTS)
 
     def test_missing_fit_fails(self):
-        with self.assertRaises(fit.FitError):
-            params.read_corner(run_log("tt").replace("fit_k_gm = 2.3741300e+00\n", ""), "tt")
+        for line in ("fit_k_gm = 2.3741300e+00\n", "fit_r_exponent = 1.6012000e+00\n",
+                     "fit_k_supply_per_v = 4.0100000e-02\n", "fit_c_supply_f_per_v = -5.5800000e-14\n",
+                     "fit_n_curve = 5.8620000e-01\n", "fit_r_exponent_temp_per_k = 6.4760000e-04\n",
+                     "fit_c_temp_f_per_k = -1.6470000e-16\n"):
+            with self.subTest(line=line), self.assertRaises(fit.FitError):
+                params.read_corner(run_log("tt").replace(line, ""), "tt")
+
+    def test_garbled_supply_and_code_terms_fail(self):
+        for old, garbled in (("4.0100000e-02", "4.01e-02/V"), ("9.3400000e-01", "nan"),
+                             ("-5.5800000e-14", "--5.58e-14")):
+            with self.subTest(garbled=garbled), self.assertRaises(fit.FitError):
+                params.read_corner(run_log("tt").replace(old, garbled), "tt")
 
     def test_garbled_fit_fails(self):
         for garbled in ("nan", "1.01e-05.2", "", "1e999"):
@@ -63,6 +77,11 @@ class WrittenFiles(unittest.TestCase):
         self.assertIn('"ss_cold": begin  // ss MOS, wcs R, wcs C, 1.08 V, -40 C\n', include)
         self.assertEqual(include.count("    i_ref = 1.0120000e-05;"), 2)
         self.assertEqual(include.count("    k_temp = 2.1345670e-04;"), 2)
+        self.assertEqual(include.count("    k_supply = 4.0100000e-02;           // 1/V\n"), 2)
+        self.assertEqual(include.count("    c_supply = -5.5800000e-14;          // F/V\n"), 2)
+        self.assertEqual(include.count("    gm_exponent = 9.3400000e-01;\n"), 2)
+        self.assertEqual(include.count("    r_exponent_temp = 6.4760000e-04;    // 1/K\n"), 2)
+        self.assertEqual(include.count("    c_temp = -1.6470000e-16;            // F/K\n"), 2)
         self.assertEqual(include.count("end\n"), 2)
 
     def test_corners_on_other_netlists_fail(self):
