@@ -464,3 +464,26 @@ layout script found no place for a switch whose gate and drain drops both cleare
 position for MSW0"), so the switches have a row of their own under a VSS rail below the ladder. Every
 other section group is turned over, so that the nodes between groups keep their pads on one side of the
 row and only RT0, RT2 and RT4 need a spine to reach the switches.
+
+## Model with the trimmed R and the supply
+
+The model's client gm was k(T)/R(T) with no supply term, and its rows compared temperature at the
+corner's own supply only (Design review, finding 42). Against the crossing table's transistor figures it
+read the client's UGF 3.3% high at ff_hot, -40 C, 1.08 V. The trimmed R then asked for a law in the code,
+and a scratch run showed that one exponent of R would not do. It took the bench's own deck on the
+extracted blocks of commit f11b2ca at -40, 27 and 105 C, 1.08, 1.2 and 1.32 V and codes 0, 27 and 63 of
+every corner (87 runs, not committed). At tt the core current went as R^-1.56 at -40 C and R^-1.65 at
+105 C, and a law with one exponent of R and one of T, fitted on those runs, missed the core current by up
+to 3.1% at tt, 4.1% at ss_cold and 3.8% at ff_hot, each at an end of the code range. Most of that is the
+exponent of T, which rises from about 1.5 cold to 1.8 hot and already cost 2% at 20 C untrimmed.
+
+The fix gives the exponents of T and R each a term in temperature, the client's gm a supply term, and its
+output capacitance gm / (2 pi UGF) terms in supply and temperature. The fit takes the exponent of R from
+codes 0, 27 and 63 at its three temperatures, and the rows compare both supplies at -40 and 105 C at
+codes 27, 5 and 57 as well as the grid. On the committed sets the core current is within 0.69% and the
+UGF within 1.28% at every corner, and finding 42's point at ff_hot reads +0.53% (Design of Krill-Bias,
+Model, with its runs).
+
+The bench's runs grew from 17 or 18 to 33 to 35 a corner. Its ramp from rest was cut from 20 to 6 us,
+which takes a single run from 18.9 to 8.7 s at tt (by hand, one ngspice alone), so each corner still
+takes under three minutes on two ngspice.

@@ -226,75 +226,125 @@ net that extraction keeps from the core's SRC label.
 ## Model
 
 The real-number model `krill_bias_model` (`model/krill_bias.sv`, run in Verilator) follows the core's
-equations. The square law with a mobility falling as T^-n gives I = 2 (1 - 1/sqrt K)^2 / (mu Cox W/L R^2),
-so the core current is
+equations. The square law with a mobility falling as T^-n gives I = 2 (1 - 1/sqrt K)^2 / (mu Cox W/L R^2).
+The core runs in moderate inversion, where its current goes as about R^-1.6 instead of R^-2 and the
+exponents of both T and R rise with temperature, so the model's core current is
 
-    I(T, VDD) = I_ref (T / 300.15 K)^n (R(300.15 K) / R(T))^2 (1 + s (VDD - 1.2 V))
+    I(T, VDD, code) = I_ref (T / T0)^(n + c ln(T / T0)) (R_ref / R(T, code))^(m + m_T (T - 27 C)) (1 + s (VDD - 1.2 V))
 
-with R(T) = Rsh (33.2 squares) (1 + tc1 dT + tc2 dT^2) from the kit's rppd (tc1 = 170e-6, tc2 = 0.4e-6,
-Rsh of 234, 260 and 286 ohm/sq at bcs, typ and wcs). The client's gm is
+with T0 = 300.15 K and R(T, code) = Rsh (8.365 / 32) (100 + code) (1 + tc1 dT + tc2 dT^2) squares from the
+kit's rppd (tc1 = 170e-6, tc2 = 0.4e-6, Rsh of 234, 260 and 286 ohm/sq at bcs, typ and wcs). R_ref is R at
+typical Rsh, 27 C and the untrimmed code 27. The trim switches are left out of R (they add 0.1 to 0.6% of
+it, see Trim of R). The client's gm is
 
-    gm(T) = k (1 + k_T (T - 27 C)) / R(T)
+    gm(T, VDD, code) = k (1 + k_T (T - 27 C)) (1 + k_V (VDD - 1.2 V)) (R_ref / R(T, code))^p / R_ref
 
 because the pair's inversion level is set as a ratio to M1's, which makes gm*R rise with temperature
-(Client OTA and the inversion ratio). Its UGF is gm / (2 pi (C_load + C_par)) with the cap_cmim scaled by
-0.9 or 1.1 at the corners. The sources and sinks carry the core current and the tail six times it. EN low,
-or a supply below 1.08 V, holds every current at zero, and ALIVE rises 1.67 us after EN with the supply up
-(the slowest startup_enable in the CI run of 01b4725; the run of c486123 read 1.63 us, so the model's ALIVE
-comes 45 ns late) and falls 170 ns after either goes away (a scratch run of the extracted blocks at tt,
-105 C; no bench prints it). The value was kept at 1.67 us, because at 1.625 us the logic bench reported
-"an output is not low in reset" twice in its case reset_in_count, at instants that fall on a clock edge.
-That points at the order of events within one time step in the bench, which was not analysed further. ALIVE in the model is therefore an idealisation: the
-transistors raise it at 0.1 to 0.5 V on a slow ramp.
+(Client OTA and the inversion ratio), and p is about 0.93. Its UGF is gm / (2 pi C_out) with
+
+    C_out = C_load + C_par + c_T (T - 27 C) + c_V (VDD - 1.2 V)
+
+and the cap_cmim C_load scaled by 0.9 or 1.1 at the corners. C_out is what the transistors give as
+gm / (2 pi UGF), and it falls by 4 to 5% per volt of supply and by 1.5 to 2% from -40 to 105 C.
+
+| port | direction | meaning |
+|---|---|---|
+| vdd, temp_c | in, real | supply (V) and temperature (C) |
+| en | in | EN |
+| trim[5:0] | in | TRIM5..TRIM0, the code of R |
+| alive | out | ALIVE |
+| i_core, i_src, i_snk, i_tail | out, real | M2 branch, each source, each sink and the tail (A) |
+| gm_client, ugf_hz | out, real | client gm (S) and open-loop UGF (Hz) |
+
+The sources and sinks carry the core current and the tail six times it. The currents follow TRIM at once,
+and the transistors' settling after a new code is not modelled. EN low, or a supply below 1.08 V, holds every current at zero, and ALIVE rises 1.67 us
+after EN with the supply up (the slowest startup_enable in the CI run of 01b4725; the run of c486123 read
+1.63 us, so the model's ALIVE comes 45 ns late) and falls 170 ns after either goes away (a scratch run of
+the extracted blocks at tt, 105 C; no bench prints it). The value was kept at 1.67 us, because at 1.625 us
+the logic bench reported "an output is not low in reset" twice in its case reset_in_count, at instants
+that fall on a clock edge. That points at the order of events within one time step in the bench, which was
+not analysed further. ALIVE in the model is therefore an idealisation: the transistors raise it at 0.1 to
+0.5 V on a slow ramp.
 
 The model carries one fitted set for each corner that is signed off (tt, ss_cold and ff_hot, each MOS
 corner with its R and C) and takes it by name, from the parameter CORNER or else the plusarg
 `+krill_corner=NAME`. A missing or unknown name stops the simulation with $fatal, so that no record runs
 on typical values by default. The sets live in `model/krill_bias_params.svh`, which is generated and
-committed. `make model-params` runs the model bench at the three corners, and `bench/model_params.py`
-copies each corner's fresh fit into the include exactly as the run printed it. The same script writes
-the planted fault model_stale_parameter.patch against the include as generated, so the patch keeps
-applying. The target must be rerun after any change to the core, the bank or the client, and its
-include committed.
+committed. `make model-params` runs the model bench at the three corners, one after another, and
+`bench/model_params.py` copies each corner's fresh fit into the include exactly as the run printed it.
+The same script writes the planted fault model_stale_parameter.patch against the include as generated, so
+the patch keeps applying. The target must be rerun after any change to the core, the bank or the client,
+and its include committed.
 
-The bench `model` (`bench/model.py`) makes 17 transistor runs of krill_bias and the client at the run's
-corner (18 at ff_hot, whose supply points lie at 105 C), on the extracted core, start-up and bank. Each run
-ramps the supply from zero and must agree with its operating point within 1%. The core current is read by
-a bench copy of the mirror unit, whose drain is held at PBIAS. n and I_ref come from -35, 27 and 100 C, s
-from five supplies at the run's temperature, and k, k_T and C_par from the client's gm and open-loop UGF at
-the three fit temperatures. The fit is printed first. The Verilator build then runs at the run's corner
-with no parameter handed in. temp_error_pct and ugf_error_pct are the largest differences of the shipped
-model's core current and client UGF from the transistors' at -40 to 95 C in 15 C steps, none of which the
-fit used. Beside them the bench prints the fresh fit's own errors (fit_temp_error_pct, fit_ugf_error_pct)
-and each shipped parameter's distance from the fit in % (i_ref_drift_pct and so on), so a stale set fails
-its row instead of being refitted away, and the drifts show which parameter moved. The bench also stops
-with an error if the model runs with a missing or unknown corner, if the shipped set carries other R and C
-than the run's corner, or if the bench's copy of the model's laws differs from the model's own figures by
-more than 1e-6. The fit, the comparison and the generator have their own tests
+The bench `model` (`bench/model.py`) runs krill_bias and the client on transistors at the run's corner,
+33 to 35 runs depending on how many points coincide, on the extracted core, start-up, bank and client.
+Each run ramps the supply from zero over 6 us and must agree with its operating point within 1%, and its
+TRIM pins must read the run's code (bench/trim.inc, with the code set after it). The core current is read
+by a bench copy of the mirror unit, whose drain is held at PBIAS, and the pair's gm by copies of M1 and M2.
+The fit takes:
+- s, k_V and c_V from five supplies (1.08 to 1.32 V) at the corner's temperature, untrimmed;
+- m at -35, 27 and 100 C from codes 0, 27 and 63 at the corner's supply, and m and m_T from a line
+  through those three, while p is the mean of the three temperatures' exponents of gm;
+- I_ref, n and c from the untrimmed currents at the three temperatures, and k, k_T, C_par and c_T from the
+  client's gm and open-loop UGF there.
+
+The fit is printed first. The Verilator build then runs at the run's corner with no parameter handed in,
+and the bench compares it with the transistors at these points:
+- untrimmed, at the corner's supply, from -40 to 95 C in 15 C steps;
+- at 1.08 and 1.32 V at -40 and 105 C, at the untrimmed code 27 and at codes 5 and 57, the codes that the
+  trim search predicts for ss_cold and ff_hot.
+
+| figure | what it takes | rows |
+|---|---|---|
+| temp_error_pct | core current, every compared point | model (tt), model_corners (ss_cold, ff_hot) |
+| gm_error_pct | client gm, every compared point | model_gm |
+| ugf_error_pct | client UGF, every compared point | model_ugf |
+| supply_error_pct | core current, the five supplies and the four untrimmed ends | model_supply |
+
+Each figure is the largest difference from the transistors in %, and the bench names the point where it
+falls (temp_error_at and so on). The grid and the trimmed codes are points that the fit never used, and
+so are the ends away from the corner's temperature. Beside them the bench prints the fresh fit's own
+errors (fit_temp_error_pct, fit_ugf_error_pct) and each shipped parameter's distance from the fit in %
+(i_ref_drift_pct and so on), so a stale set fails its row instead of being refitted away, and the drifts
+show which parameter moved. The bench also stops with an error if the model runs with a missing or
+unknown corner, if the shipped set carries other R and C than the run's corner, or if the bench's copy of
+the model's laws differs from the model's own figures by more than 1e-6. It writes every compared point to
+model_points.csv. The fit, the comparison and the generator have their own tests
 (`tests/cases/model_fit_test.py`, `tests/cases/model_params_test.py`).
 
-| corner | I_ref | n | s | k | k_T | C_par | temp_error_pct | ugf_error_pct |
-|---|---|---|---|---|---|---|---|---|
-| tt | 10.171 uA | 1.715 | 0.00754 /V | 2.531 | 285 ppm/K | 393.1 fF | 2.01% at 20 C | 1.09% |
-| ss_cold | 10.666 uA | 1.705 | 0.00963 /V | 2.482 | 351 ppm/K | 391.9 fF | 1.88% at 20 C | 1.11% |
-| ff_hot | 9.653 uA | 1.738 | 0.00577 /V | 2.569 | 253 ppm/K | 397.9 fF | 2.24% at 20 C | 1.09% |
+| corner | I_ref | n | c | m | m_T | s | k | k_T | p | k_V | C_par | c_T | c_V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.957 uA | 1.703 | 0.584 | 1.602 | 660 ppm/K | 0.0088 /V | 2.529 | 272 ppm/K | 0.930 | 0.040 /V | 393.6 fF | -0.167 fF/K | -55.9 fF/V |
+| ss_cold | 10.055 uA | 1.712 | 0.551 | 1.589 | 683 ppm/K | 0.0115 /V | 2.478 | 336 ppm/K | 0.923 | 0.057 /V | 383.8 fF | -0.156 fF/K | -71.5 fF/V |
+| ff_hot | 9.815 uA | 1.711 | 0.653 | 1.612 | 559 ppm/K | 0.0054 /V | 2.576 | 242 ppm/K | 0.928 | 0.034 /V | 404.5 fF | -0.182 fF/K | -50.0 fF/V |
 
-The figures are from `make model-params` on commit c2d6111 (`signoff sim signoff/krill.toml model
---corner tt,ss_cold,ff_hot -j 2 --out build/model_params`), with the client drawn. The shipped sets were
-written by that run, so every drift reads 0 and the fresh fit's errors equal the shipped model's. The CI
-run of commit c486123, whose circuits are the same, printed the same errors. C_par grew from about 306 fF
-on the client's schematic to 393 fF on the drawn client, mostly its OUT and MIRROR wiring.
+| corner | temp_error_pct | gm_error_pct | ugf_error_pct | supply_error_pct | runs | wall time |
+|---|---|---|---|---|---|---|
+| tt | 0.60% at 105 C, 1.32 V, code 5 | 0.72% | 1.18% at 105 C, 1.08 V, code 5 | 0.023% | 35 | 166 s |
+| ss_cold | 0.60% at -40 C, 1.32 V, code 5 | 0.94% | 1.28% at 105 C, 1.32 V, code 5 | 0.030% | 33 | 167 s |
+| ff_hot | 0.69% at 105 C, 1.32 V, code 5 | 0.73% | 1.25% at 105 C, 1.08 V, code 5 | 0.071% | 33 | 148 s |
 
-The transistors' local temperature exponent rises from about 1.5 cold to about 1.8 hot, so one fitted n
-reads high in the middle of the range and low at its ends. With k constant, the same bench on commit
-5faa93f read ugf_error_pct 2.97% at tt, 3.57% at ss_cold and 2.57% at ff_hot, because the transistors' UGF
-rises with temperature while the model's fell. k linear in temperature brings this to 1.24 to 1.30%.
+The sets are from `make model-params` on commit 945aaf3 (`signoff sim signoff/krill.toml model --corner
+tt,ss_cold,ff_hot -j 1 --out build/model_params`), and the errors from the bench on the committed sets,
+`signoff sim signoff/krill.toml model --corner X --samples 0` at each corner on commit 0838779, one corner
+at a time on a shared machine. Every drift read 0, so the fresh fit's errors equal the shipped model's.
+Codes 5 and 57 are predicted, not yet the codes that the trim bench confirms. Finding 42's points now read
++0.53% (ff_hot, -40 C, 1.08 V, 39.14 against 38.93 MHz), +0.60% (tt, -40 C, 1.08 V) and +0.93% (ss_cold,
+105 C, 1.32 V) in UGF. Within 1.08 to 1.32 V the core current moves by at most 0.3%, so supply_error_pct
+mostly shows how well s describes that small change.
 
-Two planted faults aim at the row model, each checked by `signoff sim signoff/krill.toml model --corner tt`
-on a patched copy. With the core's R drawn in rhigh (tc1 = -2300e-6, at the same 8.81 kOhm) the shipped
-model reads temp_error_pct 26.06% at 95 C and ugf_error_pct 16.43%, while a fresh fit would reach 5.18%
-with n = 2.92. With tt's I_REF left 5% high in the include, temp_error_pct reads 7.01% against the fresh
-fit's 1.91%, and i_ref_drift_pct reads +5.000.
+Before the code and supply terms, one fitted n read high in the middle of the temperature range and low at
+its ends (2.01 to 2.24% at 20 C), because the transistors' local exponent of T rises from about 1.5 cold to
+about 1.8 hot. With k constant, the same bench on commit 5faa93f read ugf_error_pct 2.97% at tt, 3.57% at
+ss_cold and 2.57% at ff_hot, because the transistors' UGF rises with temperature while the model's fell.
+The design notes (Model with the trimmed R and the supply) give the rest of this history.
+
+Two planted faults aim at the row model, each checked by `signoff sim signoff/krill.toml model --corner tt
+--samples 0` on a patched copy of commit 0838779. With the core's R drawn in rhigh (tc1 = -2300e-6, at
+about the same R at 27 C) the shipped model reads temp_error_pct 29.67% at 105 C, 1.32 V, code 5 and
+ugf_error_pct 16.58%. The fresh fit reaches 0.75% there, with n and c risen to 2.91 and 1.55, so the wrong
+resistor shows only against the shipped set. With tt's I_REF left 5% high in the include, temp_error_pct
+reads 5.03% against the fresh fit's 0.60%, and i_ref_drift_pct reads +5.000.
 
 ## Controller
 
