@@ -257,14 +257,14 @@ gm / (2 pi UGF), and it falls by 4 to 5% per volt of supply and by 1.5 to 2% fro
 | gm_client, ugf_hz | out, real | client gm (S) and open-loop UGF (Hz) |
 
 The sources and sinks carry the core current and the tail six times it. The currents follow TRIM at once,
-and the transistors' settling after a new code is not modelled. EN low, or a supply below 1.08 V, holds every current at zero, and ALIVE rises 1.67 us
-after EN with the supply up (the slowest startup_enable in the CI run of 01b4725; the run of c486123 read
-1.63 us, so the model's ALIVE comes 45 ns late) and falls 170 ns after either goes away (a scratch run of
-the extracted blocks at tt, 105 C; no bench prints it). The value was kept at 1.67 us, because at 1.625 us
-the logic bench reported "an output is not low in reset" twice in its case reset_in_count, at instants
-that fall on a clock edge. That points at the order of events within one time step in the bench, which was
-not analysed further. ALIVE in the model is therefore an idealisation: the transistors raise it at 0.1 to
-0.5 V on a slow ramp.
+and the transistors' settling after a new code is not modelled. EN low, or a supply below 1.08 V, holds
+every current at zero, and ALIVE rises 1.67 us after EN with the supply up (the slowest startup_enable in
+the CI run of 01b4725; the run of c486123 read 1.63 us, so the model's ALIVE comes 45 ns late) and falls
+170 ns after either goes away (a scratch run of the extracted blocks at tt, 105 C; no bench prints it).
+The value was kept at 1.67 us, because at 1.625 us the logic bench reported "an output is not low in
+reset" twice in its case reset_in_count, at instants that fall on a clock edge. That points at the order
+of events within one time step in the bench, which was not analysed further. ALIVE in the model is
+therefore an idealisation: the transistors raise it at 0.1 to 0.5 V on a slow ramp.
 
 The model carries one fitted set for each corner that is signed off (tt, ss_cold and ff_hot, each MOS
 corner with its R and C) and takes it by name, from the parameter CORNER or else the plusarg
