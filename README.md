@@ -126,12 +126,20 @@ high. Either falling clears the count and READY. ALIVE missing 4 us after EN ros
 retries. After three misses FAULT rises and the attempts go on every 64 us, and the first ALIVE clears
 FAULT. EN_REQ low returns it to idle with every output low.
 
+The trim register drives TRIM0..TRIM5 and holds the untrimmed code 27 from reset. A rising edge of the fuse
+strobe trim_load, synchronised in two flops, loads trim = trim_code xor 27, so that a blank fuse word keeps
+the untrimmed code. The fuse word must stand still around the strobe, and it is taken without synchronisers
+at the strobe's synchronised edge. Every load drops READY and counts the 2.4 us again.
+
 | port | direction | function |
 |---|---|---|
 | clk | in | 20 MHz |
 | rst_n | in | power-on reset, asynchronous, active low |
 | en_req, alive, supply_ok | in | request, krill_bias's ALIVE, supply monitor, each synchronised in two flops |
+| trim_load | in | fuse strobe, synchronised in two flops |
+| trim_code[5:0] | in | fuse word, the offset from the untrimmed code |
 | en | out | krill_bias's EN |
+| trim[5:0] | out | krill_bias's TRIM5..TRIM0 |
 | ready | out | the outputs have settled |
 | fault | out | three attempts without ALIVE |
 

@@ -41,7 +41,8 @@ controller must also wait for the chip's own supply-good signal.
 krill_ctrl (`rtl/krill_ctrl.sv`) is the IP's power-up sequencer in the chip's logic. It raises EN on a
 request, waits for ALIVE, and raises READY after 2.4 us of ALIVE and SUPPLY_OK together. A missing ALIVE
 drops EN for 1 us and retries every 5 us, and after three misses FAULT rises and the attempts go on every
-64 us until the first ALIVE clears it.
+64 us until the first ALIVE clears it. A fuse load sets trim = trim_code xor 27, drops READY and counts
+the 2.4 us again, and a blank fuse word keeps the untrimmed code.
 
 | port | direction | function |
 |---|---|---|
@@ -50,7 +51,10 @@ drops EN for 1 us and retries every 5 us, and after three misses FAULT rises and
 | en_req | in | request to run the bias, synchronised in two flops |
 | alive | in | krill_bias's ALIVE, synchronised in two flops |
 | supply_ok | in | the chip's supply monitor (threshold between 0.90 and 1.08 V), synchronised in two flops |
+| trim_load | in | fuse strobe, synchronised in two flops |
+| trim_code[5:0] | in | fuse word, the offset from the untrimmed code, stable around the strobe |
 | en | out | to krill_bias's EN, from a flop |
+| trim[5:0] | out | to krill_bias's TRIM5..TRIM0, from flops, the untrimmed code 27 from reset |
 | ready | out | the bias currents are within 2% of their final value, from a flop |
 | fault | out | three attempts without ALIVE, from a flop |
 
