@@ -533,3 +533,43 @@ Model, with its runs).
 The bench's runs grew from 17 or 18 to 33 to 35 a corner. Its ramp from rest was cut from 20 to 6 us,
 which takes a single run from 18.9 to 8.7 s at tt (by hand, one ngspice alone), so each corner still
 takes under three minutes on two ngspice.
+
+## Trim switch gates in power-down
+
+With EN low the macro's supply current followed the trim code. On the extracted macro of commit 6825eac
+at ff_hot, 105 C, 1.32 V, an operating point with EN low read 1.124 uA at code 0, 0.918 uA at code 27 and
+0.813 uA at code 63, about 52 nA more for every closed switch. A fast die with wcs R trims to a low code
+(about 5), so a trimmed die could miss the power_down row (at most 1 uA), although the bench, which holds
+code 27, passed.
+
+The inverter of each switch held its gate at VDD whenever its bit was low, EN or not, and the gate of a
+140u/0.13u switch (18.2 um2) leaks. A schematic operating point at the same point printed 55.4 nA into the
+gate of every closed switch and about 20 fA into an open one.
+
+Each gate is now a NOR of its TRIM bit and ENB (two minimum PMOS in series, two minimum NMOS in parallel),
+so that EN low holds every switch off whatever the code. With EN high the gate is as before, and the
+trim_switch figures on commits 6825eac and 8067415 agree to four digits (`signoff sim
+signoff/krill_headroom.toml trim_switch --corner ss_cold,ss_bcs,ff_hot --samples 0 --at temp=-40,105`).
+The NMOS halves sit in the switch row, which had
+room, so the core went from 305.7 x 85.0 um to 284.8 x 94.1 um and the macro from 388.8 x 181.1 um to
+378.0 x 190.2 um.
+
+| EN low, ff_hot, 105 C, 1.32 V | code 0 | code 27 | code 63 |
+|---|---|---|---|
+| extracted macro, operating point, before (uA) | 1.124 | 0.918 | 0.813 |
+| extracted macro, operating point, NOR gates (uA) | 0.810 | 0.799 | 0.794 |
+| extracted macro, mean over 15 to 20 us after a 1 us ramp, before (uA) | 1.092 | 0.885 | 0.781 |
+| extracted macro, mean over 15 to 20 us after a 1 us ramp, NOR gates (uA) | 0.778 | 0.767 | 0.762 |
+
+These come from a scratch deck (not committed) that loads every output as the benches do and drives the
+code through bench/trim.inc, on `signoff extract signoff/krill_bias.toml krill_bias` of commits 6825eac
+and 8067415. The 16 nA left between codes 0 and 63 is the NORs' PMOS stacks. With its bit low a stack
+has only MTPE off across the supply and leaks 4.0 nA, and with its bit high both devices are off and it
+leaks 1.4 nA (schematic operating point at the same point).
+
+The top bench's power_down at ff_hot, 105 C, 1.32 V, at code 27, fell from 0.895 uA (see "Power-down read
+while the core discharged") to 0.777 uA (`signoff sim signoff/krill.toml top --corner ff_hot --samples 0` on
+commit 8067415). On commits 6825eac and 8067415, the start-up from enable at ss_cold read 1.626 and 1.628 us
+at worst (`signoff sim signoff/krill.toml startup_enable --corner ss_cold --samples 0`), and core_margin_mv at
+ss_cold read 67.2 mV at -40 C on both (`signoff sim signoff/krill_headroom.toml headroom --corner ss_cold
+--samples 0`).

@@ -45,14 +45,16 @@ range is 0.787 to 1.283 of the untrimmed R, and one step is 1/127 of it, at most
 Each section is bypassed by an NMOS switch (140u/0.13u, 28 fingers) at the low end of R, where the nodes sit
 below 0.15 V and the gates see the full supply. A switch is on when its bit is low and EN is high. Its gate
 (TRIMB0 to TRIMB5) is driven by a minimum NOR of the bit and ENB inside the core, so that EN low holds every
-switch off whatever the code. A closed switch's gate leaks about 55 nA at ff_hot, 105 C, 1.32 V, which
-would otherwise add to the power-down current at every low bit (design notes, "Trim switch gates in
-power-down"). The switches were sized at ss, 1.08 V, -40 and 105 C, where a switch has about 0.45 V of
-overdrive. At code 27 the two closed switches add 0.107 to 0.160% of R and at
-code 0 all six add 0.40 to 0.58% (bench trim_switch on the schematics, run as given in the design notes
-under "Trim ladder"). At code 63 the open switch across TRIM5's section leaks 0.85% of the M2 branch
-current at ff_hot, 105 C, which lowers R by about a fifth of that share. The code is chosen at 27 C, where
-the leakage is negligible, so the leakage shows in the trimmed figures at 105 C.
+switch off whatever the code. A closed switch's gate leaks about 55 nA at ff_hot, 105 C, 1.32 V, which would
+otherwise add to the power-down current at every low bit (design notes, "Trim switch gates in power-down").
+The switches were sized at ss, 1.08 V, -40 and 105 C, where a switch has about 0.45 V of overdrive. At code 27
+the two closed switches add 0.107 to 0.160% of R and at code 0 all six add 0.40 to 0.58% (bench trim_switch on
+the schematics, run as given in the design notes under "Trim ladder"). At code 63 the open switch across
+TRIM5's section leaks 0.85% of the M2 branch current at ff_hot, 105 C, which lowers R by about a fifth of that
+share. The code is chosen at 27 C, where the leakage is negligible, so the leakage shows in the trimmed
+figures at 105 C. With EN low the extracted macro draws 0.810 uA at code 0 and 0.794 uA at code 63 at ff_hot,
+105 C, 1.32 V (operating point, design notes, "Trim switch gates in power-down"), so the code moves the
+power-down current by 16 nA.
 
 The ladder is typed into the schematic by xschem/trim_ladder.py. A die is trimmed at test, at 27 C and
 1.2 V, to a client UGF of 33.5 MHz, and the code is held over supply and temperature (bench trim).
