@@ -11,7 +11,7 @@ sequences EN and reports READY and FAULT, and a real-number model in SystemVeril
 currents and the client's gm at each signed-off corner. The datasheet is doc/datasheet.md.
 
 ```
-                    krill_bias (macro, 389 x 181 um, LEF in build/lef)
+                    krill_bias (macro, 378 x 190 um, LEF in build/lef)
                                    TRIM0..5
    EN ──┬──────────────────────────────┼───────────────────────┐
         │  ┌───────────────┐ PBIAS  ┌──▼───────────┐  PBIAS ┌───┴──────────┐
@@ -217,8 +217,8 @@ not committed.
 
 | cell | size | area | configuration verdict |
 |---|---|---|---|
-| krill_bias (macro) | 388.8 x 181.1 um | 70414 um2 | SIGNOFF PASS, LEF check passed, the planted wiring fault caught by LVS |
-| krill_core | 305.7 x 85.0 um | 25998 um2 | SIGNOFF PASS, the planted layout fault caught by LVS |
+| krill_bias (macro) | 378.0 x 190.2 um | 71901 um2 | SIGNOFF PASS, LEF check passed, the planted wiring fault caught by LVS |
+| krill_core | 284.8 x 94.1 um | 26807 um2 | SIGNOFF PASS, the planted layout fault caught by LVS |
 | krill_startup | 67.6 x 34.1 um | 2306 um2 | SIGNOFF PASS, the planted start-up fault caught by startup_release |
 | krill_bank | 367.5 x 81.2 um | 29832 um2 | SIGNOFF PASS |
 | krill_ota | 194.6 x 29.9 um | 5813 um2 | SIGNOFF PASS |

@@ -213,8 +213,8 @@ signoff/krill_bias.toml. `make pictures` draws the PNGs below from the GDS.
 
 | cell | size | area |
 |---|---|---|
-| krill_bias (macro) | 388.8 x 181.1 um | 70414 um2 |
-| krill_core | 305.7 x 85.0 um | 25998 um2 |
+| krill_bias (macro) | 378.0 x 190.2 um | 71901 um2 |
+| krill_core | 284.8 x 94.1 um | 26807 um2 |
 | krill_startup | 67.6 x 34.1 um | 2306 um2 |
 | krill_bank | 367.5 x 81.2 um | 29832 um2 |
 | krill_ota (client, not in the macro) | 194.6 x 29.9 um | 5813 um2 |
@@ -238,8 +238,8 @@ output.
 | PBIAS | Metal2 | south | 71.07 | 1.00 |
 | NBIAS | Metal2 | south | 74.77 | 1.00 |
 | TRIM0 .. TRIM5 | Metal2 | south | 76.47, 77.91, 79.35, 80.79, 82.23, 83.67 | 0.48 |
-| VSS | Metal2 | south | 378.80 | 4.00 |
-| VDD | Metal2 | south | 383.30 | 4.00 |
+| VSS | Metal2 | south | 368.02 | 4.00 |
+| VDD | Metal2 | south | 372.52 | 4.00 |
 
 Substrate ties sit inside each block, within 15 um of every N+ area outside a well. The VDD and VSS pins
 feed 3 um Metal2 straps that join every block's rails.

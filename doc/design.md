@@ -143,7 +143,7 @@ to its channel runs straight to the rail in Metal1. No router is used.
 
 | block | placement |
 |---|---|
-| krill_core | MP1 and MP2 interleaved finger by finger; dummy, M2A, M2B, M1, M2C, M2D, dummy in one row; R's fixed part and trim sections side by side in one row, every other section turned over, with a dummy at each end, below their own VSS rail; the six trim switches in a row of their own under a further VSS rail |
+| krill_core | MP1 and MP2 interleaved finger by finger; dummy, M2A, M2B, M1, M2C, M2D, dummy in one row; R's fixed part and trim sections side by side in one row, every other section turned over, with a dummy at each end, below their own VSS rail; the six trim switches and the NMOS halves of their gate NORs in a row of their own under a further VSS rail |
 | krill_bank | the feeder and the four sources as single fingers in rounds (every other round reversed, so each device's fingers share one centroid), with dummies; the upper halves in one row and the lower halves as single fingers placed at mirrored positions about the row's centre, with the reference's two halves in the middle |
 | krill_startup | plain rows, the 50 um pull-down MD2 in a row of its own |
 | krill_ota | the load's 48 fingers of 5u/1u in pairs, M3 and M4 alternating, with a dummy at each end; the pair as M1 M2 M2 M1 units of 7.4u/2.9u between dummies; C1 beside the rows, its top plate on OUT through a via stack to TopMetal1 and its bottom plate on VSS |
