@@ -23,7 +23,7 @@ set vsrc_tran = "$&vsrc_end"
 
 * MARGINS AT THE OPERATING POINT
 * Every core device that conducts in operation is checked. The start-up diode MCS is reverse biased
-* once the core runs, the EN switches and the enable and trim inverters sit at the rails, and the trim
+* once the core runs, the EN switches, the enable inverter and the trim NORs sit at the rails, and the trim
 * switches are closed or open switches, so they are left out.
 op
 let vsrc_op = v(xdut.xcore.src)
