@@ -16,9 +16,8 @@ FIT_CODES = (0, fit.UNTRIMMED, 63)
 END_TEMPS = (-40.0, 105.0)
 END_SUPPLIES = (1.08, 1.32)
 
-# The untrimmed code, and the codes that the trim search predicts for ss_cold and ff_hot from their
-# untrimmed UGF at 27 C and 1.2 V, taken as R^-0.87.
-COMPARED_CODES = (fit.UNTRIMMED, 5, 57)
+# The untrimmed code, and the codes that the trim bench chose for ss_cold and ff_hot on the extracted blocks
+COMPARED_CODES = (fit.UNTRIMMED, 6, 55)
 VCM = 0.76                      # V, the client's held common mode in the drift run
 PARALLEL = 2
 
