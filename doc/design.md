@@ -314,8 +314,8 @@ The fit takes:
 The fit is printed first. The Verilator build then runs at the run's corner with no parameter handed in,
 and the bench compares it with the transistors at these points:
 - untrimmed, at the corner's supply, from -40 to 95 C in 15 C steps;
-- at 1.08 and 1.32 V at -40 and 105 C, at the untrimmed code 27 and at codes 5 and 57, the codes that the
-  trim search predicts for ss_cold and ff_hot.
+- at 1.08 and 1.32 V at -40 and 105 C, at the untrimmed code 27 and at codes 6 and 55, the codes that the
+  trim bench chose for ss_cold and ff_hot on the extracted blocks.
 
 | figure | what it takes | rows |
 |---|---|---|
@@ -341,18 +341,17 @@ model_points.csv. The fit, the comparison and the generator have their own tests
 | ss_cold | 10.055 uA | 1.712 | 0.551 | 1.589 | 683 ppm/K | 0.0115 /V | 2.478 | 336 ppm/K | 0.923 | 0.057 /V | 383.8 fF | -0.156 fF/K | -71.5 fF/V |
 | ff_hot | 9.815 uA | 1.711 | 0.653 | 1.612 | 559 ppm/K | 0.0054 /V | 2.576 | 242 ppm/K | 0.928 | 0.034 /V | 404.5 fF | -0.182 fF/K | -50.0 fF/V |
 
-| corner | temp_error_pct | gm_error_pct | ugf_error_pct | supply_error_pct | runs | wall time |
-|---|---|---|---|---|---|---|
-| tt | 0.60% at 105 C, 1.32 V, code 5 | 0.72% | 1.18% at 105 C, 1.08 V, code 5 | 0.023% | 35 | 166 s |
-| ss_cold | 0.60% at -40 C, 1.32 V, code 5 | 0.94% | 1.28% at 105 C, 1.32 V, code 5 | 0.030% | 33 | 167 s |
-| ff_hot | 0.69% at 105 C, 1.32 V, code 5 | 0.73% | 1.25% at 105 C, 1.08 V, code 5 | 0.071% | 33 | 148 s |
+| corner | temp_error_pct | gm_error_pct | ugf_error_pct | supply_error_pct |
+|---|---|---|---|---|
+| tt | 0.54% at 105 C, 1.32 V, code 6 | 0.69% at 105 C, 1.08 V, code 6 | 1.13% at 105 C, 1.08 V, code 6 | 0.023% |
+| ss_cold | 0.54% at -40 C, 1.32 V, code 6 | 0.88% at 105 C, 1.32 V, code 55 | 1.26% at 105 C, 1.32 V, code 6 | 0.030% |
+| ff_hot | 0.66% at 105 C, 1.08 V, code 55 | 0.69% at 105 C, 1.08 V, code 6 | 1.20% at 105 C, 1.08 V, code 6 | 0.071% |
 
-The sets are from `make model-params` on commit 945aaf3 (`signoff sim signoff/krill.toml model --corner
-tt,ss_cold,ff_hot -j 1 --out build/model_params`), and the errors from the bench on the committed sets,
-`signoff sim signoff/krill.toml model --corner X --samples 0` at each corner on commit 0838779, one corner
-at a time on a shared machine. Every drift read 0, so the fresh fit's errors equal the shipped model's.
-Codes 5 and 57 are predicted, not yet the codes that the trim bench confirms. Finding 42's points now read
-+0.53% (ff_hot, -40 C, 1.08 V, 39.14 against 38.93 MHz), +0.60% (tt, -40 C, 1.08 V) and +0.93% (ss_cold,
+The sets and the errors are from `make model-params` on commit 91012bb (`signoff sim signoff/krill.toml model
+--corner tt,ss_cold,ff_hot -j 1 --out build/model_params`), whose bench compared the sets shipped before
+it. Every drift read at most 0.1%, so the errors are those of the shipped sets. Each corner took about
+2.5 minutes with two ngspice runs at a time. In the same run finding 42's points read
++0.53% (ff_hot, -40 C, 1.08 V, 39.14 against 38.93 MHz), +0.60% (tt, -40 C, 1.08 V) and +0.92% (ss_cold,
 105 C, 1.32 V) in UGF. Within 1.08 to 1.32 V the core current moves by at most 0.3%, so supply_error_pct
 mostly shows how well s describes that small change.
 
