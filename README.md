@@ -11,9 +11,10 @@ sequences EN and reports READY and FAULT, and a real-number model in SystemVeril
 currents and the client's gm at each signed-off corner. The datasheet is doc/datasheet.md.
 
 ```
-                    krill_bias (macro, 378 x 146 um, LEF in build/lef)
-   EN ──┬──────────────────────────────────────────────────────┐
-        │  ┌───────────────┐ PBIAS  ┌──────────────┐  PBIAS ┌───┴──────────┐
+                    krill_bias (macro, 378 x 190 um, LEF in build/lef)
+                                   TRIM0..5
+   EN ──┬──────────────────────────────┼───────────────────────┐
+        │  ┌───────────────┐ PBIAS  ┌──▼───────────┐  PBIAS ┌───┴──────────┐
         ├─►│ krill_startup ├───────►│  krill_core  ├───────►│  krill_bank  ├──► ISRC0..3   10 uA sourced
         │  │ sense, hyst,  │◄───────┤ K = 4, rppd, │        │ 4 sources,   ├──◄ ISNK0..2   10 uA sunk
         │  │ injector      │ NBIAS  │  cascodes    │        │ NMOS ref,    ├──◄ ITAIL      60 uA sunk
@@ -87,8 +88,9 @@ printed beside it as client_bw_mhz, reads 47.9 MHz at tt.
 The top bench runs the whole circuit from rest under krill_ctrl, which runs in Icarus inside ngspice
 (d_cosim), with a 20 MHz clock of 1 ns edges, the supply monitor at 1.0 V and the power-on reset at 0.8 V
 as bench comparators on VDD. READY rose 2.61 to 3.19 us after SUPPLY_OK over the 13 points, and the core
-current was within 0.73% of its final value whenever READY stood. The supply current with EN low is read
-2 us after EN_REQ falls, while the nodes still discharge, so it reads above the settled value.
+current was within 0.73% of its final value whenever READY stood. The supply current with EN low
+(power_down) is the mean over 45 to 50 us after EN_REQ falls. That is the settled leakage where it is
+largest, at the hot end, and cold it still falls slowly at a few nA.
 
 ## Ports of krill_bias
 
@@ -96,6 +98,7 @@ current was within 0.73% of its final value whenever READY stood. The supply cur
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply, substrate at VSS |
 | EN | in | CMOS | high runs the core, low powers every branch down |
+| TRIM0..TRIM5 | in | CMOS | trim code of R, TRIM5 the most significant bit; 27 (011011) is the untrimmed code |
 | ALIVE | out | CMOS | high while the core carries current: rises at 0.74 to 2.38 uA, falls at 0.46 to 1.80 uA of sense current |
 | ISRC0..ISRC3 | out | VSS + 0.25 V to VDD - 0.25 V | 10 uA sourced at tt, 27 C |
 | ISNK0..ISNK2 | out | 0.25 V to VDD | 10 uA sunk |
@@ -123,12 +126,20 @@ high. Either falling clears the count and READY. ALIVE missing 4 us after EN ros
 retries. After three misses FAULT rises and the attempts go on every 64 us, and the first ALIVE clears
 FAULT. EN_REQ low returns it to idle with every output low.
 
+The trim register drives TRIM0..TRIM5 and holds the untrimmed code 27 from reset. A rising edge of the fuse
+strobe trim_load, synchronised in two flops, loads trim = trim_code xor 27, so that a blank fuse word keeps
+the untrimmed code. The fuse word must stand still around the strobe, and it is taken without synchronisers
+at the strobe's synchronised edge. Every load drops READY and counts the 2.4 us again.
+
 | port | direction | function |
 |---|---|---|
 | clk | in | 20 MHz |
 | rst_n | in | power-on reset, asynchronous, active low |
 | en_req, alive, supply_ok | in | request, krill_bias's ALIVE, supply monitor, each synchronised in two flops |
+| trim_load | in | fuse strobe, synchronised in two flops |
+| trim_code[5:0] | in | fuse word, the offset from the untrimmed code |
 | en | out | krill_bias's EN |
+| trim[5:0] | out | krill_bias's TRIM5..TRIM0 |
 | ready | out | the outputs have settled |
 | fault | out | three attempts without ALIVE |
 
@@ -206,8 +217,8 @@ not committed.
 
 | cell | size | area | configuration verdict |
 |---|---|---|---|
-| krill_bias (macro) | 378.0 x 145.6 um | 55055 um2 | SIGNOFF PASS, LEF check passed, the planted wiring fault caught by LVS |
-| krill_core | 274.5 x 54.4 um | 14923 um2 | SIGNOFF PASS, the planted layout fault caught by LVS |
+| krill_bias (macro) | 378.0 x 190.2 um | 71901 um2 | SIGNOFF PASS, LEF check passed, the planted wiring fault caught by LVS |
+| krill_core | 284.8 x 94.1 um | 26807 um2 | SIGNOFF PASS, the planted layout fault caught by LVS |
 | krill_startup | 67.6 x 34.1 um | 2306 um2 | SIGNOFF PASS, the planted start-up fault caught by startup_release |
 | krill_bank | 367.5 x 81.2 um | 29832 um2 | SIGNOFF PASS |
 | krill_ota | 194.6 x 29.9 um | 5813 um2 | SIGNOFF PASS |

@@ -465,6 +465,115 @@ position for MSW0"), so the switches have a row of their own under a VSS rail be
 other section group is turned over, so that the nodes between groups keep their pads on one side of the
 row and only RT0, RT2 and RT4 need a spine to reach the switches.
 
+## Controller: hold repair ran out of buffers
+
+The trim register's first version passed each bit of the fuse word through two synchroniser flops, like
+the other inputs. Every direct flop-to-flop path needs hold buffers at the fast corner to reach the 0.3 ns
+hold margin, and with twelve more of them the stock flow stopped in clock-tree synthesis with "Max buffer
+count reached" (RSZ-0060) after inserting 102 hold buffers. The fuse word stands still around its strobe,
+so it now goes straight into the trim register at the strobe's synchronised edge, and only the strobe is
+synchronised. The flow then inserted 92 hold buffers and closed hold at 0.310 ns.
+
+## Top bench: READY error read at its own falling edge
+
+ready_error_pct read 0.43% at tt and at most 0.73% in CI, but the core current never moved while READY
+stood. The largest deviation lay at 12.114 us at tt, the sample at which READY and EN fell together after
+EN_REQ fell: both leave the controller on the same clock edge, and EN had already begun to turn the core
+off while READY was still above half the supply. Each stretch of the run is now judged from its start to
+100 ns after the next strobe or the fall of EN_REQ, before the synchroniser can pass either on. The figure
+from rest then reads 0.0001 to 0.0029% over the 13 points.
+
+## Top bench: the clock set the time steps
+
+The code changes and a settled power-down reading needed about 70 us more transient than the 15.5 us that
+the run from rest took, and that run already cost 80 to 88 s a point at tt. About 26 time points fell in
+each 50 ns clock period, most of them around the 1 ns edges of the clock source, although the clock reaches
+no analog node. The clock now runs inside the co-simulation shell, and the step limit went from 5 to
+20 ns. The 86 us run takes 46 to 73 s a point, and the five points at tt took 4 min 28 s on two jobs
+against 6 min 18 s before (`time signoff sim signoff/krill.toml top --corner tt --samples 0 -j 2`).
+
+## Controller outputs inside a step already taken
+
+With a 50 ns step limit, EN rose at 825 ns inside a step that ngspice had taken to a later time. d_cosim
+cut the step back to the edge, the shortened step failed in turn, and ngspice went on from 817.8 ns while
+Icarus stood at 825 ns ("Error: time reversal ... in Icarus Shim VPI", then "XSPICE time is behind
+vtime"). The controller's outputs now leave d_cosim 25 ns after the clock edge, longer than the 20 ns step
+limit, so every output lies ahead of the step in which Icarus made it and no step is cut. READY, EN and
+TRIM come 25 ns later than before, which with the clock's new phase moved ready_us by 37 to 88 ns at tt.
+
+## Power-down read while the core discharged
+
+power_down was read 2 us after EN_REQ fell (design review, finding 43). Cold, the nodes were still
+discharging then, and at tt, -40 C, 1.08 V the reading fell from 0.044 uA to 0.009 uA when read 45 to
+50 us after the fall (`signoff sim signoff/krill.toml top --corner tt --samples 0` on commits bb46168
+and 3cf0b8f). At the hot end the leakage has settled within microseconds. A scratch run at ff_hot, 105 C,
+1.32 V, outside the bench, read 0.895 uA at 2 us, 0.894 uA at 40 us and 0.898 uA at 100 us, and an
+operating point with EN low 0.902 uA. The bench now reads the mean over 45 to 50 us with EN_REQ low, which
+gave 0.895 uA there.
+
+## Model with the trimmed R and the supply
+
+The model's client gm was k(T)/R(T) with no supply term, and its rows compared temperature at the
+corner's own supply only (Design review, finding 42). Against the crossing table's transistor figures it
+read the client's UGF 3.3% high at ff_hot, -40 C, 1.08 V. The trimmed R then asked for a law in the code,
+and a scratch run showed that one exponent of R would not do. It took the bench's own deck on the
+extracted blocks of commit f11b2ca at -40, 27 and 105 C, 1.08, 1.2 and 1.32 V and codes 0, 27 and 63 of
+every corner (87 runs, not committed). At tt the core current went as R^-1.56 at -40 C and R^-1.65 at
+105 C, and a law with one exponent of R and one of T, fitted on those runs, missed the core current by up
+to 3.1% at tt, 4.1% at ss_cold and 3.8% at ff_hot, each at an end of the code range. Most of that is the
+exponent of T, which rises from about 1.5 cold to 1.8 hot and already cost 2% at 20 C untrimmed.
+
+The fix gives the exponents of T and R each a term in temperature, the client's gm a supply term, and its
+output capacitance gm / (2 pi UGF) terms in supply and temperature. The fit takes the exponent of R from
+codes 0, 27 and 63 at its three temperatures, and the rows compare both supplies at -40 and 105 C at
+codes 27, 5 and 57 as well as the grid. On the committed sets the core current is within 0.69% and the
+UGF within 1.28% at every corner, and finding 42's point at ff_hot reads +0.53% (Design of Krill-Bias,
+Model, with its runs).
+
+The bench's runs grew from 17 or 18 to 33 to 35 a corner. Its ramp from rest was cut from 20 to 6 us,
+which takes a single run from 18.9 to 8.7 s at tt (by hand, one ngspice alone), so each corner still
+takes under three minutes on two ngspice.
+
+## Trim switch gates in power-down
+
+With EN low the macro's supply current followed the trim code. On the extracted macro of commit 6825eac
+at ff_hot, 105 C, 1.32 V, an operating point with EN low read 1.124 uA at code 0, 0.918 uA at code 27 and
+0.813 uA at code 63, about 52 nA more for every closed switch. A fast die with wcs R trims to a low code
+(about 5), so a trimmed die could miss the power_down row (at most 1 uA), although the bench, which holds
+code 27, passed.
+
+The inverter of each switch held its gate at VDD whenever its bit was low, EN or not, and the gate of a
+140u/0.13u switch (18.2 um2) leaks. A schematic operating point at the same point printed 55.4 nA into the
+gate of every closed switch and about 20 fA into an open one.
+
+Each gate is now a NOR of its TRIM bit and ENB (two minimum PMOS in series, two minimum NMOS in parallel),
+so that EN low holds every switch off whatever the code. With EN high the gate is as before, and the
+trim_switch figures on commits 6825eac and 8067415 agree to four digits (`signoff sim
+signoff/krill_headroom.toml trim_switch --corner ss_cold,ss_bcs,ff_hot --samples 0 --at temp=-40,105`).
+The NMOS halves sit in the switch row, which had
+room, so the core went from 305.7 x 85.0 um to 284.8 x 94.1 um and the macro from 388.8 x 181.1 um to
+378.0 x 190.2 um.
+
+| EN low, ff_hot, 105 C, 1.32 V | code 0 | code 27 | code 63 |
+|---|---|---|---|
+| extracted macro, operating point, before (uA) | 1.124 | 0.918 | 0.813 |
+| extracted macro, operating point, NOR gates (uA) | 0.810 | 0.799 | 0.794 |
+| extracted macro, mean over 15 to 20 us after a 1 us ramp, before (uA) | 1.092 | 0.885 | 0.781 |
+| extracted macro, mean over 15 to 20 us after a 1 us ramp, NOR gates (uA) | 0.778 | 0.767 | 0.762 |
+
+These come from a scratch deck (not committed) that loads every output as the benches do and drives the
+code through bench/trim.inc, on `signoff extract signoff/krill_bias.toml krill_bias` of commits 6825eac
+and 8067415. The 16 nA left between codes 0 and 63 is the NORs' PMOS stacks. With its bit low a stack
+has only MTPE off across the supply and leaks 4.0 nA, and with its bit high both devices are off and it
+leaks 1.4 nA (schematic operating point at the same point).
+
+The top bench's power_down at ff_hot, 105 C, 1.32 V, at code 27, fell from 0.895 uA (see "Power-down read
+while the core discharged") to 0.777 uA (`signoff sim signoff/krill.toml top --corner ff_hot --samples 0` on
+commit 8067415). On commits 6825eac and 8067415, the start-up from enable at ss_cold read 1.626 and 1.628 us
+at worst (`signoff sim signoff/krill.toml startup_enable --corner ss_cold --samples 0`), and core_margin_mv at
+ss_cold read 67.2 mV at -40 C on both (`signoff sim signoff/krill_headroom.toml headroom --corner ss_cold
+--samples 0`).
+
 ## Trim search at the fast corners
 
 The trim bench predicts the code from the untrimmed UGF with UGF ~ R^-0.87 and confirms it in at most

@@ -3,7 +3,7 @@
 ## Core
 
 M1 (14.3u/10u, two fingers) is the diode that sets NBIAS. M2 is four repeated instances of the M1 unit over
-an rppd resistor of four 1u/8.3u segments, and a 1:1 PMOS mirror (160u/2u, sixteen fingers) sets equal
+the trimmed rppd resistor R (below), and a 1:1 PMOS mirror (160u/2u, sixteen fingers) sets equal
 branch currents with its diode MP2 on M2's branch. The M2 branch carries 9.95 uA at tt, 1.2 V, 27 C.
 
 The core departs from the textbook beta multiplier in three ways.
@@ -33,6 +33,31 @@ The core departs from the textbook beta multiplier in three ways.
   rails. MCS is 16u wide, so that VCN follows NBIAS closely during start-up and MC2 can slew PBIAS.
 
 EN low pulls PBIAS and VCP to VDD and NBIAS and VCN to VSS, so every branch rests at zero current.
+
+### Trim of R
+
+R is built from one rppd unit U (1u/8.365u, about 2.2 kOhm at tt, 27 C). The fixed part is three U in series
+and eight in parallel, 100 LSB with LSB = U/32, and below it sit six binary sections: TRIM0's section is 32 U
+in parallel (1 LSB), TRIM5's a single U (32 LSB). A TRIM bit high puts its section in series, so
+R = (100 + code) LSB plus the closed switches, and code 27 (011011) gives the untrimmed R of 8.81 kOhm. The
+range is 0.787 to 1.283 of the untrimmed R, and one step is 1/127 of it, at most 1.0% of R at code 0.
+
+Each section is bypassed by an NMOS switch (140u/0.13u, 28 fingers) at the low end of R, where the nodes sit
+below 0.15 V and the gates see the full supply. A switch is on when its bit is low and EN is high. Its gate
+(TRIMB0 to TRIMB5) is driven by a minimum NOR of the bit and ENB inside the core, so that EN low holds every
+switch off whatever the code. A closed switch's gate leaks about 55 nA at ff_hot, 105 C, 1.32 V, which would
+otherwise add to the power-down current at every low bit (design notes, "Trim switch gates in power-down").
+The switches were sized at ss, 1.08 V, -40 and 105 C, where a switch has about 0.45 V of overdrive. At code 27
+the two closed switches add 0.107 to 0.160% of R and at code 0 all six add 0.40 to 0.58% (bench trim_switch on
+the schematics, run as given in the design notes under "Trim ladder"). At code 63 the open switch across
+TRIM5's section leaks 0.85% of the M2 branch current at ff_hot, 105 C, which lowers R by about a fifth of that
+share. The code is chosen at 27 C, where the leakage is negligible, so the leakage shows in the trimmed
+figures at 105 C. With EN low the extracted macro draws 0.810 uA at code 0 and 0.794 uA at code 63 at ff_hot,
+105 C, 1.32 V (operating point, design notes, "Trim switch gates in power-down"), so the code moves the
+power-down current by 16 nA.
+
+The ladder is typed into the schematic by xschem/trim_ladder.py. A die is trimmed at test, at 27 C and
+1.2 V, to a client UGF of 33.5 MHz, and the code is held over supply and temperature (bench trim).
 
 ## Start-up, enable and ALIVE
 
@@ -118,7 +143,7 @@ to its channel runs straight to the rail in Metal1. No router is used.
 
 | block | placement |
 |---|---|
-| krill_core | MP1 and MP2 interleaved finger by finger; dummy, M2A, M2B, M1, M2C, M2D, dummy in one row; R's four segments side by side with a dummy at each end, below their own VSS rail |
+| krill_core | MP1 and MP2 interleaved finger by finger; dummy, M2A, M2B, M1, M2C, M2D, dummy in one row; R's fixed part and trim sections side by side in one row, every other section turned over, with a dummy at each end, below their own VSS rail; the six trim switches and the NMOS halves of their gate NORs in a row of their own under a further VSS rail |
 | krill_bank | the feeder and the four sources as single fingers in rounds (every other round reversed, so each device's fingers share one centroid), with dummies; the upper halves in one row and the lower halves as single fingers placed at mirrored positions about the row's centre, with the reference's two halves in the middle |
 | krill_startup | plain rows, the 50 um pull-down MD2 in a row of its own |
 | krill_ota | the load's 48 fingers of 5u/1u in pairs, M3 and M4 alternating, with a dummy at each end; the pair as M1 M2 M2 M1 units of 7.4u/2.9u between dummies; C1 beside the rows, its top plate on OUT through a via stack to TopMetal1 and its bottom plate on VSS |
@@ -161,7 +186,7 @@ is held at PBIAS, which carries MP2's own current.
 | krill | supply | change_pct | supply |
 | krill | bank | sigma_pct, bank_error_pct | mismatch, bank_error |
 | krill | compliance | change_pct | compliance |
-| krill | top | idd_ua, client_ugf_mhz, client_bw_mhz, idd_off_ua, ready_us, ready_error_pct | supply_current, function_typical, function, power_down, ready_settled |
+| krill | top | idd_ua, client_ugf_mhz, client_bw_mhz, idd_off_ua, ready_us, ready_error_pct, trim_settle_us, trim_ready_error_pct | supply_current, function_typical, function, power_down, ready_settled, trim_settle, trim_ready |
 | krill | model | temp_error_pct, ugf_error_pct (fresh fit and drifts beside them) | model, model_corners, model_ugf |
 | krill | logic | failures, reset_unknowns | logic_bench, logic_reset |
 | krill | flow | setup_slack_ns, hold_slack_ns, violations | logic_setup_slack, logic_hold_slack, logic_route |
@@ -181,16 +206,34 @@ plots (`waveform.inc`, with its own tests), which no row reads.
 
 The top bench (`bench/top.sh`) runs two ngspice sessions, because Icarus runs only once in a session and
 the held common mode needs DC sweeps before any transient. The first (`top_window.inc`) holds EN high
-through 1 kOhm, finds the held VCM, takes the operating point, applies the follower's 10 mV step from that
-point (client_bw_mhz) and reads the client's open-loop UGF through the loop break. The second
-(`top_cosim.inc`) starts from rest at the held VCM with EN driven by krill_ctrl, compiled by Icarus and run
-in d_cosim. The chip's side is stated as stimuli: a 20 MHz clock with 1 ns edges, the supply monitor as a
-comparator at 1.0 V on VDD, the power-on reset at 0.8 V and EN_REQ, which stands high until 12 us. ALIVE
-reaches the controller through an inverter load and a bridge at half the supply, and EN leaves it through a
-bridge with 200 ps edges and 1 kOhm. The run prints the time from the supply crossing 1.0 V (SUPPLY_OK) to
-READY and the largest deviation of the core current from its final value while READY stands, checks its
-supply current against the first session's operating point, and gives no figure if FAULT rises. It reads
-the supply current with EN low 2 us after EN_REQ falls.
+through 1 kOhm and the untrimmed code, finds the held VCM, takes the operating point, applies the
+follower's 10 mV step from that point (client_bw_mhz) and reads the client's open-loop UGF through the loop
+break. The second (`top_cosim.inc`) starts from rest at the held VCM with EN and TRIM0..TRIM5 driven by
+krill_ctrl, compiled by Icarus and run in d_cosim. The chip's side is stated as stimuli: the supply
+monitor as a comparator at 1.0 V on VDD, the power-on reset at 0.8 V, EN_REQ, and the fuse strobe and
+word. The 20 MHz clock runs inside the co-simulation shell (`bench/krill_ctrl_cosim.sv`), because its edges
+in the deck set most of ngspice's time steps. ALIVE reaches the controller through an inverter load and a
+bridge at half the supply. EN and TRIM leave it 25 ns after the clock edge, through bridges with 200 ps
+edges and 1 kOhm. The delay exceeds the 20 ns step limit, so an output never lands inside a step that
+ngspice has already taken.
+
+| time | stimulus | figures |
+|---|---|---|
+| 0 to 12 us | 1 us supply ramp, the controller holding the untrimmed code 27 from reset | ready_us, ready_error_pct, idd_ua |
+| 12 to 36 us | a strobe every 4 us loading codes 0, 63, 0, 20, 34 and 27 (words 27, 36, 27, 15, 57 and 0) | trim_settle_us, trim_ready_error_pct |
+| 36 to 86 us | EN_REQ low | idd_off_ua |
+
+R changes with the code, so the core current is read as V(SRC) against its final value at the same code,
+where R cancels. A code's final value is the mean over the 0.5 us before the next strobe, or over 10 to
+11.9 us for the start from rest. ready_us runs from the supply crossing 1.0 V (SUPPLY_OK) to READY.
+ready_error_pct and trim_ready_error_pct are the largest deviation from the final value while READY stands.
+Each code is judged from its arrival on TRIM to 100 ns after the next strobe, or after EN_REQ falls,
+because the synchroniser passes neither on sooner. trim_settle_us is the longest time from a code's
+arrival to its last exit from 2% of the final value. The run checks that TRIM holds 27 before the first
+load and the expected code after every load, checks its supply current against the first session's
+operating point, and gives no figure if FAULT rises. idd_off_ua is the mean supply current from 45 to 50 us
+after EN_REQ falls. By then the leakage has settled where it is largest, at the hot end, and cold it
+still falls slowly at a few nA (the design notes, Power-down read while the core discharged).
 
 The model bench (`bench/model.py`, with the fit in `bench/model_fit.py`) is described under Model.
 
@@ -206,82 +249,144 @@ net that extraction keeps from the core's SRC label.
 ## Model
 
 The real-number model `krill_bias_model` (`model/krill_bias.sv`, run in Verilator) follows the core's
-equations. The square law with a mobility falling as T^-n gives I = 2 (1 - 1/sqrt K)^2 / (mu Cox W/L R^2),
-so the core current is
+equations. The square law with a mobility falling as T^-n gives I = 2 (1 - 1/sqrt K)^2 / (mu Cox W/L R^2).
+The core runs in moderate inversion, where its current goes as about R^-1.6 instead of R^-2 and the
+exponents of both T and R rise with temperature, so the model's core current is
 
-    I(T, VDD) = I_ref (T / 300.15 K)^n (R(300.15 K) / R(T))^2 (1 + s (VDD - 1.2 V))
+    I(T, VDD, code) = I_ref (T / T0)^(n + c ln(T / T0)) (R_ref / R(T, code))^(m + m_T (T - 27 C)) (1 + s (VDD - 1.2 V))
 
-with R(T) = Rsh (33.2 squares) (1 + tc1 dT + tc2 dT^2) from the kit's rppd (tc1 = 170e-6, tc2 = 0.4e-6,
-Rsh of 234, 260 and 286 ohm/sq at bcs, typ and wcs). The client's gm is
+with T0 = 300.15 K and R(T, code) = Rsh (8.365 / 32) (100 + code) (1 + tc1 dT + tc2 dT^2) squares from the
+kit's rppd (tc1 = 170e-6, tc2 = 0.4e-6, Rsh of 234, 260 and 286 ohm/sq at bcs, typ and wcs). R_ref is R at
+typical Rsh, 27 C and the untrimmed code 27. The trim switches are left out of R (they add 0.1 to 0.6% of
+it, see Trim of R). The client's gm is
 
-    gm(T) = k (1 + k_T (T - 27 C)) / R(T)
+    gm(T, VDD, code) = k (1 + k_T (T - 27 C)) (1 + k_V (VDD - 1.2 V)) (R_ref / R(T, code))^p / R_ref
 
 because the pair's inversion level is set as a ratio to M1's, which makes gm*R rise with temperature
-(Client OTA and the inversion ratio). Its UGF is gm / (2 pi (C_load + C_par)) with the cap_cmim scaled by
-0.9 or 1.1 at the corners. The sources and sinks carry the core current and the tail six times it. EN low,
-or a supply below 1.08 V, holds every current at zero, and ALIVE rises 1.67 us after EN with the supply up
-(the slowest startup_enable in the CI run of 01b4725; the run of c486123 read 1.63 us, so the model's ALIVE
-comes 45 ns late) and falls 170 ns after either goes away (a scratch run of the extracted blocks at tt,
-105 C; no bench prints it). The value was kept at 1.67 us, because at 1.625 us the logic bench reported
-"an output is not low in reset" twice in its case reset_in_count, at instants that fall on a clock edge.
-That points at the order of events within one time step in the bench, which was not analysed further. ALIVE in the model is therefore an idealisation: the
-transistors raise it at 0.1 to 0.5 V on a slow ramp.
+(Client OTA and the inversion ratio), and p is about 0.93. Its UGF is gm / (2 pi C_out) with
+
+    C_out = C_load + C_par + c_T (T - 27 C) + c_V (VDD - 1.2 V)
+
+and the cap_cmim C_load scaled by 0.9 or 1.1 at the corners. C_out is what the transistors give as
+gm / (2 pi UGF), and it falls by 4 to 5% per volt of supply and by 1.5 to 2% from -40 to 105 C.
+
+| port | direction | meaning |
+|---|---|---|
+| vdd, temp_c | in, real | supply (V) and temperature (C) |
+| en | in | EN |
+| trim[5:0] | in | TRIM5..TRIM0, the code of R |
+| alive | out | ALIVE |
+| i_core, i_src, i_snk, i_tail | out, real | M2 branch, each source, each sink and the tail (A) |
+| gm_client, ugf_hz | out, real | client gm (S) and open-loop UGF (Hz) |
+
+The sources and sinks carry the core current and the tail six times it. The currents follow TRIM at once,
+and the transistors' settling after a new code is not modelled. EN low, or a supply below 1.08 V, holds
+every current at zero, and ALIVE rises 1.67 us after EN with the supply up (the slowest startup_enable in
+the CI run of 01b4725; the run of c486123 read 1.63 us, so the model's ALIVE comes 45 ns late) and falls
+170 ns after either goes away (a scratch run of the extracted blocks at tt, 105 C; no bench prints it).
+The value was kept at 1.67 us, because at 1.625 us the logic bench reported "an output is not low in
+reset" twice in its case reset_in_count, at instants that fall on a clock edge. That points at the order
+of events within one time step in the bench, which was not analysed further. ALIVE in the model is
+therefore an idealisation: the transistors raise it at 0.1 to 0.5 V on a slow ramp.
 
 The model carries one fitted set for each corner that is signed off (tt, ss_cold and ff_hot, each MOS
 corner with its R and C) and takes it by name, from the parameter CORNER or else the plusarg
 `+krill_corner=NAME`. A missing or unknown name stops the simulation with $fatal, so that no record runs
 on typical values by default. The sets live in `model/krill_bias_params.svh`, which is generated and
-committed. `make model-params` runs the model bench at the three corners, and `bench/model_params.py`
-copies each corner's fresh fit into the include exactly as the run printed it. The same script writes
-the planted fault model_stale_parameter.patch against the include as generated, so the patch keeps
-applying. The target must be rerun after any change to the core, the bank or the client, and its
-include committed.
+committed. `make model-params` runs the model bench at the three corners, one after another, and
+`bench/model_params.py` copies each corner's fresh fit into the include exactly as the run printed it.
+The same script writes the planted fault model_stale_parameter.patch against the include as generated, so
+the patch keeps applying. The target must be rerun after any change to the core, the bank or the client,
+and its include committed.
 
-The bench `model` (`bench/model.py`) makes 17 transistor runs of krill_bias and the client at the run's
-corner (18 at ff_hot, whose supply points lie at 105 C), on the extracted core, start-up and bank. Each run
-ramps the supply from zero and must agree with its operating point within 1%. The core current is read by
-a bench copy of the mirror unit, whose drain is held at PBIAS. n and I_ref come from -35, 27 and 100 C, s
-from five supplies at the run's temperature, and k, k_T and C_par from the client's gm and open-loop UGF at
-the three fit temperatures. The fit is printed first. The Verilator build then runs at the run's corner
-with no parameter handed in. temp_error_pct and ugf_error_pct are the largest differences of the shipped
-model's core current and client UGF from the transistors' at -40 to 95 C in 15 C steps, none of which the
-fit used. Beside them the bench prints the fresh fit's own errors (fit_temp_error_pct, fit_ugf_error_pct)
-and each shipped parameter's distance from the fit in % (i_ref_drift_pct and so on), so a stale set fails
-its row instead of being refitted away, and the drifts show which parameter moved. The bench also stops
-with an error if the model runs with a missing or unknown corner, if the shipped set carries other R and C
-than the run's corner, or if the bench's copy of the model's laws differs from the model's own figures by
-more than 1e-6. The fit, the comparison and the generator have their own tests
+The bench `model` (`bench/model.py`) runs krill_bias and the client on transistors at the run's corner,
+33 to 35 runs depending on how many points coincide, on the extracted core, start-up, bank and client.
+Each run ramps the supply from zero over 6 us and must agree with its operating point within 1%, and its
+TRIM pins must read the run's code (bench/trim.inc, with the code set after it). The core current is read
+by a bench copy of the mirror unit, whose drain is held at PBIAS, and the pair's gm by copies of M1 and M2.
+The fit takes:
+- s, k_V and c_V from five supplies (1.08 to 1.32 V) at the corner's temperature, untrimmed;
+- m at -35, 27 and 100 C from codes 0, 27 and 63 at the corner's supply, and m and m_T from a line
+  through those three, while p is the mean of the three temperatures' exponents of gm;
+- I_ref, n and c from the untrimmed currents at the three temperatures, and k, k_T, C_par and c_T from the
+  client's gm and open-loop UGF there.
+
+The fit is printed first. The Verilator build then runs at the run's corner with no parameter handed in,
+and the bench compares it with the transistors at these points:
+- untrimmed, at the corner's supply, from -40 to 95 C in 15 C steps;
+- at 1.08 and 1.32 V at -40 and 105 C, at the untrimmed code 27 and at codes 6 and 55, the codes that the
+  trim bench chose for ss_cold and ff_hot on the extracted blocks.
+
+| figure | what it takes | rows |
+|---|---|---|
+| temp_error_pct | core current, every compared point | model (tt), model_corners (ss_cold, ff_hot) |
+| gm_error_pct | client gm, every compared point | model_gm |
+| ugf_error_pct | client UGF, every compared point | model_ugf |
+| supply_error_pct | core current, the five supplies and the four untrimmed ends | model_supply |
+
+Each figure is the largest difference from the transistors in %, and the bench names the point where it
+falls (temp_error_at and so on). The grid and the trimmed codes are points that the fit never used, and
+so are the ends away from the corner's temperature. Beside them the bench prints the fresh fit's own
+errors (fit_temp_error_pct, fit_ugf_error_pct) and each shipped parameter's distance from the fit in %
+(i_ref_drift_pct and so on), so a stale set fails its row instead of being refitted away, and the drifts
+show which parameter moved. The bench also stops with an error if the model runs with a missing or
+unknown corner, if the shipped set carries other R and C than the run's corner, or if the bench's copy of
+the model's laws differs from the model's own figures by more than 1e-6. It writes every compared point to
+model_points.csv. The fit, the comparison and the generator have their own tests
 (`tests/cases/model_fit_test.py`, `tests/cases/model_params_test.py`).
 
-| corner | I_ref | n | s | k | k_T | C_par | temp_error_pct | ugf_error_pct |
-|---|---|---|---|---|---|---|---|---|
-| tt | 10.171 uA | 1.715 | 0.00754 /V | 2.531 | 285 ppm/K | 393.1 fF | 2.01% at 20 C | 1.09% |
-| ss_cold | 10.666 uA | 1.705 | 0.00963 /V | 2.482 | 351 ppm/K | 391.9 fF | 1.88% at 20 C | 1.11% |
-| ff_hot | 9.653 uA | 1.738 | 0.00577 /V | 2.569 | 253 ppm/K | 397.9 fF | 2.24% at 20 C | 1.09% |
+| corner | I_ref | n | c | m | m_T | s | k | k_T | p | k_V | C_par | c_T | c_V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.957 uA | 1.703 | 0.584 | 1.602 | 660 ppm/K | 0.0088 /V | 2.529 | 272 ppm/K | 0.930 | 0.040 /V | 393.6 fF | -0.167 fF/K | -55.9 fF/V |
+| ss_cold | 10.055 uA | 1.712 | 0.551 | 1.589 | 683 ppm/K | 0.0115 /V | 2.478 | 336 ppm/K | 0.923 | 0.057 /V | 383.8 fF | -0.156 fF/K | -71.5 fF/V |
+| ff_hot | 9.815 uA | 1.711 | 0.653 | 1.612 | 559 ppm/K | 0.0054 /V | 2.576 | 242 ppm/K | 0.928 | 0.034 /V | 404.5 fF | -0.182 fF/K | -50.0 fF/V |
 
-The figures are from `make model-params` on commit c2d6111 (`signoff sim signoff/krill.toml model
---corner tt,ss_cold,ff_hot -j 2 --out build/model_params`), with the client drawn. The shipped sets were
-written by that run, so every drift reads 0 and the fresh fit's errors equal the shipped model's. The CI
-run of commit c486123, whose circuits are the same, printed the same errors. C_par grew from about 306 fF
-on the client's schematic to 393 fF on the drawn client, mostly its OUT and MIRROR wiring.
+| corner | temp_error_pct | gm_error_pct | ugf_error_pct | supply_error_pct |
+|---|---|---|---|---|
+| tt | 0.54% at 105 C, 1.32 V, code 6 | 0.69% at 105 C, 1.08 V, code 6 | 1.13% at 105 C, 1.08 V, code 6 | 0.023% |
+| ss_cold | 0.54% at -40 C, 1.32 V, code 6 | 0.88% at 105 C, 1.32 V, code 55 | 1.26% at 105 C, 1.32 V, code 6 | 0.030% |
+| ff_hot | 0.66% at 105 C, 1.08 V, code 55 | 0.69% at 105 C, 1.08 V, code 6 | 1.20% at 105 C, 1.08 V, code 6 | 0.071% |
 
-The transistors' local temperature exponent rises from about 1.5 cold to about 1.8 hot, so one fitted n
-reads high in the middle of the range and low at its ends. With k constant, the same bench on commit
-5faa93f read ugf_error_pct 2.97% at tt, 3.57% at ss_cold and 2.57% at ff_hot, because the transistors' UGF
-rises with temperature while the model's fell. k linear in temperature brings this to 1.24 to 1.30%.
+The sets and the errors are from `make model-params` on commit 91012bb (`signoff sim signoff/krill.toml model
+--corner tt,ss_cold,ff_hot -j 1 --out build/model_params`), whose bench compared the sets shipped before
+it. Every drift read at most 0.1%, so the errors are those of the shipped sets. Each corner took about
+2.5 minutes with two ngspice runs at a time. In the same run finding 42's points read
++0.53% (ff_hot, -40 C, 1.08 V, 39.14 against 38.93 MHz), +0.60% (tt, -40 C, 1.08 V) and +0.92% (ss_cold,
+105 C, 1.32 V) in UGF. Within 1.08 to 1.32 V the core current moves by at most 0.3%, so supply_error_pct
+mostly shows how well s describes that small change.
 
-Two planted faults aim at the row model, each checked by `signoff sim signoff/krill.toml model --corner tt`
-on a patched copy. With the core's R drawn in rhigh (tc1 = -2300e-6, at the same 8.81 kOhm) the shipped
-model reads temp_error_pct 26.06% at 95 C and ugf_error_pct 16.43%, while a fresh fit would reach 5.18%
-with n = 2.92. With tt's I_REF left 5% high in the include, temp_error_pct reads 7.01% against the fresh
-fit's 1.91%, and i_ref_drift_pct reads +5.000.
+Before the code and supply terms, one fitted n read high in the middle of the temperature range and low at
+its ends (2.01 to 2.24% at 20 C), because the transistors' local exponent of T rises from about 1.5 cold to
+about 1.8 hot. With k constant, the same bench on commit 5faa93f read ugf_error_pct 2.97% at tt, 3.57% at
+ss_cold and 2.57% at ff_hot, because the transistors' UGF rises with temperature while the model's fell.
+The design notes (Model with the trimmed R and the supply) give the rest of this history.
+
+Two planted faults aim at the row model, each checked by `signoff sim signoff/krill.toml model --corner tt
+--samples 0` on a patched copy of commit 0838779. With the core's R drawn in rhigh (tc1 = -2300e-6, at
+about the same R at 27 C) the shipped model reads temp_error_pct 29.67% at 105 C, 1.32 V, code 5 and
+ugf_error_pct 16.58%. The fresh fit reaches 0.75% there, with n and c risen to 2.91 and 1.55, so the wrong
+resistor shows only against the shipped set. With tt's I_REF left 5% high in the include, temp_error_pct
+reads 5.03% against the fresh fit's 0.60%, and i_ref_drift_pct reads +5.000.
 
 ## Controller
 
-krill_ctrl (`rtl/krill_ctrl.sv`) sequences the IP's power-up on a 20 MHz clock. The chip's power-on reset
-clears it asynchronously. EN_REQ, ALIVE and SUPPLY_OK each pass two synchroniser flops, and EN, READY and
-FAULT come straight from flops. The reset's release needs no synchroniser of its own, because the request
-comes through a synchroniser that the reset cleared, so every flop holds its reset value for two more clocks.
+krill_ctrl (`rtl/krill_ctrl.sv`) sequences the IP's power-up on a 20 MHz clock and holds its trim code.
+The chip's power-on reset clears it asynchronously. EN_REQ, ALIVE, SUPPLY_OK and the fuse strobe TRIM_LOAD
+each pass two synchroniser flops, and EN, TRIM, READY and FAULT come straight from flops. The reset's
+release needs no synchroniser of its own, because the request comes through a synchroniser that the reset
+cleared, so every flop holds its reset value for two more clocks.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 20 MHz |
+| rst_n | in | power-on reset, asynchronous, active low |
+| en_req, alive, supply_ok | in | request, krill_bias's ALIVE, supply monitor, each synchronised in two flops |
+| trim_load | in | fuse strobe, synchronised in two flops, acted on at its rising edge |
+| trim_code[5:0] | in | fuse word, the offset from the untrimmed code, taken at the strobe's synchronised edge |
+| en | out | krill_bias's EN |
+| trim[5:0] | out | krill_bias's TRIM5..TRIM0, 27 from reset |
+| ready | out | the outputs have settled |
+| fault | out | three attempts without ALIVE |
 
 | state | EN | what it waits for |
 |---|---|---|
@@ -314,6 +419,33 @@ We settled the cases that the requirements leave open as follows.
 - The 64 us is a period from one EN rise to the next, like the 5 us before FAULT.
 - ALIVE seen in OFF is ignored, since EN is low there and the core is powered down.
 
+### Trim register
+
+The chip senses its fuses after the power-on reset, so the trim code is not valid at power-up (the design
+review, finding 31). trim holds the untrimmed code 27 (6'b011011) from reset, and a load sets it to the
+fuse word xor 27. A blank die, whose fuses read zero, therefore keeps the untrimmed code instead of an end
+of the range (finding 38).
+
+- A load is the synchronised rising edge of TRIM_LOAD, 100 to 150 ns after the strobe rises. The strobe
+  must stay high for at least two clocks (100 ns) so that the synchroniser sees it.
+- The fuse word has no synchroniser of its own. It must stand still from before the strobe rises until
+  at least 150 ns after, which a fuse block's sensed word does. It is taken straight into trim at the
+  synchronised edge.
+- Every load drops READY on the same clock as trim changes and restarts the 2.4 us count, in whatever
+  state the controller is. READY therefore rises 2.5 to 2.55 us after the strobe at the earliest, with
+  ALIVE and SUPPLY_OK high throughout. A load outside RUN changes trim alone, and the count starts from
+  scratch when RUN is entered.
+- trim keeps its value when EN_REQ falls and while EN is low. Only the power-on reset restores 27.
+
+In the top bench the controller's TRIM drives krill_bias's TRIM0..TRIM5, and six loads run on the extracted
+blocks (Benches). Over 13 points (tt, ss_cold and ff_hot at 1.08 and 1.32 V, -40 and 105 C, and tt's own
+point), the core current came within 2% of its new final value 0.77 to 0.93 us after each code arrived, the
+slowest being 0 to 63 at ss_cold, -40 C, 1.08 V. READY returned 2.40 us after the code, and while it stood
+the core current was never more than 0.011% from its final value. These figures come from `signoff sim
+signoff/krill.toml top --samples 0` at `--corner tt` and at `--corner ss_cold,ff_hot` on commit 3cf0b8f. Run
+outside the bench with the planted fault `trim_load_keeps_ready.patch`, the same bench read 67% for
+trim_ready_error_pct at tt, so it catches a load that leaves READY standing as well.
+
 ### Logic bench
 
 `bench/logic.sh` (bench `logic`) builds two tests in the run's own folder. The first is a Verilator
@@ -339,20 +471,29 @@ READY rises and slow retries. Each broken rule prints one line and adds one to `
 | brownout_early_alive | dips to 0.95 and 0.7 V with ALIVE held: SUPPLY_OK alone drops READY |
 | en_req_toggle | EN_REQ low for 1 us and for 300 ns in the middle of a count |
 | reset_in_count | a 500 ns reset in the middle of a count |
+| trim_load_ready | loads with READY up giving trim 63, 0 and 26: READY low within 300 ns, back 2.4 us after the strobe and not before |
+| trim_load_in_count | a load 1.5 us into the first count: READY only 2.4 us after the load, not at the first count's end |
+| trim_blank | a blank fuse word: trim stays 27, READY still drops and returns |
+| trim_kept | trim kept with EN_REQ low and loaded there, and 27 again after a reset |
 
 The second is a reset test in Icarus (`bench/logic_reset_tb.sv`). It holds the reset with the inputs unknown,
 high and low, releases it with the inputs driven, and resets again with the inputs lost, and counts each
 output that is X or Z at eleven sampled points (`reset_unknowns`). A failed build, a test that stops early
-or a missing count fails the bench. The planted fault `tests/faults/ready_ignores_supply_ok.patch` lets
-READY count on ALIVE alone, and the bench finds 8 failures with it.
+or a missing count fails the bench. Two planted faults aim at the bench.
 
-`signoff sim signoff/krill.toml logic` printed failures = 0 and reset_unknowns = 0 in 10 s.
+| fault | slip | failures |
+|---|---|---|
+| `tests/faults/ready_ignores_supply_ok.patch` | READY counts on ALIVE alone | 8 |
+| `tests/faults/trim_load_keeps_ready.patch` | a load leaves READY standing and the count running | 23 |
+
+`signoff sim signoff/krill.toml logic` printed failures = 0 and reset_unknowns = 0 in 8 s, and
+`bench/logic.sh` on a patched copy printed the failures above (commit ab9207d).
 
 ### Place and route
 
 `flow/run.sh` (bench `flow`, `make flow`) runs the kit's stock OpenROAD flow from `flow/config.mk` with
 `flow/krill_ctrl.sdc`. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
-with a hold margin of 0.1 ns. The SDC sets the 50 ns clock, 0.25 ns of uncertainty, a 5% derate and 10 ns
+with a hold margin of 0.3 ns. The SDC sets the 50 ns clock, 0.25 ns of uncertainty, a 5% derate and 10 ns
 budgets on every port. The core is held at 5% utilisation so that the power straps fit. The script then
 reads 6_final.odb, the SDC and the SPEF into OpenSTA with the clock propagated. The flow extracts one
 SPEF, which both corners read. Violations add up the detailed router's DRC errors, its antenna nets, the
@@ -360,13 +501,13 @@ filler step's violations and the final slew, capacitance and fanout checks.
 
 | figure | value |
 |---|---|
-| setup slack, slow corner | 38.66 ns |
-| hold slack, fast corner | 0.096 ns |
+| setup slack, slow corner | 38.30 ns |
+| hold slack, fast corner | 0.310 ns |
 | violations | 0 |
-| cells after synthesis | 127 (26 flip-flops), 2264 um2 |
-| cells placed, besides fill | 187, with 54 repair buffers and 5 clock buffers |
-| die | 61410 um2 |
-| wall time on 2 cores | 75 to 85 s in the flow, 76 to 87 s for the whole bench, over three runs |
+| cells after synthesis | 154 (35 flip-flops), 2796 um2 |
+| cells placed, besides fill | 285, with 118 repair buffers (92 of them for hold) and 9 clock buffers |
+| die | 73699 um2 |
+| wall time on 2 cores | 74 to 75 s in the flow, 75 to 76 s for the whole bench, over two runs |
 
-These figures come from `signoff sim signoff/krill.toml flow`. The kit's KLayout DRC is not run on the
-routed block.
+These figures come from `signoff sim signoff/krill.toml flow --out build/ctrl/flow` on commit ab9207d. The
+kit's KLayout DRC is not run on the routed block.
