@@ -251,8 +251,9 @@ holds every row not met and every part not built yet, with its reason.
     make schematics   # the schematic PNGs in doc/ (needs rsvg-convert and Pillow)
     make plots RUN=build  # the datasheet's plots and results table from a CI run (needs matplotlib)
     make drift        # the UGF drift run and doc/ugf_drift.png (needs matplotlib)
-    make crossings    # ota_ac, startup_enable and headroom at the MOS and passive crossings, doc/crossings.md
-    make mismatch     # 30 mismatch samples at both ends of the spread, doc/mismatch.md
+    make crossings    # ota_ac, startup_enable, headroom and trim at the MOS and passive crossings, doc/crossings.md
+    make mismatch     # 30 mismatch samples at both ends of the spread, untrimmed and trimmed, doc/mismatch.md
+    make trim-sweep   # every trim code at tt and at ss, 105 C, doc/trim-sweep.md (needs matplotlib)
 
 `make model-params` must be rerun, and its two files committed, after any change to the core, the bank or
 the client.
