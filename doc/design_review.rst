@@ -278,7 +278,7 @@ trimmed mode, which was built after the macro build's review (finding 33).
      - krill_ctrl holds the untrimmed code from reset, loads on a strobe and drops READY on every load.
      - Rows logic_bench (a load while READY stands, a load during the count, a blank word) and
        logic_reset (trim[5:0] from reset), the planted fault trim_load_keeps_ready (logic_bench), and the
-       top bench's code changes under krill_ctrl (rows trim_settled and ready_settled).
+       top bench's code changes under krill_ctrl (rows trim_settle and trim_ready).
    * - 32
      - CI would overrun its 30-minute aim with the macro, the client and the model at three corners.
      - medium
@@ -312,8 +312,9 @@ then read by hand calculation (findings 36 to 40).
      - Six binary sections of one rppd unit, -21.3 to +28.3% of R in steps of 1/127 of the untrimmed R
        (1.0% of R at code 0), and a target of 33.5 MHz, so that tt keeps the untrimmed code 27.
      - Rows trim_bracketed, trimmed_ugf, trimmed_ugf_top, trimmed_window and trim_step at every corner
-       (bench trim), the goal trimmed_spread, the planted fault trim_bits_swapped, and the trimmed runs
-       in ``make crossings`` and ``make mismatch``.
+       (bench trim), the goal trimmed_spread, rows core_headroom_trimmed_slow and _fast
+       (krill_headroom), the planted fault trim_bits_swapped, ``make trim-sweep``, and the trimmed runs in
+       ``make crossings`` and ``make mismatch``.
    * - 34
      - OpenROAD reads the macro's LEF with every signal pin as an input, so ALIVE has no driver in a
        chip's netlist and the analog outputs are treated as digital inputs.
@@ -354,7 +355,8 @@ then read by hand calculation (findings 36 to 40).
      - medium
      - The search predicts the code from the untrimmed run (UGF as R^-0.87) and confirms it in at most
        three more runs.
-     - The trim bench's own tests of the search, and CI's wall time in the README.
+     - The trim bench's own tests of the search, and CI's wall time in the README, which is over its aim
+       (pending row ci_wall_time).
    * - 40
      - The abstract's plan left out TRIM0..TRIM5 and named only ALIVE and EN.
      - low
@@ -373,10 +375,13 @@ then read by hand calculation (findings 36 to 40).
      - medium
      - A supply term in gm, and the model's rows at both supplies and both ends of the temperature range
        at every corner, the core current over supply included.
-     - Rows model, model_corners and model_ugf.
+     - Rows model, model_corners, model_gm, model_ugf and model_supply, each at 1.08 and 1.32 V, -40 and
+       105 C, at codes 6, 27 and 55.
    * - 43
      - The README said that power_down reads above the settled value, while at the worst point (ff_hot,
        105 C, 1.32 V) it is the settled leakage itself.
      - low
-     - The bench reads the supply current where the leakage has settled, and the documents say so.
-     - Row power_down (bench top).
+     - The bench reads the supply current where the leakage has settled, and the documents say so. The
+       trim switches' gates are held low with EN low, since a closed switch's gate leaked 55 nA at
+       ff_hot, 105 C, 1.32 V and took the leakage to 1.1 uA at code 0.
+     - Row power_down (bench top), at the code that the controller last loaded (27).

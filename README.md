@@ -28,69 +28,90 @@ currents and the client's gm at each signed-off corner. The datasheet is doc/dat
 
 ## Results
 
-Every row below was judged by `signoff run` in `.ci/run` on a clean clone of commit c486123, with an
+Every row below was judged by `signoff run` in `.ci/run` on a clean clone of commit 52b99bb, with an
 empty HOME. All seven configurations ended SIGNOFF PASS. The core,
 start-up, bank and client OTA are drawn and every row runs on their extracted netlists (Magic,
-capacitance), except core_headroom, which reads device operating points and so runs on the schematics in
-krill_headroom. Worst case over the row's corners: tt at 1.2 V and 27 C, ss_cold with wcs R and C at
-1.08 V and -40 C, and ff_hot with bcs R and C at 1.32 V and 105 C, each at the row's own supply and
-temperature points. Stretch rows gate nothing.
+capacitance), except the core_headroom rows and trim_switch_share, which read device operating points and
+so run on the schematics in krill_headroom. Worst case over the row's corners: tt at 1.2 V and 27 C,
+ss_cold with wcs R and C at 1.08 V and -40 C, and ff_hot with bcs R and C at 1.32 V and 105 C, each at the
+row's own supply and temperature points. Every row except the trimmed ones runs at the untrimmed code 27.
+Stretch rows gate nothing.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
-| ugf | at least 25 MHz | 27.19 MHz | ss_cold, -40 C, 1.08 V | extracted | met |
-| ugf_spread (goal) | at most 1.6 | 1.513 | 41.13 / 27.19 MHz | extracted | met |
-| ugf_top (stretch) | at most 40 MHz | 41.13 MHz | ff_hot, 105 C, 1.32 V | extracted | missed |
-| ugf_mismatch | at least 25 MHz | 26.16 MHz | ss_cold, -40 C, mean - 3 sigma of 30 | extracted | met |
-| ugf_spread_mismatch (goal) | at most 1.6 | 1.597 | 41.78 / 26.16 MHz | extracted | met |
-| ugf_mismatch_top (stretch) | at most 40 MHz | 41.78 MHz | ff_hot, 105 C, mean + 3 sigma of 30 | extracted | missed |
-| loop_ugf (stretch) | at least 25 MHz | 24.40 MHz | ss_cold, -40 C, 1.08 V, loaded loop gain | extracted | missed |
-| loop_ugf_spread (goal) | at most 1.6 | 1.460 | 35.63 / 24.40 MHz | extracted | met |
+| ugf | at least 25 MHz | 27.17 MHz | ss_cold, -40 C, 1.08 V | extracted | met |
+| ugf_spread (goal) | at most 1.6 | 1.513 | 41.10 / 27.17 MHz | extracted | met |
+| ugf_top (stretch) | at most 40 MHz | 41.10 MHz | ff_hot, 105 C, 1.32 V | extracted | missed |
+| ugf_mismatch | at least 25 MHz | 26.38 MHz | ss_cold, -40 C, mean - 3 sigma of 30 | extracted | met |
+| ugf_spread_mismatch (goal) | at most 1.6 | 1.577 | 41.59 / 26.38 MHz | extracted | met |
+| ugf_mismatch_top (stretch) | at most 40 MHz | 41.59 MHz | ff_hot, 105 C, mean + 3 sigma of 30 | extracted | missed |
+| trimmed_ugf | at least 25 MHz | 32.01 MHz | ss_cold at code 6, over 1.08 and 1.32 V, -40 and 105 C | extracted | met |
+| trimmed_ugf_top | at most 40 MHz | 34.47 MHz | ff_hot at code 55, same points | extracted | met |
+| trimmed_spread (goal) | at most 1.10 | 1.077 | 34.47 / 32.01 MHz | extracted | met |
+| trimmed_window | at least 50 mV | 104.5 mV | ss_cold at code 6 | extracted | met |
+| trim_bracketed | 1 | 1 | every corner | extracted | met |
+| trim_step | at most 1.5% | 0.87% | ss_cold, codes 5 and 6, 27 C, 1.2 V | extracted | met |
+| loop_ugf (stretch) | at least 25 MHz | 24.38 MHz | ss_cold, -40 C, 1.08 V, loaded loop gain | extracted | missed |
+| loop_ugf_spread (goal) | at most 1.6 | 1.460 | 35.60 / 24.38 MHz | extracted | met |
 | phase_margin | at least 60 deg | 73.9 deg | ff_hot, -40 C, 1.32 V | extracted | met |
-| ota_window | at least 50 mV | 138.3 mV | ss_cold, 105 C, 1.08 V | extracted | met |
-| ota_ugf | at least 25 MHz | 27.19 MHz | ss_cold, -40 C, 1.08 V, client alone | extracted client | met |
-| startup_ramp | at most 2 us | 1.49 us | ff_hot, 1 us ramp, 105 C, 1.08 V | extracted | met |
+| ota_window | at least 50 mV | 138.5 mV | ss_cold, 105 C, 1.08 V | extracted | met |
+| ota_ugf | at least 25 MHz | 27.17 MHz | ss_cold, -40 C, 1.08 V, client alone | extracted client | met |
+| startup_ramp | at most 2 us | 1.51 us | ff_hot, 1 us ramp, 105 C, 1.08 V | extracted | met |
 | startup_enable | at most 2 us | 1.63 us | ss_cold, -40 C, 1.08 V | extracted | met |
-| macro_startup | at most 2 us | 1.48 us | ff_hot, 1 us ramp, 105 C, 1.08 V | extracted macro | met |
-| brownout | at most 2 us | 1.46 us | ff_hot, 105 C, dip to 0 V | extracted | met |
-| supply | at most 4% | 0.34% | ss_cold, -40 C | extracted | met |
-| core_supply | at most 4% | 0.36% | ss_cold, -40 C | extracted core and start-up | met |
+| macro_startup | at most 2 us | 1.49 us | ff_hot, 1 us ramp, 105 C, 1.08 V | extracted macro | met |
+| brownout | at most 2 us | 1.47 us | ff_hot, 105 C, dip to 0 V | extracted | met |
+| supply | at most 4% | 0.36% | ss_cold, -40 C | extracted | met |
+| core_supply | at most 4% | 0.38% | ss_cold, -40 C | extracted core and start-up | met |
 | core_headroom | at least 50 mV | 62.8 mV | ff_wcs, -40 C | schematic | met |
-| mismatch | at most 1.5% | 0.57% | tt, mean of 30 samples | extracted | met |
+| core_headroom_trimmed_slow | at least 50 mV | 71.7 mV | ss_cold at code 6, -40 C | schematic | met |
+| core_headroom_trimmed_fast | at least 50 mV | 62.7 mV | ff_hot at code 55, -40 C | schematic | met |
+| trim_switch_share | at most 0.2% | 0.160% | ss_bcs, 105 C, code 27 | schematic | met |
+| mismatch | at most 1.5% | 0.53% | tt, mean of 30 samples | extracted | met |
 | bank_mismatch | at most 1.5% | 0.52% | tt, mean of 30 samples, bank alone | extracted bank | met |
 | bank_error | at most 3% | 1.99% | tt (sources +1.99%, sinks +1.09%) | extracted | met |
 | compliance (stretch) | at most 5% | 5.83% | ss_cold, -40 C | extracted | missed |
-| supply_current | at most 320 uA | 167.8 uA | tt | extracted | met |
-| function_typical | at least 25 MHz | 33.58 MHz | tt | extracted | met |
-| function | at least 25 MHz | 27.19 MHz | ss_cold, -40 C, 1.08 V | extracted | met |
-| power_down | at most 1 uA | 0.76 uA | ff_hot, 105 C, 1.32 V, 2 us after EN falls | extracted | met |
-| ready_settled | at most 2% | 0.73% | ss_cold, -40 C, 1.32 V, under krill_ctrl | extracted | met |
+| supply_current | at most 320 uA | 167.6 uA | tt | extracted | met |
+| function_typical | at least 25 MHz | 33.56 MHz | tt | extracted | met |
+| function | at least 25 MHz | 27.17 MHz | ss_cold, -40 C, 1.08 V | extracted | met |
+| power_down | at most 1 uA | 0.78 uA | ff_hot, 105 C, 1.32 V, settled leakage | extracted | met |
+| ready_settled | at most 2% | 0.003% | ss_cold, -40 C, 1.08 V, under krill_ctrl | extracted | met |
+| trim_settle | at most 2 us | 0.92 us | ss_cold, -40 C, 1.08 V, after a new code | extracted | met |
+| trim_ready | at most 2% | 0.010% | ss_cold, -40 C, 1.08 V, after a new code | extracted | met |
 | startup_release | at most 20 nA | 1.29 nA | ff_hot, 105 C, 1.32 V, start-up alone | extracted start-up | met |
 | alive_trip | at most 3 uA | 2.38 uA | ff_hot, -40 C, 1.32 V | extracted start-up | met |
 | alive_trip_fall | at least 0.3 uA | 0.46 uA | ss_cold, 105 C, 1.08 V | extracted start-up | met |
-| model | at most 3% | 2.01% | tt, 20 C | shipped model against extracted | met |
-| model_corners | at most 3% | 2.24% | ff_hot, 20 C | shipped model against extracted | met |
-| model_ugf | at most 3% | 1.11% | ss_cold | shipped model against extracted | met |
-| logic_bench | 0 failures | 0 | eight cases around the model | model, Verilator | met |
-| logic_reset | 0 unknown outputs | 0 | eleven sampled points | RTL, Icarus | met |
-| logic_setup_slack | at least 0 ns | 38.67 ns | slow corner, 5% derate | routed | met |
-| logic_hold_slack | at least 0 ns | 0.344 ns | fast corner, 5% derate | routed | met |
+| model | at most 3% | 0.54% | tt | shipped model against extracted | met |
+| model_corners | at most 3% | 0.66% | ff_hot, 105 C, 1.08 V, code 55 | shipped model against extracted | met |
+| model_ugf | at most 3% | 1.26% | ss_cold, 105 C, 1.32 V, code 6 | shipped model against extracted | met |
+| model_gm | at most 3% | 0.88% | ss_cold, 105 C, 1.32 V, code 55 | shipped model against extracted | met |
+| model_supply | at most 3% | 0.071% | ff_hot | shipped model against extracted | met |
+| logic_bench | 0 failures | 0 | every case around the model | model, Verilator | met |
+| logic_reset | 0 unknown outputs | 0 | every sampled point | RTL, Icarus | met |
+| logic_setup_slack | at least 0 ns | 38.30 ns | slow corner, 5% derate | routed | met |
+| logic_hold_slack | at least 0 ns | 0.310 ns | fast corner, 5% derate | routed | met |
 | logic_route | 0 violations | 0 | | routed | met |
 
-The spread under mismatch stays within 0.2% of its goal. The kit's R and C corners alone spread 1.49, and
+The spread under mismatch stays within 1.5% of its goal. The kit's R and C corners alone spread 1.49, and
 30 samples at the slow end read a UGF sigma of 1.2%. A sensitivity run put half of that variance on the
 core pair, which now has twice its former area (doc/design-notes.md, UGF spread under mismatch on 30
 samples). The record of
 `make mismatch` is doc/mismatch.md. The client's open-loop UGF (client_ugf_mhz of the top bench) equals
 ota_ac's at every point, and the follower's closed-loop bandwidth from a 10 mV step at the operating point,
-printed beside it as client_bw_mhz, reads 47.9 MHz at tt.
+printed beside it as client_bw_mhz, reads 47.8 MHz at tt.
 
-The top bench runs the whole circuit from rest under krill_ctrl, which runs in Icarus inside ngspice
-(d_cosim), with a 20 MHz clock of 1 ns edges, the supply monitor at 1.0 V and the power-on reset at 0.8 V
-as bench comparators on VDD. READY rose 2.61 to 3.19 us after SUPPLY_OK over the 13 points, and the core
-current was within 0.73% of its final value whenever READY stood. The supply current with EN low
-(power_down) is the mean over 45 to 50 us after EN_REQ falls. That is the settled leakage where it is
-largest, at the hot end, and cold it still falls slowly at a few nA.
+The trimmed rows come from the bench trim, which trims each corner at 27 C and 1.2 V to the client UGF
+nearest 33.5 MHz and holds the code at 1.08 and 1.32 V, -40 and 105 C. It chose code 27 at tt, 6 at
+ss_cold and 55 at ff_hot. The datasheet's Trimmed mode section has the codes, the code sweep and the
+trimmed crossings.
+
+The top bench runs the whole circuit under krill_ctrl, which runs in Icarus inside ngspice (d_cosim),
+with its 20 MHz clock inside the co-simulation, the supply monitor at 1.0 V and the power-on reset at
+0.8 V as bench comparators on VDD. From rest, READY rose 2.67 to 3.23 us after SUPPLY_OK over the 13
+points. The controller then loads six fuse words (codes 0, 63, 0, 20, 34 and 27), and after each the core
+current was within 2% of its new value 0.76 to 0.92 us after the code changed, while READY stayed low for
+2.4 us. Whenever READY stood, the core current was within 0.003% of its final value. The supply current
+with EN low (power_down) is the mean over 45 to 50 us after EN_REQ falls. That is the settled leakage
+where it is largest, at the hot end, and cold it still falls slowly at a few nA.
 
 ## Ports of krill_bias
 
@@ -169,42 +190,49 @@ crossover with its own input load (loop_ugf_mhz), 10 to 13% lower at the same po
 ![UGF over temperature](doc/ugf_drift.png)
 
 Outside CI, `make crossings` runs ota_ac and startup_enable at MOS ss, ff, sf and fs, each with wcs and bcs
-passives, at 1.08 and 1.32 V and -40, 27 and 105 C, and the headroom bench at the same crossings and
-temperatures on the schematics (doc/crossings.md, commit 5b12203). Every binding row holds at every
-crossing. The tightest are the window at ss MOS with bcs passives, 105 C, 1.08 V, with 101.0 mV against
-50 mV, and the core's headroom at ff MOS with wcs passives, -40 C, with 62.8 mV against 50 mV (66.5 mV at
-ss MOS with bcs passives, 105 C, where it read 36.0 mV before the core was mended). The UGF floor stays
-at ss MOS with wcs passives (27.19 MHz).
+passives, at 1.08 and 1.32 V and -40, 27 and 105 C, the headroom bench at the same crossings and
+temperatures on the schematics, and the trim bench at each crossing (doc/crossings.md, commit 8285504,
+whose circuits differ from 52b99bb only in the trim switches' gate drive with EN low). Every binding row
+holds at every crossing. The tightest are the window at ss MOS with bcs passives, 105 C, 1.08 V, with
+101.2 mV against 50 mV, and the core's headroom at ff MOS with wcs passives, -40 C, with 62.8 mV against
+50 mV. The UGF floor stays at ss MOS with wcs passives (27.17 MHz). Trimmed, every crossing bracketed its
+code (6 to 55), and the trimmed spread over all eight is 1.077.
 
 ## Model
 
 The real-number model `krill_bias_model` (Verilator) gives the core current as
-I_ref (T / 300.15 K)^n (R(27 C) / R(T))^2 (1 + s (VDD - 1.2 V)), with R(T) from the kit's rppd
-coefficients and the corner's sheet resistance, the outputs as its copies, and the client's gm as
-k (1 + k_T (T - 27 C)) / R(T), because the inversion-ratio technique makes gm*R rise with temperature.
+I_ref (T / T0)^(n + c ln(T / T0)) (R_ref / R(T, code))^(m + m_T (T - 27 C)) (1 + s (VDD - 1.2 V)), with
+R(T, code) from the kit's rppd coefficients, the corner's sheet resistance and the trim code, the outputs
+as its copies, and the client's gm as k (1 + k_T (T - 27 C)) (1 + k_V (VDD - 1.2 V)) (R_ref / R)^p / R_ref,
+because the inversion-ratio technique makes gm*R rise with temperature. The core runs in moderate
+inversion, so m is about 1.6 instead of the square law's 2. The client's UGF is gm over its output
+capacitance, which has supply and temperature terms of its own. The model takes TRIM5..TRIM0 as trim[5:0].
 It ships one fitted set for each corner (tt, ss_cold and ff_hot) in `model/krill_bias_params.svh`, which
 `make model-params` generates from the model bench's runs. A missing or unknown corner stops the model.
-The bench `model` runs 17 transistor runs at the run's corner, prints a fresh fit, and compares the shipped
-model, with no parameter handed in, at -40 to 95 C in 15 C steps, which the fit (-35, 27 and 100 C) never
-used. In the CI run of commit c486123 the shipped model is within 2.01% of the transistors' core current
-at tt, 2.24% at ff_hot and 1.88% at ss_cold, and its client UGF within 1.11% at every corner. A fresh fit in
-the same runs equals the shipped sets, so every drift reads 0. The model's ALIVE is an idealisation that
-rises only at 1.08 V, whereas the transistors raise it at 0.1 to 0.5 V on a slow ramp. doc/design.md
-(Model) has the fitted sets.
+The bench `model` runs 33 to 35 transistor runs at the run's corner, prints a fresh fit, and compares the
+shipped model, with no parameter handed in, untrimmed from -40 to 95 C in 15 C steps and at 1.08 and
+1.32 V, -40 and 105 C, at codes 6, 27 and 55 (the codes that the trim bench chose), points that the fit
+never used. In the CI run of commit 52b99bb the shipped model is within 0.54 to 0.66% of the transistors'
+core current, 0.69 to 0.88% of their client gm and 1.13 to 1.26% of their client UGF at every corner, and
+its core current over supply within 0.071%. A fresh fit in the same runs equals the shipped sets within
+0.1%. The model's ALIVE is an idealisation that rises only at 1.08 V, whereas the transistors raise it at
+0.1 to 0.5 V on a slow ramp. doc/design.md (Model) has the fitted sets.
 
-Six planted faults, in signoff/krill.toml and the blocks' and the macro's own configurations, must each
+Eight planted faults, in signoff/krill.toml and the blocks' and the macro's own configurations, must each
 turn a passing check into a failing one.
 
 | fault | slip | caught by |
 |---|---|---|
-| model_resistor_type | the core's R drawn and netlisted in rhigh (tc1 = -2300e-6) at the same 8.81 kOhm | model, 25.98% |
-| model_stale_parameter | tt's I_REF in the model's include left 5% high, as after a core change without `make model-params` | model, 7.11% |
+| model_resistor_type | the core's R, fixed part and trim sections, drawn and netlisted in rhigh (tc1 = -2300e-6) at the same R | model, 29.58% |
+| model_stale_parameter | tt's I_REF in the model's include left 5% high, as after a core change without `make model-params` | model, 5.03% |
 | ready_ignores_supply_ok | READY counts on ALIVE alone | logic_bench, 8 failures |
+| trim_load_keeps_ready | a fuse load leaves READY standing and the count running | logic_bench, 23 failures |
+| trim_bits_swapped | the sections of TRIM1 and TRIM2 built with each other's unit count, in schematic and drawing | trim_step: no bracket at ss_cold, a step of 2.14% at tt |
 | startup_injector_polarity | the injector's gate taken one inverter short of ALIVE, in schematic and drawing | startup_release |
 | layout_unit_drain | the second M2 unit's drain drawn on NBIAS | LVS of the core |
 | macro_nbias_open | the start-up's NBIAS link stopped short of the core's NBIAS in the macro | LVS of the macro |
 
-The figures are those of the faults checks in the CI run of commit c486123.
+The figures are those of the faults checks in the CI run of commit 52b99bb.
 
 ## Layout
 
@@ -258,19 +286,23 @@ holds every row not met and every part not built yet, with its reason.
 `make model-params` must be rerun, and its two files committed, after any change to the core, the bank or
 the client.
 
-CI (`.ci/run`) installs what it uses, runs `make test` and prints `signoff/pending`. `make signoff` runs
-krill.toml on every core and the smaller configurations one after another beside it on two jobs. On a clean
-clone of commit 2b27726 with an empty HOME it passed in 1708 s of wall time on 8 cores (it prints its own
-wall time), against an aim of 30 minutes. krill.toml took 1548 s for its rows and 150 s for its faults, and
-every figure equalled that of the run of commit c486123 named above, which had taken 1810 s with krill.toml
-on six jobs. The commits after 2b27726 change documents and a comment, and add the model tests' check
-that the benches' copies of the client match its schematic. On a clean clone of those commits the model
-tests read 54 passed, 0 failed, and `make model` passed at all three corners. CI was not timed on a 2-core machine.
+CI (`.ci/run`) installs what it uses, runs `make`, the first command above, on its clean checkout, then
+`make test`, and prints `signoff/pending`. `make signoff` runs krill.toml on every core and the smaller
+configurations one after another beside it on two jobs. On a clean clone of commit 52b99bb with an empty
+HOME it passed in 2768 s of wall time on 8 cores (it prints its own wall time), which misses the aim of
+30 minutes by 16 minutes. `make` took about 2 minutes, krill.toml's rows 33.5 minutes and its faults
+10.3 minutes, while the six smaller configurations finished beside it. The ladder doubled the extracted
+core to 323 transistors, 168 of them the fingers of the six trim switches, and every whole-circuit run
+slowed with it. The twelve 1 ms supply ramps of startup_ramp take 430 to 453 s each, the trim bench adds
+its searches at three corners, and the planted trim_bits_swapped fault redraws the blocks and reruns the
+trim bench (the faults check took 618 s). CI was not timed on a 2-core machine.
 
 ## Open work
 
 The specification's own script for the LU.b and wide-metal rules is not written, because the kit's DRC
 deck, which signoff runs on every drawn block and on the macro, already holds both, and it stands in
 `signoff/pending`. The stretch rows ugf_top, ugf_mismatch_top, loop_ugf and compliance are missed, as the
-results show, and stand there too. The trimmed mode, which takes the kit's R and C corners out of the
-spread, is not built yet.
+results show, and stand there too. A trimmed die meets the UGF ceiling that the untrimmed stretch rows miss.
+CI's wall time is over its 30-minute aim, as above, and stands in `signoff/pending` as ci_wall_time.
+Supply rejection and noise of the outputs are not measured yet, and the macro's LEF gives no pin
+directions (Design review, findings 34 to 36 and 40).

@@ -78,20 +78,62 @@ The timings, states and the settled corner cases are in the Controller section o
 
 | figure | value | condition | netlist | run |
 |---|---|---|---|---|
-| M2 branch current | 9.970 uA | tt, 1.2 V, 27 C | extracted | bank in the CI run |
-| source and sink currents | 10.17 and 10.08 uA, group means | tt, 1.2 V, 27 C | extracted | bank in the CI run |
+| M2 branch current | 9.957 uA | tt, 1.2 V, 27 C, code 27 | extracted | bank in the CI run |
+| source and sink currents | 10.15 and 10.07 uA, group means | tt, 1.2 V, 27 C | extracted | bank in the CI run |
 | start-up from a 1 us ramp | 0.17 to 0.99 us after the supply crosses 1.08 V | tt, 1.08 and 1.32 V, -40 and 105 C | extracted | startup_ramp in the CI run |
-| start-up from EN | 0.24 to 1.24 us after the EN edge | tt, 1.08 and 1.32 V, -40 and 105 C | extracted | startup_enable in the CI run |
+| start-up from EN | 0.24 to 1.25 us after the EN edge | tt, 1.08 and 1.32 V, -40 and 105 C | extracted | startup_enable in the CI run |
 | tail current | 40.2, 59.0 and 88.2 uA at -40, 27 and 105 C | tt, 1.08 V | extracted | `make drift` (ota_ac) |
 | client UGF | 33.23 MHz | tt, 1.08 V, 27 C | extracted | `make drift` (ota_ac) |
 | follower bandwidth | 47.9 MHz, 10 mV step from the operating point | tt | extracted | top in the CI run |
-| READY after SUPPLY_OK | 2.61 to 3.19 us, under krill_ctrl from rest | all corners and points | extracted, RTL in Icarus | top in the CI run |
+| READY after SUPPLY_OK | 2.67 to 3.23 us, under krill_ctrl from rest | all corners and points | extracted, RTL in Icarus | top in the CI run |
 | ALIVE rise trip | 0.74 to 2.38 uA of sense current | all corners and points | extracted start-up | startup_release in the CI run |
 | ALIVE fall trip | 0.46 to 1.80 uA of sense current | all corners and points | extracted start-up | startup_release in the CI run |
-| model's core current | within 2.01% of the transistors, -40 to 95 C | tt | shipped model against extracted | model in the CI run |
+| model's core current | within 0.54% of the transistors, -40 to 105 C, 1.08 to 1.32 V, codes 6, 27 and 55 | tt | shipped model against extracted | model in the CI run |
 
-The CI run is `.ci/run` on a clean clone of commit c486123, and the drift run is `make drift` on commit
-5b12203, whose circuits equal those of c486123.
+The CI run is `.ci/run` on a clean clone of commit 52b99bb. The drift run is `make drift` on commit
+5b12203, before the trim of R, whose R equals the untrimmed code's within the closed switches' 0.1 to
+0.16%.
+
+## Trimmed mode
+
+A die is trimmed once at test, at 27 C and 1.2 V, by the code of R that brings the client's open-loop UGF
+nearest 33.5 MHz, and the code is held over supply and temperature. The kit's R and C corners then cancel,
+and what is left is the drift over supply and temperature. The code comes from the chip's fuses through
+krill_ctrl, which holds the untrimmed code 27 from reset and loads trim = fuse word xor 27 on the fuse
+strobe, so that a blank word keeps the untrimmed code.
+
+| code | TRIM5..TRIM0 | nominal R / untrimmed R | measured R / R at code 27, tt | client UGF at tt, 27 C, 1.2 V | tail current at tt, 27 C, 1.2 V |
+|---|---|---|---|---|---|
+| 0 | 000000 | 0.787 | 0.797 | 41.67 MHz | 86.9 uA |
+| 6 | 000110 | 0.835 | | 39.55 MHz | 79.2 uA |
+| 27 (untrimmed) | 011011 | 1.000 | 1.000 | 33.56 MHz | 59.4 uA |
+| 55 | 110111 | 1.220 | | 27.98 MHz | 43.6 uA |
+| 63 | 111111 | 1.283 | 1.273 | 26.74 MHz | 40.4 uA |
+
+One step is 1/127 of the untrimmed R. Measured as V(SRC) over the tail current, with the switches and the
+sections as drawn, every step of R lies between 0.54 and 1.01% of R at tt and between 0.54 and 1.00% at ss
+with wcs R and C, 1.08 V, 105 C, and R rises and the UGF falls at every code (doc/trim-sweep.md, from
+`make trim-sweep` on commit c89f483, before the switch gates were tied to EN, which changes nothing
+while EN is high).
+
+![UGF and step of R against the trim code](trim_sweep.png)
+
+The currents move with the code, as about R^-1.6 (the model's fitted exponent; a square-law core would
+give R^-2), since the core sets gm and not the current. At the trimmed codes the tail current spans 35.1 to
+102.3 uA over the corners, supplies and temperatures below, against 40.2 to 89.1 uA at tt untrimmed.
+
+| corner | code | trimmed UGF, 1.08 and 1.32 V, -40 and 105 C | smallest window margin | tail current | step between the bracketing codes |
+|---|---|---|---|---|---|
+| tt | 27 | 32.38 to 34.20 MHz | 149.5 mV | 40.2 to 89.1 uA | 0.76% |
+| ss_cold | 6 | 32.01 to 34.01 MHz | 104.5 mV | 45.1 to 102.3 uA | 0.87% |
+| ff_hot | 55 | 32.54 to 34.47 MHz | 194.7 mV | 35.1 to 77.4 uA | 0.78% |
+
+The trimmed spread over the three corners is 1.077 (34.47 over 32.01 MHz) against the goal of 1.10, from
+the trim bench in the CI run. At the eight crossings of the MOS and passive corners the trim bench chose
+codes 6 to 55, and the trimmed spread over all of them is 1.077 as well, with at least 104.5 mV of window
+(doc/crossings.md, `make crossings` on commit 8285504).
+
+
 
 ## Results
 
@@ -104,49 +146,62 @@ the spec/values.csv of each configuration under build/signoff after a whole CI r
 
 <!-- results: written by doc/datasheet_plots.py -->
 
-Written by doc/datasheet_plots.py from spec/values.csv of each configuration's `signoff run signoff/NAME.toml` under build/signoff, commit c486123. Verdicts in report.json: krill: PASS, krill_core: PASS, krill_startup: PASS, krill_bank: PASS, krill_bias: PASS, krill_ota: PASS, krill_headroom: PASS.
+Written by doc/datasheet_plots.py from spec/values.csv of each configuration's `signoff run signoff/NAME.toml` under build/signoff, commit 52b99bb. Verdicts in report.json: krill: PASS, krill_core: PASS, krill_startup: PASS, krill_bank: PASS, krill_bias: PASS, krill_ota: PASS, krill_headroom: PASS.
 
 | row | limit | worst | where | netlist | run | status |
 |---|---|---|---|---|---|---|
-| ugf | at least 25 MHz | 27.19 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
-| ugf_top (stretch) | at most 40 MHz | 41.13 MHz | ff_hot temp=105 vdd=1.32 | extracted | krill | missed |
+| ugf | at least 25 MHz | 27.17 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
+| ugf_top (stretch) | at most 40 MHz | 41.1 MHz | ff_hot temp=105 vdd=1.32 | extracted | krill | missed |
 | phase_margin | at least 60 deg | 73.92 deg | ff_hot temp=-40 vdd=1.32 | extracted | krill | met |
-| startup_ramp | at most 2 us | 1.49 us | ff_hot ramp_us=1 temp=105 vdd=1.08 | extracted | krill | met |
-| startup_enable | at most 2 us | 1.625 us | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
-| supply | at most 4 % | 0.34 % | ss_cold temp=-40 | extracted | krill | met |
-| mismatch | at most 1.5 % | 0.5664 % | tt, mean of 30 samples | extracted | krill | met |
-| compliance (stretch) | at most 5 % | 5.831 % | ss_cold temp=-40 | extracted | krill | missed |
-| supply_current | at most 320 uA | 167.8 uA | tt | extracted | krill | met |
-| function_typical | at least 25 MHz | 33.58 MHz | tt | extracted | krill | met |
-| function | at least 25 MHz | 27.19 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
-| model | at most 3 % | 2.013 % | tt | model against extracted blocks | krill | met |
+| startup_ramp | at most 2 us | 1.513 us | ff_hot ramp_us=1 temp=105 vdd=1.08 | extracted | krill | met |
+| startup_enable | at most 2 us | 1.628 us | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
+| supply | at most 4 % | 0.3568 % | ss_cold temp=-40 | extracted | krill | met |
+| mismatch | at most 1.5 % | 0.5261 % | tt, mean of 30 samples | extracted | krill | met |
+| compliance (stretch) | at most 5 % | 5.832 % | ss_cold temp=-40 | extracted | krill | missed |
+| supply_current | at most 320 uA | 167.6 uA | tt | extracted | krill | met |
+| function_typical | at least 25 MHz | 33.56 MHz | tt | extracted | krill | met |
+| function | at least 25 MHz | 27.17 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
+| model | at most 3 % | 0.5385 % | tt | model against extracted blocks | krill | met |
 | logic_bench | at most 0 | 0  | tt | RTL around the model | krill | met |
 | logic_reset | at most 0 | 0  | tt | RTL around the model | krill | met |
-| logic_setup_slack | at least 0 ns | 38.67 ns | tt | routed controller | krill | met |
-| logic_hold_slack | at least 0 ns | 0.3441 ns | tt | routed controller | krill | met |
+| logic_setup_slack | at least 0 ns | 38.3 ns | tt | routed controller | krill | met |
+| logic_hold_slack | at least 0 ns | 0.3103 ns | tt | routed controller | krill | met |
 | logic_route | at most 0 | 0  | tt | routed controller | krill | met |
-| ota_window | at least 50 mV | 138.3 mV | ss_cold temp=105 vdd=1.08 | extracted | krill | met |
-| brownout | at most 2 us | 1.455 us | ff_hot temp=105 vdip=0 | extracted | krill | met |
+| ota_window | at least 50 mV | 138.5 mV | ss_cold temp=105 vdd=1.08 | extracted | krill | met |
+| brownout | at most 2 us | 1.473 us | ff_hot temp=105 vdip=0 | extracted | krill | met |
 | bank_error | at most 3 % | 1.986 % | tt | extracted | krill | met |
-| ready_settled | at most 2 % | 0.7296 % | ss_cold temp=-40 vdd=1.32 | extracted | krill | met |
-| power_down | at least 0, at most 1 uA | 0.7588 uA | ff_hot temp=105 vdd=1.32 | extracted | krill | met |
-| loop_ugf (stretch) | at least 25 MHz | 24.4 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill | missed |
-| loop_ugf_top (stretch) | at most 40 MHz | 35.63 MHz | ff_hot temp=105 vdd=1.32 | extracted | krill | met |
-| model_corners | at most 3 % | 2.243 % | ff_hot | model against extracted blocks | krill | met |
-| model_ugf | at most 3 % | 1.112 % | ss_cold | model against extracted blocks | krill | met |
-| ugf_mismatch | at least 25 MHz | 26.16 MHz | ss_cold temp=-40, 3sigma of 30 samples | extracted | krill | met |
-| ugf_mismatch_top (stretch) | at most 40 MHz | 41.78 MHz | ff_hot temp=105, 3sigma of 30 samples | extracted | krill | missed |
+| ready_settled | at most 2 % | 0.002873 % | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
+| trim_settle | at most 2 us | 0.9173 us | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
+| trim_ready | at most 2 % | 0.01014 % | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
+| power_down | at least 0, at most 1 uA | 0.7765 uA | ff_hot temp=105 vdd=1.32 | extracted | krill | met |
+| loop_ugf (stretch) | at least 25 MHz | 24.38 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill | missed |
+| loop_ugf_top (stretch) | at most 40 MHz | 35.6 MHz | ff_hot temp=105 vdd=1.32 | extracted | krill | met |
+| model_corners | at most 3 % | 0.6616 % | ff_hot | model against extracted blocks | krill | met |
+| model_ugf | at most 3 % | 1.256 % | ss_cold | model against extracted blocks | krill | met |
+| model_gm | at most 3 % | 0.879 % | ss_cold | model against extracted blocks | krill | met |
+| model_supply | at most 3 % | 0.0709 % | ff_hot | model against extracted blocks | krill | met |
+| ugf_mismatch | at least 25 MHz | 26.38 MHz | ss_cold temp=-40, 3sigma of 30 samples | extracted | krill | met |
+| ugf_mismatch_top (stretch) | at most 40 MHz | 41.59 MHz | ff_hot temp=105, 3sigma of 30 samples | extracted | krill | missed |
+| trim_bracketed | at least 1 | 1  | ff_hot | extracted | krill | met |
+| trimmed_ugf | at least 25 MHz | 32.01 MHz | ss_cold | extracted | krill | met |
+| trimmed_ugf_top | at most 40 MHz | 34.47 MHz | ff_hot | extracted | krill | met |
+| trimmed_window | at least 50 mV | 104.5 mV | ss_cold | extracted | krill | met |
+| trim_step | at least 0, at most 1.5 % | 0.8651 % | ss_cold | extracted | krill | met |
 | ugf_spread (goal) | at most 1.6 | 1.513 | spec.ugf_top / spec.ugf | | krill | met |
 | loop_ugf_spread (goal) | at most 1.6 | 1.46 | spec.loop_ugf_top / spec.loop_ugf | | krill | met |
-| ugf_spread_mismatch (goal) | at most 1.6 | 1.597 | spec.ugf_mismatch_top / spec.ugf_mismatch | | krill | met |
-| core_supply | at most 4 % | 0.3611 % | ss_cold temp=-40 | extracted | krill_core | met |
+| ugf_spread_mismatch (goal) | at most 1.6 | 1.577 | spec.ugf_mismatch_top / spec.ugf_mismatch | | krill | met |
+| trimmed_spread (goal) | at most 1.1 | 1.077 | spec.trimmed_ugf_top / spec.trimmed_ugf | | krill | met |
+| core_supply | at most 4 % | 0.3757 % | ss_cold temp=-40 | extracted | krill_core | met |
 | startup_release | at least 0, at most 20 nA | 1.288 nA | ff_hot temp=105 vdd=1.32 | extracted | krill_startup | met |
 | alive_trip | at least 0, at most 3 uA | 2.384 uA | ff_hot temp=-40 vdd=1.32 | extracted | krill_startup | met |
 | alive_trip_fall | at least 0.3 uA | 0.4613 uA | ss_cold temp=105 vdd=1.08 | extracted | krill_startup | met |
 | bank_mismatch | at most 1.5 % | 0.524 % | tt, mean of 30 samples | extracted | krill_bank | met |
-| macro_startup | at most 2 us | 1.484 us | ff_hot temp=105 vdd=1.08 | extracted | krill_bias | met |
-| ota_ugf | at least 25 MHz | 27.19 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill_ota | met |
-| core_headroom | at least 50 mV | 62.83 mV | ff_wcs temp=-40 | schematic | krill_headroom | met |
+| macro_startup | at most 2 us | 1.494 us | ff_hot temp=105 vdd=1.08 | extracted | krill_bias | met |
+| ota_ugf | at least 25 MHz | 27.17 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill_ota | met |
+| core_headroom | at least 50 mV | 62.81 mV | ff_wcs temp=-40 | schematic | krill_headroom | met |
+| core_headroom_trimmed_slow | at least 50 mV | 71.67 mV | ss_cold temp=-40 trim_code=6 | schematic | krill_headroom | met |
+| core_headroom_trimmed_fast | at least 50 mV | 62.7 mV | ff_hot temp=-40 trim_code=55 | schematic | krill_headroom | met |
+| trim_switch_share | at most 0.2 % | 0.1602 % | ss_bcs temp=105 | schematic | krill_headroom | met |
 
 <!-- end of results -->
 
@@ -155,8 +210,8 @@ Written by doc/datasheet_plots.py from spec/values.csv of each configuration's `
 The plots are drawn by `make plots RUN=build` (doc/datasheet_plots.py) from the run folders that a
 `signoff run` of each configuration leaves under build/signoff. Each plot names the command and the commit
 of its run at its foot, and `COMMIT=` names the run's commit when the checkout has moved on. The plots and
-the results table committed here come from the CI run of commit c486123 (`make plots
-RUN=<clone>/build COMMIT=c486123`).
+the results table committed here come from the CI run of commit 52b99bb (`make plots
+RUN=<clone>/build COMMIT=52b99bb`).
 
 The benches startup_ramp, startup_enable and core_supply write the waveforms for these plots into their
 run folders (startup_wave.txt and core_supply_wave.txt, 200 points each). The UGF and bank plots read

@@ -15,7 +15,7 @@ The core departs from the textbook beta multiplier in three ways.
   inversion), whose source rides on SRC so that VCN follows I*R. The non-diode PMOS MP1 has a PMOS cascode
   MPC1 (128u/1u in 32 fingers, weak inversion), whose gate VCP comes from the diode MPD (0.7u/0.25u) over
   the sink MNP (5.7u/7.1u, about I/2 from NBIAS, scaled with M1's unit). The core current moves at most
-  @@SUPPLY@@ over the supply range (row supply in the CI run).
+  0.36% over the supply range (row supply in the CI run of 52b99bb).
 - **Body effect.** M2 stays on the substrate with its source at I*R, about 0.10 V at tt. Its threshold rise
   lowers the effective strength ratio. R is 8.81 kOhm at tt, 27 C, and R was sized for the 10 uA branch
   current with the body effect in the loop, so gm1*R sits below 1: gm1 = 91.3 uS and gm1*R = 0.80, which a
@@ -187,10 +187,12 @@ is held at PBIAS, which carries MP2's own current.
 | krill | bank | sigma_pct, bank_error_pct | mismatch, bank_error |
 | krill | compliance | change_pct | compliance |
 | krill | top | idd_ua, client_ugf_mhz, client_bw_mhz, idd_off_ua, ready_us, ready_error_pct, trim_settle_us, trim_ready_error_pct | supply_current, function_typical, function, power_down, ready_settled, trim_settle, trim_ready |
-| krill | model | temp_error_pct, ugf_error_pct (fresh fit and drifts beside them) | model, model_corners, model_ugf |
+| krill | model | temp_error_pct, gm_error_pct, ugf_error_pct, supply_error_pct (fresh fit and drifts beside them) | model, model_corners, model_gm, model_ugf, model_supply |
+| krill | trim | trim_bracketed, trim_code, trim_step_pct, trimmed_ugf_min_mhz, trimmed_ugf_max_mhz, trimmed_cm_margin_mv, trimmed_tail_min_ua, trimmed_tail_max_ua | trim_bracketed, trim_step, trimmed_ugf, trimmed_ugf_top, trimmed_window (goal trimmed_spread) |
 | krill | logic | failures, reset_unknowns | logic_bench, logic_reset |
 | krill | flow | setup_slack_ns, hold_slack_ns, violations | logic_setup_slack, logic_hold_slack, logic_route |
-| krill_headroom | headroom | core_margin_mv | core_headroom |
+| krill_headroom | headroom | core_margin_mv | core_headroom, core_headroom_trimmed_slow (code 6), core_headroom_trimmed_fast (code 55) |
+| krill_headroom | trim_switch | switch_share_pct, the share at code 0, the leakage across TRIM5's section | trim_switch_share |
 | krill_core | core_supply | change_pct | core_supply |
 | krill_startup | startup_release | kick_na, alive_rise_ua, alive_fall_ua | startup_release, alive_trip, alive_trip_fall |
 | krill_bank | bank_match | sigma_pct | bank_mismatch |
@@ -236,6 +238,19 @@ after EN_REQ falls. By then the leakage has settled where it is largest, at the 
 still falls slowly at a few nA (the design notes, Power-down read while the core discharged).
 
 The model bench (`bench/model.py`, with the fit in `bench/model_fit.py`) is described under Model.
+
+The trim bench (`bench/trim.py`, with the search's arithmetic in `bench/trim_search.py`) trims the die as
+a tester would. It runs ota_ac's deck at the run's corner, 27 C and 1.2 V, with the code written into
+`trim.inc`, starting at the untrimmed code. From that UGF it predicts the code nearest 33.5 MHz with the
+UGF taken as R^-0.87, and then fits each next code from the two runs nearest the target, at most four runs
+in all, until two neighbouring codes lie on either side of 33.5 MHz. It keeps the nearer of the two and
+prints trim_step_pct, the UGF step between them as a share of the lower code's UGF. The chosen code is then
+run at 1.08 and 1.32 V, -40 and 105 C, with the VCM held by ota_ac's own rule, and the bench prints the
+smallest and largest trimmed UGF, the smallest cm_margin_mv and the tail current's range there. A search
+that does not bracket the target prints trim_bracketed = 0 and no trimmed figure. The runs at the eight
+crossings are in `make crossings`, every code at tt and at ss, 105 C in `make trim-sweep`, and 30 trimmed
+mismatch samples at each end of the spread in `make mismatch` (bench/trim_mismatch, a configuration of
+its own whose rows carry samples).
 
 The configuration krill_headroom keeps every block as schematic, because device operating points exist
 only there. Every other row runs on the drawn blocks' extracted netlists, the client's too. The window
