@@ -83,19 +83,23 @@ def trimmed_spread(samples):
             "high_bound_mhz": max(high_bounds)}
 
 
+def run_table(folder, missing):
+    """The lines of signoff's own table of a run, or a line saying that there is none."""
+    table = os.path.join(folder, "spec", "table.md")
+    if not os.path.exists(table):
+        missing.append(table)
+        return ["The run wrote no table."]
+    with open(table) as handle:
+        return [line.rstrip("\n") for line in handle]
+
+
 def trim_record(command, folder):
     """The lines of the trimmed runs' record, and what is missing from them."""
     out = ["", "## " + os.path.basename(folder) + ", each sample trimmed", "", "    " + command, ""]
     missing = []
-    table = os.path.join(folder, "spec", "table.md")
-    if os.path.exists(table):
-        out.append("signoff's table of the run's rows:")
-        out.append("")
-        with open(table) as handle:
-            out += [line.rstrip("\n") for line in handle]
-    else:
-        out.append("The run wrote no table.")
-        missing.append(table)
+    if os.path.exists(os.path.join(folder, "spec", "table.md")):
+        out += ["signoff's table of the run's rows:", ""]
+    out += run_table(folder, missing)
     samples = trim_samples(folder)
     if not samples:
         missing.append(folder + ": no sample runs")
@@ -143,13 +147,7 @@ def main():
     missing = []
     for command, folder in arguments.run:
         out += ["", "## " + os.path.basename(folder), "", "    " + command, ""]
-        table = os.path.join(folder, "spec", "table.md")
-        if os.path.exists(table):
-            with open(table) as handle:
-                out += [line.rstrip("\n") for line in handle]
-        else:
-            out.append("The run wrote no table.")
-            missing.append(table)
+        out += run_table(folder, missing)
         values = sample_ugfs(folder)
         if not values:
             missing.append(folder + ": no sample runs")
