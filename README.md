@@ -8,7 +8,9 @@ circuit and an eight-output mirror bank sit around it, and the three are drawn a
 with a LEF abstract for the chip's floorplan. A five-transistor client OTA, also drawn, is the amplifier
 that the IP is judged by. The controller krill_ctrl, synthesisable SystemVerilog for the chip's logic,
 sequences EN and reports READY and FAULT, and a real-number model in SystemVerilog gives the output
-currents and the client's gm at each signed-off corner. The datasheet is doc/datasheet.md.
+currents and the client's gm at each signed-off corner. A six-bit trim of R, chosen once per die at test
+and loaded from the chip's fuses by krill_ctrl, takes the kit's R and C corners out of the client's UGF:
+trimmed, it spreads 1.077 over the corners, against 1.513 untrimmed. The datasheet is doc/datasheet.md.
 
 ```
                     krill_bias (macro, 378 x 190 um, LEF in build/lef)
