@@ -104,7 +104,8 @@ printed beside it as client_bw_mhz, reads 47.8 MHz at tt.
 The trimmed rows come from the bench trim, which trims each corner at 27 C and 1.2 V to the client UGF
 nearest 33.5 MHz and holds the code at 1.08 and 1.32 V, -40 and 105 C. It chose code 27 at tt, 6 at
 ss_cold and 55 at ff_hot. The datasheet's Trimmed mode section has the codes, the code sweep and the
-trimmed crossings.
+trimmed crossings. Under mismatch, with 30 samples at each end each trimmed on its own, the trimmed spread
+reads 1.090 at three sigma (31.79 to 34.66 MHz), against 1.577 untrimmed (doc/mismatch.md).
 
 The top bench runs the whole circuit under krill_ctrl, which runs in Icarus inside ngspice (d_cosim),
 with its 20 MHz clock inside the co-simulation, the supply monitor at 1.0 V and the power-on reset at

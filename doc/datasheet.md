@@ -133,6 +133,14 @@ the trim bench in the CI run. At the eight crossings of the MOS and passive corn
 codes 6 to 55, and the trimmed spread over all of them is 1.077 as well, with at least 104.5 mV of window
 (doc/crossings.md, `make crossings` on commit 8285504).
 
+Under mismatch each die is trimmed on its own. In 30 fixed-seed samples at each end of the spread (core,
+bank and client mismatch), the slow dies took codes 4 to 7 and the fast ones 52 to 57, every search
+bracketed, and every step between bracketing codes stayed within 0.99%. The trimmed UGF reads 31.79 MHz at
+mean - 3 sigma (ss_cold) and 34.66 MHz at mean + 3 sigma (ff_hot), a trimmed spread of 1.090 at three
+sigma (1.083 between the least and the greatest sample) against 1.577 untrimmed, with at least 101.5 mV
+of window at mean - 3 sigma (doc/mismatch.md, the commands of `make mismatch` on commit c58109d, whose
+circuits equal those of 52b99bb).
+
 
 
 ## Results
