@@ -298,7 +298,9 @@ HOME it passed in 2768 s of wall time on 8 cores (it prints its own wall time), 
 core to 323 transistors, 168 of them the fingers of the six trim switches, and every whole-circuit run
 slowed with it. The twelve 1 ms supply ramps of startup_ramp take 430 to 453 s each, the trim bench adds
 its searches at three corners, and the planted trim_bits_swapped fault redraws the blocks and reruns the
-trim bench (the faults check took 618 s). CI was not timed on a 2-core machine.
+trim bench (the faults check took 618 s). CI was not timed on a 2-core machine. The commits after 52b99bb
+change documents, the reasons in `signoff/pending` and its row ci_wall_time, and the script that writes
+doc/mismatch.md, which wrote the record there. CI was not rerun on them.
 
 ## Open work
 
