@@ -112,7 +112,8 @@ with its 20 MHz clock inside the co-simulation, the supply monitor at 1.0 V and 
 0.8 V as bench comparators on VDD. From rest, READY rose 2.67 to 3.23 us after SUPPLY_OK over the 13
 points. The controller then loads six fuse words (codes 0, 63, 0, 20, 34 and 27), and after each the core
 current was within 2% of its new value 0.76 to 0.92 us after the code changed, while READY stayed low for
-2.4 us. Whenever READY stood, the core current was within 0.003% of its final value. The supply current
+2.40 us at every load. Whenever READY stood, the core current was within 0.003% of its final value from
+rest and within 0.010% of each new code's final value. The supply current
 with EN low (power_down) is the mean over 45 to 50 us after EN_REQ falls. That is the settled leakage
 where it is largest, at the hot end, and cold it still falls slowly at a few nA.
 
@@ -217,8 +218,8 @@ shipped model, with no parameter handed in, untrimmed from -40 to 95 C in 15 C s
 1.32 V, -40 and 105 C, at codes 6, 27 and 55 (the codes that the trim bench chose), points that the fit
 never used. In the CI run of commit 52b99bb the shipped model is within 0.54 to 0.66% of the transistors'
 core current, 0.69 to 0.88% of their client gm and 1.13 to 1.26% of their client UGF at every corner, and
-its core current over supply within 0.071%. A fresh fit in the same runs equals the shipped sets within
-0.1%. The model's ALIVE is an idealisation that rises only at 1.08 V, whereas the transistors raise it at
+its core current over supply within 0.071%. A fresh fit in the same runs equals the shipped sets, so
+every drift reads 0. The model's ALIVE is an idealisation that rises only at 1.08 V, whereas the transistors raise it at
 0.1 to 0.5 V on a slow ramp. doc/design.md (Model) has the fitted sets.
 
 Eight planted faults, in signoff/krill.toml and the blocks' and the macro's own configurations, must each
