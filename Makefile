@@ -101,7 +101,7 @@ MODEL_PARAMS_RUN := signoff sim signoff/krill.toml model --corner $(MODEL_CORNER
 model-params: netlist layout
 	$(MODEL_PARAMS_RUN) > build/model_params.log 2>&1 || true
 	@cat build/model_params.log
-	python3 bench/model_params.py build/model_params/spec/model --corners $(MODEL_CORNERS) \
+	python3 bench/model/model_params.py build/model_params/spec/model --corners $(MODEL_CORNERS) \
 		--command "$(MODEL_PARAMS_RUN)"
 
 test: netlist layout test-measure signoff
@@ -186,7 +186,7 @@ trim-sweep: netlist layout
 
 # The controller's bench around the model with its reset test, and its place and route, in build/.
 logic:
-	bench/logic.sh
+	bench/logic/logic.sh
 
 flow:
 	flow/run.sh

@@ -42,7 +42,7 @@ idd_op=$(figure idd_op_ua window.log)
 [ -n "$held_vcm" ] && [ -n "$idd_op" ] || fail "no held common mode or operating point (window.log)"
 
 # CONTROLLER
-iverilog -g2012 -o krill_ctrl.vvp "$root/bench/krill_ctrl_cosim.sv" "$root/rtl/krill_ctrl.sv" \
+iverilog -g2012 -o krill_ctrl.vvp "$root/bench/logic/krill_ctrl_cosim.sv" "$root/rtl/krill_ctrl.sv" \
     > iverilog.log 2>&1 || fail "krill_ctrl does not compile in Icarus (iverilog.log)"
 
 # FROM REST UNDER THE CONTROLLER

@@ -42,7 +42,7 @@ class ClientCopies(unittest.TestCase):
 
     def test_model_bench_copies_equal_the_pair(self):
         devices = client_devices()
-        found = copies("bench/model.py")
+        found = copies("bench/model/model.py")
         self.assertEqual(set(found), {"xm1_copy", "xm2_copy"})
         for copy, original in (("xm1_copy", "M1"), ("xm2_copy", "M2")):
             self.assertEqual(found[copy], devices[original], copy)

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Runs the controller's bench around the model in Verilator and its reset test in Icarus.
 set -euo pipefail
-root=$(cd "$(dirname "$0")/.." && pwd)
+root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${SIGNOFF_DIR:-$root/build}/logic
 rm -rf "$work"
 mkdir -p "$work"
@@ -18,14 +18,14 @@ figure() {
 # SEQUENCE BENCH
 verilator --binary --timing --no-sched-zero-delay --timescale 1ns/1ps --top-module logic_tb -Mdir verilator -j 2 \
     -I"$root/model" \
-    "$root/bench/logic_tb.sv" "$root/rtl/krill_ctrl.sv" "$root/model/krill_bias.sv" \
+    "$root/bench/logic/logic_tb.sv" "$root/rtl/krill_ctrl.sv" "$root/model/krill_bias.sv" \
     > verilator_build.log 2>&1 || { cat verilator_build.log; echo "logic: the Verilator build failed"; exit 1; }
 verilator/Vlogic_tb > logic_tb.log 2>&1 || { cat logic_tb.log; echo "logic: the bench stopped"; exit 1; }
 grep '^FAIL' logic_tb.log || true
 figure failures logic_tb.log
 
 # RESET TEST
-iverilog -g2012 -o reset.vvp "$root/bench/logic_reset_tb.sv" "$root/rtl/krill_ctrl.sv" \
+iverilog -g2012 -o reset.vvp "$root/bench/logic/logic_reset_tb.sv" "$root/rtl/krill_ctrl.sv" \
     > iverilog.log 2>&1 || { cat iverilog.log; echo "logic: the Icarus build failed"; exit 1; }
 vvp -n reset.vvp > reset.log 2>&1 || { cat reset.log; echo "logic: the reset test stopped"; exit 1; }
 grep '^UNKNOWN' reset.log || true

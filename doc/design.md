@@ -213,7 +213,7 @@ follower's 10 mV step from that point (client_bw_mhz) and reads the client's ope
 break. The second (`top_cosim.inc`) starts from rest at the held VCM with EN and TRIM0..TRIM5 driven by
 krill_ctrl, compiled by Icarus and run in d_cosim. The chip's side is stated as stimuli: the supply
 monitor as a comparator at 1.0 V on VDD, the power-on reset at 0.8 V, EN_REQ, and the fuse strobe and
-word. The 20 MHz clock runs inside the co-simulation shell (`bench/krill_ctrl_cosim.sv`), because its edges
+word. The 20 MHz clock runs inside the co-simulation shell (`bench/logic/krill_ctrl_cosim.sv`), because its edges
 in the deck set most of ngspice's time steps. ALIVE reaches the controller through an inverter load and a
 bridge at half the supply. EN and TRIM leave it 25 ns after the clock edge, through bridges with 200 ps
 edges and 1 kOhm. The delay exceeds the 20 ns step limit, so an output never lands inside a step that
@@ -237,7 +237,7 @@ operating point, and gives no figure if FAULT rises. idd_off_ua is the mean supp
 after EN_REQ falls. By then the leakage has settled where it is largest, at the hot end, and cold it
 still falls slowly at a few nA (the design notes, Power-down read while the core discharged).
 
-The model bench (`bench/model.py`, with the fit in `bench/model_fit.py`) is described under Model.
+The model bench (`bench/model/model.py`, with the fit in `bench/model/model_fit.py`) is described under Model.
 
 The trim bench (`bench/trim.py`, with the search's arithmetic in `bench/trim_search.py`) trims the die as
 a tester would. It runs ota_ac's deck at the run's corner, 27 C and 1.2 V, with the code written into
@@ -309,12 +309,12 @@ corner with its R and C) and takes it by name, from the parameter CORNER or else
 `+krill_corner=NAME`. A missing or unknown name stops the simulation with $fatal, so that no record runs
 on typical values by default. The sets live in `model/krill_bias_params.svh`, which is generated and
 committed. `make model-params` runs the model bench at the three corners, one after another, and
-`bench/model_params.py` copies each corner's fresh fit into the include exactly as the run printed it.
+`bench/model/model_params.py` copies each corner's fresh fit into the include exactly as the run printed it.
 The same script writes the planted fault model_stale_parameter.patch against the include as generated, so
 the patch keeps applying. The target must be rerun after any change to the core, the bank or the client,
 and its include committed.
 
-The bench `model` (`bench/model.py`) runs krill_bias and the client on transistors at the run's corner,
+The bench `model` (`bench/model/model.py`) runs krill_bias and the client on transistors at the run's corner,
 33 to 35 runs depending on how many points coincide, on the extracted core, start-up, bank and client.
 Each run ramps the supply from zero over 6 us and must agree with its operating point within 1%, and its
 TRIM pins must read the run's code (bench/trim.inc, with the code set after it). The core current is read
@@ -463,8 +463,8 @@ trim_ready_error_pct at tt, so it catches a load that leaves READY standing as w
 
 ### Logic bench
 
-`bench/logic.sh` (bench `logic`) builds two tests in the run's own folder. The first is a Verilator
-testbench (`bench/logic_tb.sv`) that puts the controller around the real-number model, `krill_bias_model`
+`bench/logic/logic.sh` (bench `logic`) builds two tests in the run's own folder. The first is a Verilator
+testbench (`bench/logic/logic_tb.sv`) that puts the controller around the real-number model, `krill_bias_model`
 in `model/krill_bias.sv`. It drives VDD as a real, derives SUPPLY_OK from it at 1.00 V rising and 0.97 V
 falling and the power-on reset at 0.60 V rising and 0.50 V falling, and feeds the model's EN from the
 controller and the controller's ALIVE from the model through a gate that can hold it low. The model raises
@@ -491,7 +491,7 @@ READY rises and slow retries. Each broken rule prints one line and adds one to `
 | trim_blank | a blank fuse word: trim stays 27, READY still drops and returns |
 | trim_kept | trim kept with EN_REQ low and loaded there, and 27 again after a reset |
 
-The second is a reset test in Icarus (`bench/logic_reset_tb.sv`). It holds the reset with the inputs unknown,
+The second is a reset test in Icarus (`bench/logic/logic_reset_tb.sv`). It holds the reset with the inputs unknown,
 high and low, releases it with the inputs driven, and resets again with the inputs lost, and counts each
 output that is X or Z at eleven sampled points (`reset_unknowns`). A failed build, a test that stops early
 or a missing count fails the bench. Two planted faults aim at the bench.
@@ -502,7 +502,7 @@ or a missing count fails the bench. Two planted faults aim at the bench.
 | `tests/faults/trim_load_keeps_ready.patch` | a load leaves READY standing and the count running | 23 |
 
 `signoff sim signoff/krill.toml logic` printed failures = 0 and reset_unknowns = 0 in 8 s, and
-`bench/logic.sh` on a patched copy printed the failures above (commit ab9207d).
+`bench/logic/logic.sh` on a patched copy printed the failures above (commit ab9207d).
 
 ### Place and route
 
