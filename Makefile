@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist layout pictures schematics plots drift symbols model model-params test test-measure signoff crossings \
+.PHONY: all netlist layout pictures schematics plots drift symbols model model-params test test-measure test-abstract signoff crossings \
 	mismatch trim-sweep logic flow clean
 
 # krill.toml names the drawn blocks' GDS, so the whole circuit at typical needs the layouts too.
@@ -24,8 +24,9 @@ build/netlist/%.spice: xschem/%.sch xschemrc
 	@grep -q '^\*\*\.subckt $* ' $@ || (echo "$@: no subcircuit $*"; exit 1)
 
 # The drawn blocks are written from the kit's PCells into build/gds, never committed. The macro is
-# built from their GDS, and Magic writes its LEF abstract. Magic exits 0 on most errors, and on a GDS
-# it cannot read it still writes an empty macro, so its log and the LEF's pins are checked.
+# built from their GDS, and Magic writes its LEF abstract with the pin directions of the Verilog port
+# view. Magic exits 0 on most errors, on a GDS it cannot read it still writes an empty macro, and a
+# class it did not take is simply left out of the LEF, so its log and the LEF's pins are checked.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
@@ -34,11 +35,18 @@ layout:
 	@mkdir -p build/lef
 	@rm -f build/lef/krill_bias.lef
 	LEF_CELL=krill_bias LEF_GDS=build/gds/krill_bias.gds LEF_OUT=build/lef/krill_bias.lef \
-		magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/krill_bias.log 2>&1 \
+		LEF_PORTS=model/krill_bias_blackbox.v \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null > build/lef/krill_bias.log 2>&1 \
 		|| (cat build/lef/krill_bias.log; exit 1)
 	@! grep -i "error\|cannot\|couldn't" build/lef/krill_bias.log
 	@grep -q '^  PIN ' build/lef/krill_bias.lef 2>/dev/null \
 		|| (cat build/lef/krill_bias.log; echo "build/lef/krill_bias.lef: Magic wrote no LEF pins"; exit 1)
+	@awk '/^  PIN / { pin = $$2; direction[pin] = 0; use[pin] = 0 } /^  END / { pin = "" } \
+		pin != "" && /^    DIRECTION / { direction[pin] = 1 } pin != "" && /^    USE / { use[pin] = 1 } \
+		END { for (pin in direction) { \
+			if (!direction[pin]) { print FILENAME ": pin " pin " has no DIRECTION"; bad = 1 } \
+			if (!use[pin]) { print FILENAME ": pin " pin " has no USE"; bad = 1 } } \
+			exit bad }' build/lef/krill_bias.lef
 
 pictures: layout
 	$(PYTHON_EXE) layout/draw.py --out build/gds --png doc
@@ -104,10 +112,14 @@ model-params: netlist layout
 	python3 bench/model/model_params.py build/model_params/spec/model --corners $(MODEL_CORNERS) \
 		--command "$(MODEL_PARAMS_RUN)"
 
-test: netlist layout test-measure signoff
+test: netlist layout test-measure test-abstract signoff
 
 test-measure:
 	@status=0; tests/run_measure_tests || status=1; tests/run_model_tests || status=1; exit $$status
+
+# The macro's LEF from make layout as a chip's tools read it, linked with the controller's gates.
+test-abstract:
+	@tests/run_abstract_test
 
 # krill.toml holds most of the runs. The smaller configurations run beside it on two jobs of their own,
 # so that their single-threaded DRC and LVS fill the cores that its longer benches leave idle. krill.toml
