@@ -589,3 +589,19 @@ two points nearest the target. The search test over laws from R^-0.80 to R^-0.97
 each closed switch, finds the nearest code within four runs at every untrimmed UGF that the range can
 trim. We kept 0.87. On the points measured at ff_hot, an exponent of 0.92 would have run code 55
 and then 56, one ota_ac run fewer.
+
+## Macro: LEF pins without a direction
+
+`port makeall` leaves every pin at Magic's default class and use, and `lef write` then writes no DIRECTION
+and no USE. Only VDD and VSS came out with USE POWER and USE GROUND, which Magic takes from their names.
+OpenROAD read every other pin as an input signal, so nothing drove ALIVE's net in a chip's netlist and
+the bias outputs were taken as logic inputs. signoff's LEF check does not look at directions. Each pin
+now gets its class and use in layout/lef.tcl from the port view model/krill_bias_blackbox.v, `make layout`
+reads the written LEF back, and `make test-abstract` links the macro with the controller's gates.
+
+Two things in the tools shaped the fix:
+- Magic answers a class or use set on a name that is no port with "No port found with name", which holds
+  no "error", and writes the LEF anyway. lef.tcl therefore checks that the port view and the cell name the
+  same pins, and exits with an error otherwise.
+- Icarus on this machine stops with a syntax error at an attribute on a port declaration, so the port view
+  carries no use. lef.tcl gives VDD power, VSS ground and every other inout analog.

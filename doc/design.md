@@ -165,6 +165,24 @@ column, so that the pins that Magic writes into the LEF are exactly the drawn re
 the core's subcell and is no pin of the macro. Magic writes the LEF from the GDS (layout/lef.tcl), and
 `make layout` fails when Magic reports an error or writes no pin, because Magic exits 0 either way.
 
+Every pin of the abstract carries a direction and a use, which Magic sets before it writes the LEF. The
+directions come from the Verilog port view `model/krill_bias_blackbox.v`, the module that a chip's netlist
+instantiates, so the LEF and the netlist read the same declarations. The port view has one port to a line
+in the order of the schematic's `.subckt` line. Every inout other than the supplies is a bias line and is
+written as USE ANALOG, which keeps a chip's router and checks from treating it as logic. Magic leaves the
+DIRECTION out of the LEF for a pin without a class, and OpenROAD then reads that pin as an input, so `make
+layout` also fails on any pin that the written LEF gives no DIRECTION or USE.
+
+| pin | direction | use | edge |
+|---|---|---|---|
+| VDD | inout | power | south |
+| VSS | inout | ground | south |
+| EN | input | signal | south |
+| TRIM0 to TRIM5 | input | signal | south |
+| ALIVE | output | signal | north |
+| ISRC0 to ISRC3, ISNK0 to ISNK2, ITAIL | inout | analog | north |
+| PBIAS, NBIAS | inout | analog | south |
+
 ## Benches
 
 Every analog bench is a plain ngspice deck in `bench/`, except top and model, which are scripts that run
@@ -205,6 +223,19 @@ systematic error (`bank_figures.inc`), the common-mode window and its held VCM (
 `window_overlap.inc`) and the loop-gain crossover (`loop.inc`). The benches startup_ramp,
 startup_enable and core_supply also write a 200-point waveform into their run folder for the datasheet's
 plots (`waveform.inc`, with its own tests), which no row reads.
+
+The abstract has a check of its own (`make test-abstract`, `tests/run_abstract_test`), which `make test`
+runs after `make layout`. signoff's LEF check judges the pins' shapes and nets, not their directions.
+OpenROAD reads the kit's technology and standard-cell LEF with build/lef/krill_bias.lef, and every pin's
+direction and use is compared with the schematic's ports and the port view. A missing or extra pin, a
+pin written without DIRECTION or USE, and a wrong direction or use all fail. OpenROAD then links a small
+chip top (`tests/cases/abstract_top.v`) of krill_ctrl, synthesised by Yosys against the kit's slow
+Liberty, and krill_bias as its LEF master. The net of ALIVE must have the macro's ALIVE as its one
+driver, and the nets of EN and TRIM0 to TRIM5 one output of the controller each. Yosys, Verilator and
+Icarus read the port view with the same top. Any tool that is missing or fails, and any line of
+OpenROAD's that cannot be read, fails the check. Two planted faults in krill_bias.toml cover it: ALIVE
+left without a class, which `make layout` refuses, and ALIVE declared an input in the port view, which
+leaves its net in the chip without a driver.
 
 The top bench (`bench/top.sh`) runs two ngspice sessions, because Icarus runs only once in a session and
 the held common mode needs DC sweeps before any transient. The first (`top_window.inc`) holds EN high
