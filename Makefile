@@ -27,11 +27,14 @@ build/netlist/%.spice: xschem/%.sch xschemrc
 # built from their GDS, and Magic writes its LEF abstract with the pin directions of the Verilog port
 # view. Magic exits 0 on most errors, on a GDS it cannot read it still writes an empty macro, and a
 # class it did not take is simply left out of the LEF, so its log and the LEF's pins are checked.
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and
+# deletes them once loaded, so layout runs at the same time (signoff's planted faults, other checkouts)
+# broke each other. Each run gets a temporary folder of its own.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
-	$(PYTHON_EXE) layout/draw.py --out build/gds
-	$(PYTHON_EXE) layout/macro.py --out build/gds
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/draw.py --out build/gds \
+		&& TMPDIR=$$tmp $(PYTHON_EXE) layout/macro.py --out build/gds; status=$$?; rm -rf $$tmp; exit $$status
 	@mkdir -p build/lef
 	@rm -f build/lef/krill_bias.lef
 	LEF_CELL=krill_bias LEF_GDS=build/gds/krill_bias.gds LEF_OUT=build/lef/krill_bias.lef \
