@@ -605,3 +605,12 @@ Two things in the tools shaped the fix:
   same pins, and exits with an error otherwise.
 - Icarus on this machine stops with a syntax error at an attribute on a port declaration, so the port view
   carries no use. lef.tcl gives VDD power, VSS ground and every other inout analog.
+
+## Layout runs at the same time
+
+Two `make layout` runs at once failed now and then with FileNotFoundError inside the kit's PCell library
+(`/tmp/bondpad_code_pre.py`), as in signoff's planted faults, which build copies side by side. The library
+writes each preprocessed module under a fixed name in the temporary folder and deletes it once loaded,
+so one run removed the file that the other was reading. In four rounds of two runs at once on two copies,
+one run failed. Each run of the layout scripts now has a temporary folder of its own (TMPDIR), and six
+such runs, with three `signoff run signoff/krill_bias.toml -j 2 --only faults`, passed.
