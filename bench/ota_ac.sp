@@ -44,7 +44,7 @@ let iop = mean(i(vtail))
 set iop_s = "$&iop"
 
 * RAMP FROM REST
-tran 2n 10u 0 5n
+tran 2n 10u 0 20n
 let tail_ramp = i(vtail)
 let iramp = tail_ramp[length(tail_ramp) - 1]
 let iop = $iop_s

@@ -31,7 +31,7 @@ let iop_dc = abs(v(xdut.xcore.src)) / 8.81e3
 set iop_s = "$&iop_dc"
 
 * EDGE
-tran 1n $&tstop_c 0 2n
+tran 1n $&tstop_c 0 5n
 let icore = abs(v(xdut.xcore.src)) / 8.81e3
 let iop = $iop_s
 let tcross = ten_c * 1e-6

@@ -5,7 +5,7 @@ Krill-Bias start-up from a supply ramp
 .csparam vdd_c = {vdd}
 .csparam ramp_c = {ramp_us}
 .csparam tstop_c = {ramp_us*1e-6 + 8e-6}
-.csparam tmax_c = {max(2e-9, ramp_us*2e-11)}
+.csparam tmax_c = {max(2e-9, ramp_us*2e-10)}
 
 * SUPPLY AND ENABLE
 vsup vdd 0 pwl(0 0 {ramp_us*1e-6} {vdd})

@@ -614,3 +614,24 @@ writes each preprocessed module under a fixed name in the temporary folder and d
 so one run removed the file that the other was reading. In four rounds of two runs at once on two copies,
 one run failed. Each run of the layout scripts now has a temporary folder of its own (TMPDIR), and six
 such runs, with three `signoff run signoff/krill_bias.toml -j 2 --only faults`, passed.
+
+## CI over its 30-minute aim
+
+CI took 2768 s on a clean clone of 52b99bb. Most of the simulated time went into time steps that no
+figure needed. The 1 ms ramps of startup_ramp ran at the same 20 ns largest step as the 1 us ones scaled
+up, so each took 430 to 453 s for a waveform that holds still for most of a millisecond. The brownout and
+enable benches ran at 2 ns, and ota_ac's ramp from rest, which only confirms the operating point, at 5 ns.
+The largest steps are now 200 ns on the 1 ms ramp (2 ns on the 1 us ramp, as before), 5 ns on the brownout
+and enable benches and 20 ns on ota_ac's ramp. We ran each old and new step side by side on the same
+netlists (`signoff sim signoff/krill.toml BENCH --corner ss_cold --samples 0`, and the decks by hand):
+
+| bench, point | old step, run time, figure | new step, run time, figure |
+|---|---|---|
+| startup_ramp 1 ms, ss_cold, 1.08 V, -40 C | 20 ns, 312 s, exit 605.4167 us | 200 ns, 34 s, exit 605.4119 us |
+| brownout, ss_cold, dip to 0 V, -40 C | 2 ns, 97 s, 1.0799 us | 5 ns, 38 s, 1.0802 us |
+| startup_enable, ff_hot, 1.32 V, 105 C | 2 ns, 38 s, 0.5761 us | 5 ns, 18 s, 0.5745 us |
+| startup_enable, ss_cold, 1.08 V, -40 C | 2 ns, 1.6275 us (CI) | 5 ns, 1.6271 us |
+| ota_ac, tt, 1.08 V, -40 C | 5 ns, 15.1 s of 36.6 s in the ramp | 20 ns, 6.3 s of 29.1 s, every figure equal |
+
+The 1 ms ramp's settling figure is 0 at every point, because the core is within 2% of its final current
+long before the supply crosses 1.08 V, and the exit time moved by 5 ns in 605 us.
