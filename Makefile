@@ -124,20 +124,23 @@ test-measure:
 test-abstract:
 	@tests/run_abstract_test
 
-# krill.toml holds most of the runs. The smaller configurations run beside it on two jobs of their own,
-# so that their single-threaded DRC and LVS fill the cores that its longer benches leave idle. krill.toml
-# keeps every core, because the smaller ones are done long before it.
+# krill.toml holds most of the runs. Its spec check keeps every core, and its planted faults then run one
+# job each, so the smaller configurations start when krill.toml has printed its spec line (or has ended)
+# and run side by side on two jobs each in the cores that the faults leave idle.
 SIDE_JOBS := 2
 SIDE_CONFIGS := $(filter-out signoff/krill.toml %.limits.toml,$(CONFIGS))
 
 signoff: netlist layout
 	@mkdir -p build/signoff-logs
-	@status=0; \
-	signoff run signoff/krill.toml -j $(JOBS) > build/signoff-logs/krill.log 2>&1 & main=$$!; \
+	@status=0; main_log=build/signoff-logs/krill.log; \
+	signoff run signoff/krill.toml -j $(JOBS) > $$main_log 2>&1 & main=$$!; \
+	while kill -0 $$main 2>/dev/null && ! grep -Eq '^[A-Z/]+ +spec ' $$main_log; do sleep 5; done; \
+	sides=""; \
 	for config in $(SIDE_CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		signoff run $$config -j $(SIDE_JOBS) > build/signoff-logs/$$name.log 2>&1 || status=1; \
+		signoff run $$config -j $(SIDE_JOBS) > build/signoff-logs/$$(basename $$config .toml).log 2>&1 & \
+		sides="$$sides $$!"; \
 	done; \
+	for side in $$sides; do wait $$side || status=1; done; \
 	wait $$main || status=1; \
 	for config in signoff/krill.toml $(SIDE_CONFIGS); do \
 		echo; echo "== signoff run $$config"; cat build/signoff-logs/$$(basename $$config .toml).log; \

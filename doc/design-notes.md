@@ -635,3 +635,8 @@ netlists (`signoff sim signoff/krill.toml BENCH --corner ss_cold --samples 0`, a
 
 The 1 ms ramp's settling figure is 0 at every point, because the core is within 2% of its final current
 long before the supply crosses 1.08 V, and the exit time moved by 5 ns in 605 us.
+
+The smaller configurations ran beside krill.toml from the start on two jobs of their own, so ten jobs
+shared eight cores through krill.toml's spec check, and seven cores then stood idle while its planted
+faults ran one job each (the trim fault for 610 s). They now start when krill.toml prints its spec line and
+run side by side in the cores that the faults leave idle.
