@@ -635,6 +635,9 @@ netlists (`signoff sim signoff/krill.toml BENCH --corner ss_cold --samples 0`, a
 
 The 1 ms ramp's settling figure is 0 at every point, because the core is within 2% of its final current
 long before the supply crosses 1.08 V, and the exit time moved by 5 ns in 605 us.
+Over all 54 points of startup_ramp, startup_enable and brownout at the three corners (`signoff sim
+signoff/krill.toml startup_ramp brownout startup_enable --samples 0 -j 2` on 67ad364), no figure moved by
+more than 8.4 ns from CI's run of 52b99bb (brownout at ss_cold, 105 C, dip to 0 V: 0.0979 to 0.1063 us).
 
 The smaller configurations ran beside krill.toml from the start on two jobs of their own, so ten jobs
 shared eight cores through krill.toml's spec check, and seven cores then stood idle while its planted
