@@ -321,7 +321,11 @@ then read by hand calculation (findings 36 to 40).
      - medium
      - Each port's class and use set in Magic before the LEF is written, a Verilog blackbox view, and a
        check that OpenROAD reads the directions and links krill_ctrl with the macro.
-     - Not built yet: the abstract with pin directions.
+     - ``make test-abstract`` (in ``make test``): OpenROAD reads the LEF with the kit's technology LEF,
+       compares every pin's direction and use with the port view model/krill_bias_blackbox.v and the
+       subcircuit's ports, and links krill_ctrl's gates with the macro; ``make layout`` fails on a pin
+       without DIRECTION or USE. Planted faults lef_alive_unclassed and port_view_alive_input
+       (krill_bias.toml).
    * - 35
      - Supply ripple reaches the outputs unfiltered: ITAIL moves 130%/V and ISRC0 113%/V at 1 MHz
        (ss_cold, -40 C, extracted macro), and no figure of supply rejection or noise is given.
@@ -361,7 +365,8 @@ then read by hand calculation (findings 36 to 40).
      - The abstract's plan left out TRIM0..TRIM5 and named only ALIVE and EN.
      - low
      - Every pin's class and use, TRIM as inputs, compared with the schematic's ports.
-     - Not built yet: the abstract with pin directions.
+     - ``make test-abstract``, which checks all 20 pins and that krill_ctrl drives EN and TRIM0..TRIM5
+       and the macro drives ALIVE.
    * - 41
      - ``make``, the README's first command, stopped on a fresh clone because ``all`` built the netlists
        but not the layouts that krill.toml names.
