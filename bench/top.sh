@@ -64,7 +64,7 @@ for name in cm_margin_mv client_bw_mhz client_ugf_mhz client_ugf_pm_deg; do
     [ -n "$value" ] || fail "no $name (window.log)"
     echo "$name = $value"
 done
-for name in idd_ua idd_off_ua ready_us ready_error_pct trim_settle_us trim_ready_error_pct; do
+for name in idd_ua idd_off_ua ready_us ready_error_pct trim_settle_us trim_ready_error_pct output_error_pct; do
     value=$(figure $name cosim.log)
     [ -n "$value" ] || fail "no $name (cosim.log)"
     echo "$name = $value"

@@ -66,9 +66,16 @@ rtrim3 trim3_drive trim3 1k
 rtrim4 trim4_drive trim4 1k
 rtrim5 trim5_drive trim5 1k
 
-xbias vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 alive isrc0 isrc1 isrc2 isrc3 isnk0 isnk1 isnk2 itail pbias nbias krill_bias
+xbias vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 alive osrc0 osrc1 osrc2 osrc3 osnk0 osnk1 osnk2 itail pbias nbias krill_bias
 
-* NEXT STAGES
+* AMMETERS AND NEXT STAGES
+vsrc0 osrc0 isrc0 0
+vsrc1 osrc1 isrc1 0
+vsrc2 osrc2 isrc2 0
+vsrc3 osrc3 isrc3 0
+vsnk0 isnk0 osnk0 0
+vsnk1 isnk1 osnk1 0
+vsnk2 isnk2 osnk2 0
 .include loads.inc
 .include alive_load.inc
 
@@ -86,6 +93,7 @@ set num_threads=1
 * READY comes before 5 us at every corner. The clock runs in Icarus, so the time steps follow the
 * circuit alone, up to 20 ns, which must stay below the controller's output delay set in bench/top.sh.
 save vsup#branch v(vdd) v(ready) v(fault) v(xbias.xcore.src) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+save vsrc0#branch vsrc1#branch vsrc2#branch vsrc3#branch vsnk0#branch vsnk1#branch vsnk2#branch vtail#branch
 let tstop = t_off_c + t_down_c
 tran 1n $&tstop 0 20n
 let isup = -i(vsup)
@@ -110,6 +118,25 @@ meas tran t_supply_ok when v(vdd)=1.0 rise=1
 meas tran t_ready when v(ready)=$&level rise=1
 let ready_error = 100 * ready_high * (time le t_first) * abs(icore - icore_final) / icore_final
 let ready_error_pct = vecmax(ready_error)
+
+* OUTPUTS FROM REST
+* Every output current is read through its ammeter and held to its own final value at the same code
+* while READY stands, over the same stretches as the core current.
+let output_error_pct = 0
+foreach meter vsrc0 vsrc1 vsrc2 vsrc3 vsnk0 vsnk1 vsnk2 vtail
+  let iout = abs({$meter}#branch)
+  let out_final = -1
+  meas tran out_final avg iout from=10u to=11.9u
+  if out_final le 0
+    echo top: no final current through $meter, no figure
+    set figures_s = 0
+  end
+  let out_error = 100 * ready_high * (time le t_first) * abs(iout / out_final - 1)
+  if vecmax(out_error) > output_error_pct
+    let output_error_pct = vecmax(out_error)
+  end
+end
+echo top: largest output error with READY up from rest $&output_error_pct %
 if abs(code_rest - 27) > 0.01
   echo top: the controller did not hold the untrimmed code from reset, no figure
   set figures_s = 0
@@ -167,6 +194,26 @@ while load < loads_c
       echo top: code $&code_from to $&code_to settles in $&settle_us us, READY not back
     end
     echo top: largest error with READY up $&change_error_pct %
+
+    * OUTPUTS AT THE NEW CODE
+    let load_output_error = 0
+    foreach meter vsrc0 vsrc1 vsrc2 vsrc3 vsnk0 vsnk1 vsnk2 vtail
+      let iout = abs({$meter}#branch)
+      let out_final = -1
+      meas tran out_final avg iout from=$&final_from to=$&next
+      if out_final le 0
+        echo top: no final current through $meter at code $&code_to, no figure
+        set figures_s = 0
+      end
+      let out_error = 100 * ready_high * (time ge t_change) * (time le judged_to) * abs(iout / out_final - 1)
+      if vecmax(out_error) > load_output_error
+        let load_output_error = vecmax(out_error)
+      end
+    end
+    echo top: largest output error with READY up $&load_output_error %
+    if load_output_error > output_error_pct
+      let output_error_pct = load_output_error
+    end
     if settle_us > trim_settle_us
       let trim_settle_us = settle_us
     end
@@ -198,6 +245,6 @@ if $figures_s
   let idd_ua = 1e6 * idd_on
   let idd_off_ua = 1e6 * idd_off
   let ready_us = 1e6 * (t_ready - t_supply_ok)
-  print idd_ua idd_off_ua ready_us ready_error_pct trim_settle_us trim_ready_error_pct
+  print idd_ua idd_off_ua ready_us ready_error_pct trim_settle_us trim_ready_error_pct output_error_pct
 end
 .endc

@@ -67,6 +67,25 @@ def read_wave(path):
     return [list(column) for column in zip(*rows)]
 
 
+def read_columns(path, header):
+    """Columns of a bench's wrdata file whose first line names them."""
+    if not os.path.exists(path):
+        fail(f"missing curve {path}")
+    rows = []
+    with open(path) as stream:
+        names = stream.readline().split()
+        if names != header:
+            fail(f"unreadable header in {path}: {names}, expected {header}")
+        for line in stream:
+            try:
+                rows.append([float(field) for field in line.split()])
+            except ValueError:
+                fail(f"unreadable line in {path}: {line.strip()}")
+    if len(rows) < 10 or any(len(row) != len(header) for row in rows):
+        fail(f"too few or ragged rows in {path}")
+    return [list(column) for column in zip(*rows)]
+
+
 def point(folder):
     """Corner, temperature and supply from a run folder's name, as in tt_ramp_us_1_temp_-40_vdd_1.08."""
     name = os.path.basename(folder)
@@ -227,6 +246,74 @@ def plot_model(run, model, target):
     save(figure, run, target, f", {os.path.relpath(path, run.folder)}")
 
 
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+GROUPS = [("source", "sources ISRC0..3"), ("sink", "sinks ISNK0..2"), ("tail", "tail ITAIL")]
+
+
+def psrr_folders(folder, what):
+    """The psrr bench's run folder at 27 C for each corner, under a folder that holds spec/psrr."""
+    found = {}
+    for path in sorted(glob.glob(os.path.join(folder, "spec", "psrr", "*_temp_*"))):
+        corner, fields = point(path)
+        if corner in CORNERS and float(fields["temp"]) == 27:
+            found[corner] = path
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        fail(f"no psrr run at 27 C for {', '.join(missing)} under {folder} ({what})")
+    return found
+
+
+def plot_psrr(run, before, target):
+    after = psrr_folders(run.folder, "this run")
+    earlier = psrr_folders(before.folder, "the run before") if before else {}
+    figure, axes_row = plt.subplots(1, 3, figsize=(9.0, 3.4), dpi=100, sharey=True)
+    colours = dict(zip(CORNERS, ["C0", "C1", "C2"]))
+    for column, (axes, (group, label)) in enumerate(zip(axes_row, GROUPS)):
+        for corner in CORNERS:
+            frequency, *curves = read_columns(os.path.join(after[corner], "psrr_ripple.txt"),
+                                              ["frequency", "source", "sink", "tail"])
+            axes.loglog(frequency, curves[column], color=colours[corner], label=corner)
+            if corner in earlier:
+                frequency, *curves = read_columns(os.path.join(earlier[corner], "psrr_ripple.txt"),
+                                                  ["frequency", "source", "sink", "tail"])
+                axes.loglog(frequency, curves[column], color=colours[corner], linestyle="--",
+                            linewidth=1, label=f"{corner}, before")
+        axes.plot([1e6], [50], "kv", markersize=5)
+        axes.set_xlim(1e2, 1e8)
+        axes.set_title(label, fontsize=9)
+        axes.set_xlabel("ripple frequency (Hz)")
+        axes.grid(alpha=0.3, which="both")
+    axes_row[0].set_ylabel("output current ripple (% of DC per V)")
+    axes_row[0].legend(fontsize=6)
+    extra = ", bench psrr at 27 C, outputs held at half the supply, core, start-up and bank extracted; triangle: 50%/V at 1 MHz"
+    if before:
+        extra += f"; dashed (before): {before.caption()}"
+    else:
+        extra += "; no run before was given"
+    save(figure, run, target, extra)
+
+
+def plot_noise(run, target):
+    folders = psrr_folders(run.folder, "this run")
+    figure, axes_row = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=100, sharey=True)
+    for corner in CORNERS:
+        frequency, tail, source = read_columns(os.path.join(folders[corner], "psrr_noise.txt"),
+                                               ["frequency", "tail", "source"])
+        log = os.path.join(folders[corner], "run.log")
+        axes_row[0].loglog(frequency, [1e12 * value for value in tail],
+                           label=f"{corner}, {printed(log, 'tail_noise_na'):.1f} nA rms")
+        axes_row[1].loglog(frequency, [1e12 * value for value in source],
+                           label=f"{corner}, {printed(log, 'source_noise_na'):.1f} nA rms")
+    for axes, title in zip(axes_row, ["ITAIL", "ISRC0"]):
+        axes.set_title(f"{title} output current noise", fontsize=9)
+        axes.set_xlabel("frequency (Hz)")
+        axes.grid(alpha=0.3, which="both")
+        axes.legend(fontsize=6)
+    axes_row[0].set_ylabel("noise density (pA/sqrt(Hz))")
+    save(figure, run, target, ", bench psrr at 27 C, outputs held at half the supply, core, start-up and bank extracted; "
+         "legend: noise integrated from 1 Hz to 10 MHz")
+
+
 # RESULTS TABLE
 
 def load_config(name):
@@ -274,7 +361,10 @@ def number(value):
 
 def worst(spec, entries):
     """The least value against a floor and the greatest against a ceiling. A floor of 0 under a ceiling
-    only rules out a reversed sign, so the ceiling decides there."""
+    only rules out a reversed sign, so the ceiling decides there. A row with no bound shows its
+    greatest value."""
+    if "min" not in spec and "max" not in spec:
+        return max(entries)
     if "max" not in spec:
         return min(entries)
     if "min" not in spec or spec["min"] == 0:
@@ -297,6 +387,8 @@ def netlist(kind, bench):
 
 
 def limit_text(spec):
+    if "min" not in spec and "max" not in spec:
+        return "none, printed"
     parts = []
     if "min" in spec:
         parts.append(f"at least {spec['min']:g}")
@@ -333,6 +425,8 @@ def results_table(root, commit, label):
             figures[spec["name"]] = value
             met = ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
             status = "met" if met else "missed"
+            if "min" not in spec and "max" not in spec:
+                status = "printed"
             lines.append(f"| {label} | {limit_text(spec)} | {number(value)} {unit} | {where} | "
                          f"{netlist(kind_of, spec['figure'].split('.')[0])} | {name} | {status} |")
         for goal in goals:
@@ -374,10 +468,19 @@ def main():
     parser.add_argument("--out", default="doc", help="folder of the plots")
     parser.add_argument("--document", default="doc/datasheet.md", help="datasheet whose results table is written")
     parser.add_argument("--no-table", action="store_true", help="draw the plots only")
+    parser.add_argument("--before", help="folder that holds spec/psrr of the run drawn dashed in the supply-rejection plot")
+    parser.add_argument("--before-commit", help="commit that the run before was made at")
+    parser.add_argument("--before-label", default="signoff sim signoff/krill.toml psrr", help="command of the run before")
     options = parser.parse_args()
     root = options.run
     if not os.path.isdir(os.path.join(root, "krill")):
         fail(f"no krill run under {root}")
+    before = None
+    if options.before:
+        if not options.before_commit:
+            fail("--before needs --before-commit")
+        before = Run(os.path.dirname(os.path.abspath(options.before)), os.path.basename(os.path.abspath(options.before)),
+                     options.before_commit, options.before_label)
     krill, core, bank = (Run(root, name, options.commit, options.label)
                          for name in ("krill", "krill_core", "krill_bank"))
     temperature_model = read_model(krill.runs("model", "tt/model_temp.csv"), ["temp_c", "transistor_a", "model_a"])
@@ -387,6 +490,8 @@ def main():
     plot_core_supply(core, supply_model, os.path.join(options.out, "plot_core_supply.png"))
     plot_startup(krill, os.path.join(options.out, "plot_startup.png"))
     plot_bank(krill, bank if os.path.isdir(bank.folder) else None, os.path.join(options.out, "plot_bank_mismatch.png"))
+    plot_psrr(krill, before, os.path.join(options.out, "plot_psrr.png"))
+    plot_noise(krill, os.path.join(options.out, "plot_noise.png"))
     if temperature_model:
         plot_model(krill, temperature_model, os.path.join(options.out, "plot_model_temperature.png"))
     else:

@@ -1,0 +1,39 @@
+* ripple: the second sink held at the supply carries no DC current, so no figure
+* expect: none ripple_1mhz_pct
+* expect: none ripple_source_1khz_pct
+vsup vdd 0 dc 1.2 ac 1
+r0 vdd n0 10k
+c0 vdd n0 20p
+vout0 n0 0 dc 0.6
+r1 vdd n1 10k
+c1 vdd n1 20p
+vout1 n1 0 dc 0.6
+r2 vdd n2 10k
+c2 vdd n2 40p
+vout2 n2 0 dc 0.8
+r3 vdd n3 10k
+vout3 n3 0 dc 0.6
+r4 vdd n4 10k
+c4 vdd n4 20p
+vout4 n4 0 dc 1.7
+r5 vdd n5 10k
+vout5 n5 0 dc 1.2
+r6 vdd n6 10k
+c6 vdd n6 20p
+vout6 n6 0 dc 1.8
+r7 vdd n7 10k
+c7 vdd n7 20p
+vout7 n7 0 dc 1.8
+.control
+op
+set op_plot = $curplot
+let held_dc = vector(8)
+foreach output 0 1 2 3 4 5 6 7
+  let held_dc[$output] = vout{$output}#branch
+end
+ac dec 20 100 100meg
+let held_dc = {$op_plot}.held_dc
+set ripple_file = /dev/null
+.include ../../bench/ripple.inc
+.endc
+.end

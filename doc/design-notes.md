@@ -589,3 +589,39 @@ two points nearest the target. The search test over laws from R^-0.80 to R^-0.97
 each closed switch, finds the nearest code within four runs at every untrimmed UGF that the range can
 trim. We kept 0.87. On the points measured at ff_hot, an exponent of 0.92 would have run code 55
 and then 56, one ota_ac run fewer.
+
+## Supply ripple at the outputs
+
+The supply-rejection bench misses its row on today's bank. With every output held at half the supply
+against VSS, the worst group's ripple at 1 MHz reads 41.1 %/V at best (ff_hot, 105 C) and 109.8 %/V at
+worst (ss_cold, -40 C) against at most 50 %/V, and only ff_hot and tt at 105 C meet it.
+
+| corner | temp (C) | 1 kHz, worst group (%/V) | 100 kHz (%/V) | 1 MHz (%/V) | 10 MHz, sources (%/V) |
+|---|---|---|---|---|---|
+| tt | -40 | 6.93 | 17.75 | 97.00 | 214.7 |
+| tt | 27 | 5.61 | 12.60 | 68.08 | 152.5 |
+| tt | 105 | 4.75 | 9.07 | 47.29 | 107.5 |
+| ss_cold | -40 | 11.21 | 22.47 | 109.80 | 245.3 |
+| ss_cold | 27 | 9.02 | 16.21 | 77.05 | 173.6 |
+| ss_cold | 105 | 7.69 | 12.11 | 53.74 | 122.4 |
+| ff_hot | -40 | 5.04 | 14.54 | 84.84 | 186.6 |
+| ff_hot | 27 | 4.07 | 10.19 | 59.55 | 133.0 |
+| ff_hot | 105 | 3.47 | 7.21 | 41.09 | 93.3 |
+
+The sources are the worst group at 1 MHz at every point, and the sinks and the tail, which share one gate
+line, follow within 6%. At 1 kHz the core's loop still holds its lines (3.2 to 11.2 %/V, the sinks and the
+tail worst). Above the loop's bandwidth PBIAS and the bank's NMOS reference line are held only by their
+diodes, and neither line is decoupled, so the ripple rises through 100 kHz to its peak near 1 MHz, and
+the sources keep rising to 93 to 245 %/V at 10 MHz. The cure is the bank's own decoupling (series
+resistors into bank-local gate lines with cap_cmim to their rails), with the core's lines left light for
+start-up. Until it lands, psrr_1mhz stands on the pending list with these figures.
+
+## Noise bench: resistor noise and the summary's cost
+
+The first noise deck printed the core's R by its device name in ngspice's noise summary (the last
+argument of `noise`), where the extracted core's segment at SRC is `x5`. The summary held the core R's
+body thermal noise (5.3 nA rms of ITAIL's 51.6 nA at tt, 27 C), but the name is Magic's numbering and
+moves with any redraw of the core, and a summary over every device took the run from 65 MB to 354 MB
+and about 1 s longer. The deck now reads a witness resistor of its own, one unit of R with the same
+model, corner and temperature, whose noise run has no summary. A first sweep that ended at exactly 10 MHz
+also failed its 10 MHz measure ("out of interval") on rounding, so the ripple sweep runs to 100 MHz.

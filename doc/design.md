@@ -186,7 +186,8 @@ is held at PBIAS, which carries MP2's own current.
 | krill | supply | change_pct | supply |
 | krill | bank | sigma_pct, bank_error_pct | mismatch, bank_error |
 | krill | compliance | change_pct | compliance |
-| krill | top | idd_ua, client_ugf_mhz, client_bw_mhz, idd_off_ua, ready_us, ready_error_pct, trim_settle_us, trim_ready_error_pct | supply_current, function_typical, function, power_down, ready_settled, trim_settle, trim_ready |
+| krill | psrr | ripple of each group at 1 kHz, 100 kHz, 1 MHz and 10 MHz, ripple_1mhz_pct, ripple_100khz_pct, tail_noise_na, source_noise_na, tail_spot_pa, source_spot_pa | psrr_1mhz, psrr_100khz, noise_tail, noise_source, noise_tail_spot, noise_source_spot |
+| krill | top | idd_ua, client_ugf_mhz, client_bw_mhz, idd_off_ua, ready_us, ready_error_pct, trim_settle_us, trim_ready_error_pct, output_error_pct | supply_current, function_typical, function, power_down, ready_settled, trim_settle, trim_ready, outputs_settled |
 | krill | model | temp_error_pct, gm_error_pct, ugf_error_pct, supply_error_pct (fresh fit and drifts beside them) | model, model_corners, model_gm, model_ugf, model_supply |
 | krill | trim | trim_bracketed, trim_code, trim_step_pct, trimmed_ugf_min_mhz, trimmed_ugf_max_mhz, trimmed_cm_margin_mv, trimmed_tail_min_ua, trimmed_tail_max_ua | trim_bracketed, trim_step, trimmed_ugf, trimmed_ugf_top, trimmed_window (goal trimmed_spread) |
 | krill | logic | failures, reset_unknowns | logic_bench, logic_reset |
@@ -202,7 +203,7 @@ is held at PBIAS, which carries MP2's own current.
 The shared measurements are product code with their own tests in `tests/cases/` (`make test-measure`):
 settling (`settle.inc`, also used by brownout), the ALIVE trips (`trip.inc`), the bank's spread and
 systematic error (`bank_figures.inc`), the common-mode window and its held VCM (`window.inc`,
-`window_overlap.inc`) and the loop-gain crossover (`loop.inc`). The benches startup_ramp,
+`window_overlap.inc`), the loop-gain crossover (`loop.inc`) and the output ripple (`ripple.inc`). The benches startup_ramp,
 startup_enable and core_supply also write a 200-point waveform into their run folder for the datasheet's
 plots (`waveform.inc`, with its own tests), which no row reads.
 
@@ -221,14 +222,17 @@ ngspice has already taken.
 
 | time | stimulus | figures |
 |---|---|---|
-| 0 to 12 us | 1 us supply ramp, the controller holding the untrimmed code 27 from reset | ready_us, ready_error_pct, idd_ua |
-| 12 to 36 us | a strobe every 4 us loading codes 0, 63, 0, 20, 34 and 27 (words 27, 36, 27, 15, 57 and 0) | trim_settle_us, trim_ready_error_pct |
+| 0 to 12 us | 1 us supply ramp, the controller holding the untrimmed code 27 from reset | ready_us, ready_error_pct, output_error_pct, idd_ua |
+| 12 to 36 us | a strobe every 4 us loading codes 0, 63, 0, 20, 34 and 27 (words 27, 36, 27, 15, 57 and 0) | trim_settle_us, trim_ready_error_pct, output_error_pct |
 | 36 to 86 us | EN_REQ low | idd_off_ua |
 
 R changes with the code, so the core current is read as V(SRC) against its final value at the same code,
 where R cancels. A code's final value is the mean over the 0.5 us before the next strobe, or over 10 to
 11.9 us for the start from rest. ready_us runs from the supply crossing 1.0 V (SUPPLY_OK) to READY.
 ready_error_pct and trim_ready_error_pct are the largest deviation from the final value while READY stands.
+The outputs are held to the same rule. Each is read through a 0 V ammeter between the bank and its load
+(ITAIL through the one into the client's tail), and output_error_pct is the largest deviation of any
+output from its own final value at the same code while READY stands, over the same stretches.
 Each code is judged from its arrival on TRIM to 100 ns after the next strobe, or after EN_REQ falls,
 because the synchroniser passes neither on sooner. trim_settle_us is the longest time from a code's
 arrival to its last exit from 2% of the final value. The run checks that TRIM holds 27 before the first
@@ -236,6 +240,39 @@ load and the expected code after every load, checks its supply current against t
 operating point, and gives no figure if FAULT rises. idd_off_ua is the mean supply current from 45 to 50 us
 after EN_REQ falls. By then the leakage has settled where it is largest, at the hot end, and cold it
 still falls slowly at a few nA (the design notes, Power-down read while the core discharged).
+
+The supply-rejection bench (`bench/psrr.sp`) holds every output at half the supply against VSS with a
+voltage source of its own, ramped with the supply, and reads the output current as that source's current.
+Because the holding node does not move with the supply, a sink or the tail sees the ripple only through its
+gate line, as under a client whose node is fixed. The deck ramps the supply from rest, takes the operating
+point, and gives figures only when every output carries more than 1 uA and agrees with its transient within
+1%. An AC analysis then puts 1 V on the supply, which EN and the trim code follow through their 1 kOhm.
+
+- An output's ripple is its AC current over its own DC current, in percent per volt of supply ripple.
+- A group's ripple (the four sources, the three sinks, the tail) is its largest member's at each frequency.
+- The bench prints every group at 1 kHz, 100 kHz, 1 MHz and 10 MHz, and the largest group at 1 MHz
+  (row psrr_1mhz, at most 50 %/V) and at 100 kHz (row psrr_100khz, printed with no bound).
+
+The same deck carries the noise analysis, so that one ramp confirms both. It integrates the output noise
+of ITAIL and ISRC0 from 1 Hz to 10 MHz and reads their densities at 1 kHz (rows noise_tail, noise_source,
+noise_tail_spot and noise_source_spot, printed with no bound). `.noise` needs a voltage, so each of the two
+currents is read by a current-controlled voltage source of 1 V per A on its holding source. Every save is
+lifted before the noise runs, because `.noise` after a restricting save writes nothing. The deck selects the
+Sparse solver (`.options sparse`), and the log shows "Using SPARSE 1.3" for every analysis. Under KLU,
+ngspice 45 refuses `.noise` with an error on stderr and leaves the current plot as it was, and a later
+`let` on the missing noise vectors fails without stopping the deck. The deck therefore prints no noise
+figure when KLU is set or when a noise run opened no plot of its own.
+
+Resistor noise is shown by a witness, one unit of R (rppd, 1 by 8.365 um) with 0.1 V across it and an
+ammeter of its own. Extraction renumbers the core's devices, so R's segments have no fixed name in
+ngspice's noise summary, while the witness has the same model, corner and temperature. Nothing else reaches
+its ammeter, so its noise run's total is its own noise, which the log prints beside 4kT/R from its measured
+resistance. Below half of that, the deck prints no noise figure. At tt, 27 C the witness reads 8.67 nA rms
+against 8.64 nA from 4kT/R over 1 Hz to 10 MHz.
+
+The deck writes each group's ripple from 100 Hz to 100 MHz (`psrr_ripple.txt`) and the two noise spectra
+(`psrr_noise.txt`) into its run folder for the datasheet's plots. A run costs 14 to 16 s, nearly all of it
+the ramp, and the bench runs at every corner at -40, 27 and 105 C.
 
 The model bench (`bench/model/model.py`, with the fit in `bench/model/model_fit.py`) is described under Model.
 
