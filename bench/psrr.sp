@@ -47,7 +47,8 @@ save vout0#branch vout1#branch vout2#branch vout3#branch vout4#branch vout5#bran
 save vout7#branch vwitness_meter#branch
 
 * RAMP FROM REST
-tran 2n 10u 0 10n
+* 20 us leaves room for bank gate lines that settle slower than the core.
+tran 2n 20u 0 50n
 set tran_plot = $curplot
 let held_end = vector(8)
 foreach output 0 1 2 3 4 5 6 7
@@ -122,7 +123,7 @@ else
   let witness_own = onoise_total
   let witness_r = {$op_plot}.witness_r
   let witness_expected = sqrt(4 * 1.380649e-23 * ($temp + 273.15) / witness_r * (10e6 - 1))
-  echo noise: rppd witness of $&witness_r Ohm makes $&witness_own A rms from 1 Hz to 10 MHz, 4kT/R gives $&witness_expected A rms
+  echo noise: rppd witness of $&witness_r Ohm makes $&witness_own A rms from 1 Hz to 10 MHz and 4kT/R gives $&witness_expected A rms
   if witness_own lt 0.5 * witness_expected
     echo noise: the witness resistor makes no noise, no noise figure
     set figures_s = 0

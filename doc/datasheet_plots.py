@@ -425,6 +425,8 @@ def results_table(root, commit, label):
             figures[spec["name"]] = value
             met = ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
             status = "met" if met else "missed"
+            if not met and f"{name}:spec:{spec['name']}" in pending:
+                status = "missed, on the pending list"
             if "min" not in spec and "max" not in spec:
                 status = "printed"
             lines.append(f"| {label} | {limit_text(spec)} | {number(value)} {unit} | {where} | "
