@@ -4,7 +4,7 @@ Krill-Bias supply rejection and noise of the outputs
 .param vdd=1.2
 .csparam vdd_c = {vdd}
 
-* KLU gives wrong noise results, so this deck runs on Sparse, and prints no noise figure when KLU is set.
+* ngspice runs no .noise under KLU, so the deck selects Sparse and prints no noise figure when KLU is set.
 .options sparse
 
 * SUPPLY AND ENABLE

@@ -594,7 +594,8 @@ and then 56, one ota_ac run fewer.
 
 The supply-rejection bench misses its row on today's bank. With every output held at half the supply
 against VSS, the worst group's ripple at 1 MHz reads 41.1 %/V at best (ff_hot, 105 C) and 109.8 %/V at
-worst (ss_cold, -40 C) against at most 50 %/V, and only ff_hot and tt at 105 C meet it.
+worst (ss_cold, -40 C) against at most 50 %/V, and only ff_hot and tt at 105 C meet it
+(`signoff sim signoff/krill.toml psrr --corner tt,ss_cold,ff_hot --samples 0 --out build/psrr_before -j 2` on commit 411bcab).
 
 | corner | temp (C) | 1 kHz, worst group (%/V) | 100 kHz (%/V) | 1 MHz (%/V) | 10 MHz, sources (%/V) |
 |---|---|---|---|---|---|
@@ -618,10 +619,10 @@ start-up. Until it lands, psrr_1mhz stands on the pending list with these figure
 
 ## Noise bench: resistor noise and the summary's cost
 
-The first noise deck printed the core's R by its device name in ngspice's noise summary (the last
-argument of `noise`), where the extracted core's segment at SRC is `x5`. The summary held the core R's
-body thermal noise (5.3 nA rms of ITAIL's 51.6 nA at tt, 27 C), but the name is Magic's numbering and
-moves with any redraw of the core, and a summary over every device took the run from 65 MB to 354 MB
-and about 1 s longer. The deck now reads a witness resistor of its own, one unit of R with the same
+A first version of the deck, run by hand at tt, 27 C on commit 69b9b12, printed the core's R by its
+device name in ngspice's noise summary (the last argument of `noise`), where the extracted core's segment
+at SRC is `x5`. The summary held that segment's body thermal noise (5.3 nA rms of ITAIL's 51.6 nA), but
+the name is Magic's numbering and moves with any redraw of the core. The summary over every device also
+took the run from 65 MB to 354 MB and about 1 s longer. The deck now reads a witness resistor of its own, one unit of R with the same
 model, corner and temperature, whose noise run has no summary. A first sweep that ended at exactly 10 MHz
 also failed its 10 MHz measure ("out of interval") on rounding, so the ripple sweep runs to 100 MHz.

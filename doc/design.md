@@ -268,11 +268,15 @@ ammeter of its own. Extraction renumbers the core's devices, so R's segments hav
 ngspice's noise summary, while the witness has the same model, corner and temperature. Nothing else reaches
 its ammeter, so its noise run's total is its own noise, which the log prints beside 4kT/R from its measured
 resistance. Below half of that, the deck prints no noise figure. At tt, 27 C the witness reads 8.67 nA rms
-against 8.64 nA from 4kT/R over 1 Hz to 10 MHz.
+against 8.64 nA from 4kT/R over 1 Hz to 10 MHz, and 0.3 to 0.5% above 4kT/R at every corner and temperature
+(`signoff sim signoff/krill.toml psrr --corner tt,ss_cold,ff_hot --samples 0 --out build/psrr_before -j 2` on commit 411bcab).
 
 The deck writes each group's ripple from 100 Hz to 100 MHz (`psrr_ripple.txt`) and the two noise spectra
-(`psrr_noise.txt`) into its run folder for the datasheet's plots. A run costs 14 to 16 s, nearly all of it
-the ramp, and the bench runs at every corner at -40, 27 and 105 C.
+(`psrr_noise.txt`) into its run folder. `doc/datasheet_plots.py` draws from them the supply-rejection plot
+(each group at 27 C at the three corners, with dashed curves from an earlier run given by `--before`,
+`--before-commit` and `--before-label`) and the noise spectra of ITAIL and ISRC0. The bench runs at every
+corner at -40, 27 and 105 C. A run takes 7 to 13 s on one thread and 65 MB, nearly all of it the ramp
+(the decks of the run above, timed by hand at tt, 27 C, ss_cold, -40 C and ff_hot, 105 C).
 
 The model bench (`bench/model/model.py`, with the fit in `bench/model/model_fit.py`) is described under Model.
 
