@@ -643,3 +643,40 @@ The smaller configurations ran beside krill.toml from the start on two jobs of t
 shared eight cores through krill.toml's spec check, and seven cores then stood idle while its planted
 faults ran one job each (the trim fault for 610 s). They now start when krill.toml prints its spec line and
 run side by side in the cores that the faults leave idle.
+
+## Supply ripple at the outputs
+
+The supply-rejection bench misses its row on today's bank. With every output held at half the supply
+against VSS, the worst group's ripple at 1 MHz reads 41.1 %/V at best (ff_hot, 105 C) and 109.8 %/V at
+worst (ss_cold, -40 C) against at most 50 %/V, and only ff_hot and tt at 105 C meet it
+(`signoff sim signoff/krill.toml psrr --corner tt,ss_cold,ff_hot --samples 0 --out build/psrr_before -j 2` on commit 411bcab).
+
+| corner | temp (C) | 1 kHz, worst group (%/V) | 100 kHz (%/V) | 1 MHz (%/V) | 10 MHz, sources (%/V) |
+|---|---|---|---|---|---|
+| tt | -40 | 6.93 | 17.75 | 97.00 | 214.7 |
+| tt | 27 | 5.61 | 12.60 | 68.08 | 152.5 |
+| tt | 105 | 4.75 | 9.07 | 47.29 | 107.5 |
+| ss_cold | -40 | 11.21 | 22.47 | 109.80 | 245.3 |
+| ss_cold | 27 | 9.02 | 16.21 | 77.05 | 173.6 |
+| ss_cold | 105 | 7.69 | 12.11 | 53.74 | 122.4 |
+| ff_hot | -40 | 5.04 | 14.54 | 84.84 | 186.6 |
+| ff_hot | 27 | 4.07 | 10.19 | 59.55 | 133.0 |
+| ff_hot | 105 | 3.47 | 7.21 | 41.09 | 93.3 |
+
+The sources are the worst group at 1 MHz at every point, and the sinks and the tail, which share one gate
+line, follow within 6%. At 1 kHz the core's loop still holds its lines (3.2 to 11.2 %/V, the sinks and the
+tail worst). Above the loop's bandwidth PBIAS and the bank's NMOS reference line are held only by their
+diodes, and neither line is decoupled, so the ripple rises through 100 kHz to its peak near 1 MHz, and
+the sources keep rising to 93 to 245 %/V at 10 MHz. The cure is the bank's own decoupling (series
+resistors into bank-local gate lines with cap_cmim to their rails), with the core's lines left light for
+start-up. Until it lands, psrr_1mhz stands on the pending list with these figures.
+
+## Noise bench: resistor noise and the summary's cost
+
+A first version of the deck, run by hand at tt, 27 C on commit 69b9b12, printed the core's R by its
+device name in ngspice's noise summary (the last argument of `noise`), where the extracted core's segment
+at SRC is `x5`. The summary held that segment's body thermal noise (5.3 nA rms of ITAIL's 51.6 nA), but
+the name is Magic's numbering and moves with any redraw of the core. The summary over every device also
+took the run from 65 MB to 354 MB and about 1 s longer. The deck now reads a witness resistor of its own, one unit of R with the same
+model, corner and temperature, whose noise run has no summary. A first sweep that ended at exactly 10 MHz
+also failed its 10 MHz measure ("out of interval") on rounding, so the ripple sweep runs to 100 MHz.
