@@ -60,11 +60,12 @@ for index, (name, count, upper, lower) in enumerate(SECTIONS):
     LADDER += [(UNIT_KIND, f"{name}_{unit}", 1, UNIT_L, bottom, top) for unit in range(count)]
 LADDER.append((UNIT_KIND, "RDUMMY_R", 1, UNIT_L, "VSS", "VSS"))
 
-# The switches have a row of their own below the ladder, since the ladder's pads leave no room for their
-# drops in a shared channel.
-SWITCHES = [("MSW0", 140, 0.13, 28, "RT1", "TRIMB0", "RT0"), ("MSW1", 140, 0.13, 28, "RT1", "TRIMB1", "RT2"),
-            ("MSW2", 140, 0.13, 28, "RT3", "TRIMB2", "RT2"), ("MSW3", 140, 0.13, 28, "RT3", "TRIMB3", "RT4"),
-            ("MSW4", 140, 0.13, 28, "RT5", "TRIMB4", "RT4"), ("MSW5", 140, 0.13, 28, "RT5", "TRIMB5", "VSS")]
+# The switches share a channel with the ladder's lower pads and have no rail above them, since the one
+# below keeps their 8.75 um fingers within reach of a tie. Their gate and drain drops stand 1.2 um apart,
+# so the ladder's units are spaced 0.8 um apart to let both fit between two of its pads.
+SWITCHES = [("MSW0", 140, 0.13, 16, "RT1", "TRIMB0", "RT0"), ("MSW1", 140, 0.13, 16, "RT1", "TRIMB1", "RT2"),
+            ("MSW2", 140, 0.13, 16, "RT3", "TRIMB2", "RT2"), ("MSW3", 140, 0.13, 16, "RT3", "TRIMB3", "RT4"),
+            ("MSW4", 140, 0.13, 16, "RT5", "TRIMB4", "RT4"), ("MSW5", 140, 0.13, 16, "RT5", "TRIMB5", "VSS")]
 
 # Each switch gate is a NOR of its TRIM bit and ENB, so that EN low holds every switch off. A closed
 # switch's gate leaks about 55 nA at ff, 105 C, and the power-down current would otherwise follow the
@@ -114,9 +115,7 @@ CORE = {
         ("chan",),
         ("rail", "VSS", "ptap"),
         ("chan",),
-        ("rrow", LADDER, {"gap": 0.6}),
-        ("chan",),
-        ("rail", "VSS", "ptap"),
+        ("rrow", LADDER, {"gap": 0.8}),
         ("chan",),
         ("nrow", SWITCHES + PULL_DOWNS),
         ("chan",),

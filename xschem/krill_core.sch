@@ -343,7 +343,7 @@ C {sg13g2_pr/rppd.sym} 3900 260 0 0 {name=RB0_31 w=1u l=8.365u model=rppd body=V
 C {lab_pin.sym} 3900 230 0 0 {name=ltrim85 lab=RT0 ladder=1}
 C {lab_pin.sym} 3900 290 0 0 {name=ltrim86 lab=RT1 ladder=1}
 T {section of TRIM0: 32 units in parallel} 3960 110 0 0 0.2 0.2 {ladder=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4360 120 0 0 {name=MSW0 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4360 120 0 0 {name=MSW0 w=140u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
 C {lab_pin.sym} 4380 90 0 1 {name=ltrim87 lab=RT0 ladder=1}
 C {lab_pin.sym} 4380 150 0 1 {name=ltrim88 lab=RT1 ladder=1}
 C {lab_pin.sym} 4380 120 0 1 {name=ltrim89 lab=VSS ladder=1}
@@ -417,7 +417,7 @@ C {sg13g2_pr/rppd.sym} 3900 440 0 0 {name=RB1_15 w=1u l=8.365u model=rppd body=V
 C {lab_pin.sym} 3900 410 0 0 {name=ltrim137 lab=RT1 ladder=1}
 C {lab_pin.sym} 3900 470 0 0 {name=ltrim138 lab=RT2 ladder=1}
 T {section of TRIM1: 16 units in parallel} 3960 430 0 0 0.2 0.2 {ladder=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4360 440 0 0 {name=MSW1 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4360 440 0 0 {name=MSW1 w=140u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
 C {lab_pin.sym} 4380 410 0 1 {name=ltrim139 lab=RT1 ladder=1}
 C {lab_pin.sym} 4380 470 0 1 {name=ltrim140 lab=RT2 ladder=1}
 C {lab_pin.sym} 4380 440 0 1 {name=ltrim141 lab=VSS ladder=1}
@@ -467,7 +467,7 @@ C {sg13g2_pr/rppd.sym} 3420 620 0 0 {name=RB2_7 w=1u l=8.365u model=rppd body=VS
 C {lab_pin.sym} 3420 590 0 0 {name=ltrim173 lab=RT2 ladder=1}
 C {lab_pin.sym} 3420 650 0 0 {name=ltrim174 lab=RT3 ladder=1}
 T {section of TRIM2: 8 units in parallel} 3960 610 0 0 0.2 0.2 {ladder=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4360 620 0 0 {name=MSW2 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4360 620 0 0 {name=MSW2 w=140u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
 C {lab_pin.sym} 4380 590 0 1 {name=ltrim175 lab=RT2 ladder=1}
 C {lab_pin.sym} 4380 650 0 1 {name=ltrim176 lab=RT3 ladder=1}
 C {lab_pin.sym} 4380 620 0 1 {name=ltrim177 lab=VSS ladder=1}
@@ -505,7 +505,7 @@ C {sg13g2_pr/rppd.sym} 3180 800 0 0 {name=RB3_3 w=1u l=8.365u model=rppd body=VS
 C {lab_pin.sym} 3180 770 0 0 {name=ltrim201 lab=RT3 ladder=1}
 C {lab_pin.sym} 3180 830 0 0 {name=ltrim202 lab=RT4 ladder=1}
 T {section of TRIM3: 4 units in parallel} 3960 790 0 0 0.2 0.2 {ladder=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4360 800 0 0 {name=MSW3 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4360 800 0 0 {name=MSW3 w=140u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
 C {lab_pin.sym} 4380 770 0 1 {name=ltrim203 lab=RT3 ladder=1}
 C {lab_pin.sym} 4380 830 0 1 {name=ltrim204 lab=RT4 ladder=1}
 C {lab_pin.sym} 4380 800 0 1 {name=ltrim205 lab=VSS ladder=1}
@@ -537,7 +537,7 @@ C {sg13g2_pr/rppd.sym} 3060 980 0 0 {name=RB4_1 w=1u l=8.365u model=rppd body=VS
 C {lab_pin.sym} 3060 950 0 0 {name=ltrim225 lab=RT4 ladder=1}
 C {lab_pin.sym} 3060 1010 0 0 {name=ltrim226 lab=RT5 ladder=1}
 T {section of TRIM4: 2 units in parallel} 3960 970 0 0 0.2 0.2 {ladder=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4360 980 0 0 {name=MSW4 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4360 980 0 0 {name=MSW4 w=140u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
 C {lab_pin.sym} 4380 950 0 1 {name=ltrim227 lab=RT4 ladder=1}
 C {lab_pin.sym} 4380 1010 0 1 {name=ltrim228 lab=RT5 ladder=1}
 C {lab_pin.sym} 4380 980 0 1 {name=ltrim229 lab=VSS ladder=1}
@@ -566,7 +566,7 @@ C {sg13g2_pr/rppd.sym} 3000 1160 0 0 {name=RB5 w=1u l=8.365u model=rppd body=VSS
 C {lab_pin.sym} 3000 1130 0 0 {name=ltrim247 lab=RT5 ladder=1}
 C {lab_pin.sym} 3000 1190 0 0 {name=ltrim248 lab=VSS ladder=1}
 T {section of TRIM5: one unit} 3960 1150 0 0 0.2 0.2 {ladder=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4360 1160 0 0 {name=MSW5 w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4360 1160 0 0 {name=MSW5 w=140u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X ladder=1}
 C {lab_pin.sym} 4380 1130 0 1 {name=ltrim249 lab=RT5 ladder=1}
 C {lab_pin.sym} 4380 1190 0 1 {name=ltrim250 lab=VSS ladder=1}
 C {lab_pin.sym} 4380 1160 0 1 {name=ltrim251 lab=VSS ladder=1}

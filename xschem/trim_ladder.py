@@ -6,7 +6,7 @@ import sys
 
 KIND = "rppd"
 UNIT = "w=1u l=8.365u"       # one quarter of 127/128 of the untrimmed R, so that code 27 is that R
-SWITCH = "w=140u l=0.13u ng=28"
+SWITCH = "w=140u l=0.13u ng=16"
 X0, Y0 = 3000, -600          # upper left corner of the ladder
 PITCH_X, PITCH_Y = 60, 140
 NOR_PITCH = 200
