@@ -614,3 +614,60 @@ writes each preprocessed module under a fixed name in the temporary folder and d
 so one run removed the file that the other was reading. In four rounds of two runs at once on two copies,
 one run failed. Each run of the layout scripts now has a temporary folder of its own (TMPDIR), and six
 such runs, with three `signoff run signoff/krill_bias.toml -j 2 --only faults`, passed.
+
+## Trim switches in fewer fingers
+
+Each trim switch was drawn in 28 fingers of 5 um, so the six switches made 168 of the 323 transistors of
+the extracted core, and every bench on the extracted core paid for each finger. CI ran 2768 s against its
+aim of 30 minutes. Each switch is now 16 fingers of 8.75 um, still 140u/0.13u, and the extracted core has
+251 transistors.
+
+Wider fingers make the switch row taller, from 6.6 to 10.35 um. To keep the core's outline we removed the
+VSS rail between the ladder and the switches, so that both share one channel. By the row heights, the rail
+below the switches keeps every finger within about 13 um of a tie. The first try failed in the layout script with "no clear
+position for MSW0", as the first ladder did (Trim ladder). A switch's gate and drain drops stand 1.2 um
+apart, each must clear the ladder's drops by 0.6 um, and with a pad every 2.4 um no place clears both. The
+ladder's units now stand 0.8 um apart instead of 0.6 um (a 2.6 um pitch), which leaves room for both drops.
+The ladder row now ends at 216 um instead of 203 um, inside the core's width, and RT1, RT3 and RT5 need
+no spine any more, so the core is 2.1 um narrower.
+
+Fourteen fingers of 10 um need a row of 11.6 um, and with the same rows the core grows to 94.9 um in height
+and the macro to 191.0 um. They save 12 transistors more than sixteen, and the first ota_ac point ran as
+fast as with sixteen within the scatter of the timings below (35.1 s median of 5 runs), so we kept sixteen.
+
+| | 28 fingers of 5u | 16 fingers of 8.75u |
+|---|---|---|
+| transistors of the extracted core | 323 | 251 |
+| krill_core | 284.8 x 94.1 um, 26807 um2 | 282.7 x 93.7 um, 26482 um2 |
+| krill_bias | 378.0 x 190.2 um, 71901 um2 | 378.0 x 189.8 um, 71731 um2 |
+| first ota_ac point at tt (-40 C, 1.08 V), user time, median | 42.7 s of 9 runs | 36.7 s of 7 runs |
+| `signoff sim signoff/krill.toml ota_ac --corner tt --samples 0 -j 1`, wall time | 167 s | 138 s |
+| closed switches' share of R at code 27, worst | 0.160% | 0.154% |
+| all six closed (code 0) | 0.40 to 0.58% | 0.38 to 0.56% |
+| leakage across TRIM5's section at code 63, ff_hot, 105 C | 0.85% | 1.07% |
+
+The point timings ran the deck of the first ota_ac point alone in one ngspice, old and new in turn, on a
+machine shared with other jobs, so single runs scattered from 38 to 52 s (old) and 34 to 39 s (new). The
+switch rows come from `signoff sim signoff/krill_headroom.toml trim_switch --corner ss_cold,ss_bcs,ff_hot
+--samples 0` on commits 018b990 and 85d4b4f. The wider fingers take 4% less of R when closed and leak 26%
+more when open, as if the kit's model gave them a slightly lower threshold. The leakage shows only hot at
+the fast corner, where the trimmed UGF at code 55 reads 34.48 MHz against 34.47 MHz in CI.
+
+On 85d4b4f we also ran the following, each against CI's figure on 52b99bb:
+- `signoff run signoff/krill_core.toml -j 2`: SIGNOFF PASS, core_supply 0.374% at ss_cold, -40 C (0.38%).
+- `signoff run signoff/krill_bias.toml -j 2 --only drc,lvs,pex,lef`: every check passed.
+- `signoff run signoff/krill_headroom.toml -j 2`: SIGNOFF PASS. core_headroom reads 62.8 mV (62.8), the
+  trimmed slow row 71.7 mV (71.7), the trimmed fast row 62.7 mV (62.7) and trim_switch_share 0.154% at
+  ss_bcs, 105 C (0.160%).
+- `signoff sim signoff/krill.toml trim --corner ss_cold --samples 0`: code 6, trimmed UGF 32.01 to
+  34.02 MHz, window 104.4 mV, step 0.87% (32.01 MHz, 104.5 mV, 0.87%). At ff_hot it chose code 55 with
+  32.54 to 34.48 MHz and a step of 0.78%, so the trimmed spread reads 1.077 (1.077).
+- `signoff sim signoff/krill.toml supply --corner ss_cold --samples 0`: 0.355% at -40 C (0.36%).
+- `signoff sim signoff/krill.toml model --corner tt --samples 0`: the shipped model is within 0.55% of
+  the core current (0.54%). Its sets were not refitted, and the fresh fit now drifts from them by up to
+  1.8% (the supply slope).
+
+The two planted faults that change the ladder were written again from the new schematic script and
+layout rows. Each applies to a clean copy, passes the core's DRC and LVS there, and still fails its row:
+trim_bits_swapped finds no bracket at ss_cold and a step of 2.14% at tt, and model_resistor_type reads
+29.59% at tt in the model row.

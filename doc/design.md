@@ -42,19 +42,19 @@ in parallel (1 LSB), TRIM5's a single U (32 LSB). A TRIM bit high puts its secti
 R = (100 + code) LSB plus the closed switches, and code 27 (011011) gives the untrimmed R of 8.81 kOhm. The
 range is 0.787 to 1.283 of the untrimmed R, and one step is 1/127 of it, at most 1.0% of R at code 0.
 
-Each section is bypassed by an NMOS switch (140u/0.13u, 28 fingers) at the low end of R, where the nodes sit
-below 0.15 V and the gates see the full supply. A switch is on when its bit is low and EN is high. Its gate
-(TRIMB0 to TRIMB5) is driven by a minimum NOR of the bit and ENB inside the core, so that EN low holds every
-switch off whatever the code. A closed switch's gate leaks about 55 nA at ff_hot, 105 C, 1.32 V, which would
-otherwise add to the power-down current at every low bit (design notes, "Trim switch gates in power-down").
-The switches were sized at ss, 1.08 V, -40 and 105 C, where a switch has about 0.45 V of overdrive. At code 27
-the two closed switches add 0.107 to 0.160% of R and at code 0 all six add 0.40 to 0.58% (bench trim_switch on
-the schematics, run as given in the design notes under "Trim ladder"). At code 63 the open switch across
-TRIM5's section leaks 0.85% of the M2 branch current at ff_hot, 105 C, which lowers R by about a fifth of that
-share. The code is chosen at 27 C, where the leakage is negligible, so the leakage shows in the trimmed
-figures at 105 C. With EN low the extracted macro draws 0.810 uA at code 0 and 0.794 uA at code 63 at ff_hot,
-105 C, 1.32 V (operating point, design notes, "Trim switch gates in power-down"), so the code moves the
-power-down current by 16 nA.
+Each section is bypassed by an NMOS switch (140u/0.13u, 16 fingers of 8.75u) at the low end of R, where the
+nodes sit below 0.15 V and the gates see the full supply. A switch is on when its bit is low and EN is high.
+Its gate (TRIMB0 to TRIMB5) is driven by a minimum NOR of the bit and ENB inside the core, so that EN low
+holds every switch off whatever the code. A closed switch's gate leaks about 55 nA at ff_hot, 105 C, 1.32 V,
+which would otherwise add to the power-down current at every low bit (design notes, "Trim switch gates in
+power-down"). The switches were sized at ss, 1.08 V, -40 and 105 C, where a switch has about 0.45 V of
+overdrive. At code 27 the two closed switches add 0.101 to 0.154% of R and at code 0 all six add 0.38 to 0.56%
+(bench trim_switch on the schematics, run as given in the design notes under "Trim switches in fewer
+fingers"). At code 63 the open switch across TRIM5's section leaks 1.07% of the M2 branch current at ff_hot,
+105 C, which lowers R by about a fifth of that share. The code is chosen at 27 C, where the leakage is
+negligible, so the leakage shows in the trimmed figures at 105 C. With EN low the extracted macro draws 0.810
+uA at code 0 and 0.794 uA at code 63 at ff_hot, 105 C, 1.32 V (operating point, design notes, "Trim switch
+gates in power-down"), so the code moves the power-down current by 16 nA.
 
 The ladder is typed into the schematic by xschem/trim_ladder.py. A die is trimmed at test, at 27 C and
 1.2 V, to a client UGF of 33.5 MHz, and the code is held over supply and temperature (bench trim).
@@ -143,7 +143,7 @@ to its channel runs straight to the rail in Metal1. No router is used.
 
 | block | placement |
 |---|---|
-| krill_core | MP1 and MP2 interleaved finger by finger; dummy, M2A, M2B, M1, M2C, M2D, dummy in one row; R's fixed part and trim sections side by side in one row, every other section turned over, with a dummy at each end, below their own VSS rail; the six trim switches and the NMOS halves of their gate NORs in a row of their own under a further VSS rail |
+| krill_core | MP1 and MP2 interleaved finger by finger; dummy, M2A, M2B, M1, M2C, M2D, dummy in one row; R's fixed part and trim sections side by side in one row, every other section turned over, with a dummy at each end, below their own VSS rail, at a 2.6 um pitch; the six trim switches and the NMOS halves of their gate NORs in a row below, sharing the ladder's lower channel, on a further VSS rail |
 | krill_bank | the feeder and the four sources as single fingers in rounds (every other round reversed, so each device's fingers share one centroid), with dummies; the upper halves in one row and the lower halves as single fingers placed at mirrored positions about the row's centre, with the reference's two halves in the middle |
 | krill_startup | plain rows, the 50 um pull-down MD2 in a row of its own |
 | krill_ota | the load's 48 fingers of 5u/1u in pairs, M3 and M4 alternating, with a dummy at each end; the pair as M1 M2 M2 M1 units of 7.4u/2.9u between dummies; C1 beside the rows, its top plate on OUT through a via stack to TopMetal1 and its bottom plate on VSS |
