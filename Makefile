@@ -73,8 +73,11 @@ drift: netlist layout
 RUN ?= build
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
+# BEFORE, BEFORE_COMMIT and BEFORE_LABEL name an older supply-rejection run, drawn dashed beside the new one.
+BEFORE ?=
 plots:
-	python3 doc/datasheet_plots.py $(RUN)/signoff --commit $(COMMIT)
+	python3 doc/datasheet_plots.py $(RUN)/signoff --commit $(COMMIT) \
+		$(if $(BEFORE),--before $(BEFORE) --before-commit "$(BEFORE_COMMIT)" --before-label "$(BEFORE_LABEL)")
 
 # Symbols are made by xschem from each schematic's pins, and committed. xschem keeps an
 # existing symbol's pins, so the old one is removed first.
