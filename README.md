@@ -131,7 +131,14 @@ where it is largest, at the hot end, and cold it still falls slowly at a few nA.
 | PBIAS, NBIAS | probe | | core gate lines, for benches only |
 
 Every port is a Metal2 pin at the macro's edge, the outputs and ALIVE on the north side at a 1.44 um pitch
-and the rest on the south side. The pin table is in the datasheet.
+and the rest on the south side. The pin table is in the datasheet. The LEF gives each pin its direction
+and use: EN and TRIM0..TRIM5 INPUT SIGNAL, ALIVE OUTPUT SIGNAL, the outputs and probes INOUT ANALOG, VDD
+POWER and VSS GROUND. A chip's netlist takes the macro's ports from the port view
+model/krill_bias_blackbox.v, an empty module marked as a blackbox, which is also where the LEF's
+directions come from. `make test-abstract`, part of `make test`, reads the LEF in OpenROAD with the kit's
+technology LEF, compares every pin with the port view and the subcircuit's ports, and links the
+controller's gates with the macro, so that the controller drives EN and TRIM0..TRIM5 and the macro drives
+ALIVE.
 
 ALIVE is no supply monitor. In the runs behind the design review (Review of the first build,
 finding 17) it rose at 0.1 to 0.5 V of supply on a 1 ms ramp, before the core's current was valid, so a
