@@ -183,15 +183,18 @@ def resistor(canvas, device, x, row_y):
 
 # BLOCK
 
+def is_resistor(kind, device):
+    """Resistor segments fill a resistor row, and a MOS row may hold a few, told apart by their PCell's name."""
+    return kind == "rrow" or device[0] in ("rppd", "rhigh")
+
+
 def row_height(kind, devices):
     """Height of the tallest device of a row, source bar and gate bar included."""
-    if kind == "rrow":
-        return max(device[3] for device in devices) + 1.4
-    return max(device[1] / device[3] for device in devices) + 1.6
+    return max(device[3] + 1.4 if is_resistor(kind, device) else device[1] / device[3] + 1.6 for device in devices)
 
 
 def put(canvas, kind, device, x, y0, y1):
-    if kind == "rrow":
+    if is_resistor(kind, device):
         return resistor(canvas, device, x, y0 + 0.7)
     if kind == "prow":
         return mos(canvas, ("pmos", *device), x, y1 - 0.8, True)
@@ -217,7 +220,7 @@ def clear_position(layout, kind, device, x, row, pins_by_channel):
                     clear = False
         if clear:
             return shift
-    raise SystemExit(f"no clear position for {device[1] if kind == 'rrow' else device[0]}")
+    raise SystemExit(f"no clear position for {device[1] if is_resistor(kind, device) else device[0]}")
 
 
 def draw_block(layout, block):
@@ -238,7 +241,7 @@ def draw_block(layout, block):
         for row in rows:
             kind, devices = bands[row][0], bands[row][1]
             for device in devices:
-                if kind == "rrow":
+                if is_resistor(kind, device):
                     pins = [(device[4], -1), (device[5], 1)]
                 else:
                     sign = -1 if kind == "prow" else 1
@@ -466,6 +469,8 @@ def main():
         cell = draw_block(layout, BLOCKS[name])
         if "cap" in BLOCKS[name]:
             draw_cap(layout, cell, BLOCKS[name]["cap"])
+        if "finish" in BLOCKS[name]:
+            BLOCKS[name]["finish"](layout, cell)
         layout.write(f"{out}/{name}.gds")
         print(f"{out}/{name}.gds")
         if pictures:

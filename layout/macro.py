@@ -66,6 +66,14 @@ class Block:
         ends = sorted(self.place_y(value) for value in (box.bottom, box.top))
         return self.place_x(x), self.place_y(y), ends[0], ends[1]
 
+    def rail_end(self, net):
+        """The east end of a supply's Metal1 rails, which may stop short of the block's edge."""
+        ends = []
+        for _, x, y in self.labels[net]:
+            box = self.under(METAL1, x, y)
+            ends.append(max(self.place_x(value) for value in (box.left, box.right)))
+        return min(ends)
+
     def rails(self, net):
         """(y0, y1) of each Metal1 rail of a supply."""
         found = []
@@ -223,7 +231,7 @@ def draw_macro(layout):
         canvas.box(METAL1, startup.right, min(rail[0] for rail in rails), core.left, max(rail[1] for rail in rails))
     canvas.box(METAL1, core.left, core.rails("VDD")[-1][1], core.right, bank.rails("VDD")[0][0])
     for net, strap in (("VSS", strap_vss), ("VDD", strap_vdd)):
-        rails = [(core.right, rail) for rail in core.rails(net)] + [(bank.right, rail) for rail in bank.rails(net)]
+        rails = [(block.rail_end(net), rail) for block in (core, bank) for rail in block.rails(net)]
         for x, (y0, y1) in rails:
             canvas.box(METAL1, x, y0, strap + STRAP, y1)
             via1_array(canvas, strap, y0, strap + STRAP, y1)

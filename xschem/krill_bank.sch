@@ -22,7 +22,9 @@ C {lab_pin.sym} 120 -750 0 1 {name=l1 lab=VDD}
 N 120 -700 120 -730 {}
 T {feeder, the core mirror unit,
 so the reference sees the core
-current} -250 -740 0 0 0.2 0.2 {}
+current. It is the only bank
+device left on PBIAS, so the
+core's line carries no filter} -250 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -560 0 0 {name=MFC l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -560 0 1 {name=l2 lab=VDD}
 T {feeder drop, a PMOS diode in
@@ -51,8 +53,8 @@ C {lab_pin.sym} 720 -750 0 1 {name=l5 lab=VDD}
 N 720 -670 720 -650 {}
 C {lab_pin.sym} 720 -650 0 1 {name=l6 lab=ISRC0}
 N 720 -700 720 -730 {}
-T {source, equal to the core
-mirror unit for 1:1} 740 -800 0 0 0.2 0.2 {}
+T {source, equal to the
+reference unit for 1:1} 740 -800 0 0 0.2 0.2 {}
 N 680 -700 680 -780 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=MS1 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 920 -730 920 -750 {}
@@ -60,8 +62,8 @@ C {lab_pin.sym} 920 -750 0 1 {name=l7 lab=VDD}
 N 920 -670 920 -650 {}
 C {lab_pin.sym} 920 -650 0 1 {name=l8 lab=ISRC1}
 N 920 -700 920 -730 {}
-T {source, equal to the core
-mirror unit for 1:1} 940 -800 0 0 0.2 0.2 {}
+T {source, equal to the
+reference unit for 1:1} 940 -800 0 0 0.2 0.2 {}
 N 880 -700 880 -780 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -700 0 0 {name=MS2 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1120 -730 1120 -750 {}
@@ -69,8 +71,8 @@ C {lab_pin.sym} 1120 -750 0 1 {name=l9 lab=VDD}
 N 1120 -670 1120 -650 {}
 C {lab_pin.sym} 1120 -650 0 1 {name=l10 lab=ISRC2}
 N 1120 -700 1120 -730 {}
-T {source, equal to the core
-mirror unit for 1:1} 1140 -800 0 0 0.2 0.2 {}
+T {source, equal to the
+reference unit for 1:1} 1140 -800 0 0 0.2 0.2 {}
 N 1080 -700 1080 -780 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=MS3 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 -730 1320 -750 {}
@@ -78,12 +80,14 @@ C {lab_pin.sym} 1320 -750 0 1 {name=l11 lab=VDD}
 N 1320 -670 1320 -650 {}
 C {lab_pin.sym} 1320 -650 0 1 {name=l12 lab=ISRC3}
 N 1320 -700 1320 -730 {}
-T {source, equal to the core
-mirror unit for 1:1} 1340 -800 0 0 0.2 0.2 {}
+T {source, equal to the
+reference unit for 1:1} 1340 -800 0 0 0.2 0.2 {}
 N 1280 -700 1280 -780 {}
 N 80 -700 80 -780 {}
-N 80 -780 1280 -780 {}
-C {lab_pin.sym} 400 -780 0 1 {name=l13 lab=PBIAS}
+N 80 -780 200 -780 {}
+N 680 -780 1280 -780 {}
+C {lab_pin.sym} 200 -780 0 1 {name=l13 lab=PBIAS}
+C {lab_pin.sym} 680 -780 0 0 {name=l54 lab=PREF}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -300 0 0 {name=MRAT l=1u w=104u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -300 0 1 {name=l14 lab=VSS}
 T {upper half of the reference's
@@ -288,7 +292,9 @@ N 2120 -270 2120 -130 {}
 C {lab_pin.sym} 2120 -240 0 1 {name=l49 lab=MT5_MID}
 N 2120 -70 2120 20 {}
 N 2120 -330 2120 -360 {}
-N 80 -200 2080 -200 {}
+N 80 -200 280 -200 {}
+N 480 -200 2080 -200 {}
+C {lab_pin.sym} 480 -200 0 0 {name=l55 lab=NGATE}
 N 1120 -360 2120 -360 {}
 C {lab_pin.sym} 1600 -360 0 1 {name=l50 lab=ITAIL}
 N 120 20 2120 20 {}
@@ -303,3 +309,101 @@ length: the short device has the highest
 threshold, so it leaks least when off
 and drops a few mV when on} 430 130 0 0 0.2 0.2 {}
 N 320 120 320 20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -700 0 0 {name=MPRA l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2420 -730 2420 -760 {}
+N 2420 -700 2420 -730 {}
+C {lab_pin.sym} 2420 -760 0 1 {name=l56 lab=VDD}
+N 2420 -670 2420 -620 {}
+N 2380 -700 2340 -700 {}
+N 2340 -700 2340 -620 {}
+N 2340 -620 2420 -620 {}
+C {lab_pin.sym} 2420 -620 0 1 {name=l57 lab=PREF}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -700 0 0 {name=MPRB l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2720 -730 2720 -760 {}
+N 2720 -700 2720 -730 {}
+C {lab_pin.sym} 2720 -760 0 1 {name=l58 lab=VDD}
+N 2720 -670 2720 -620 {}
+C {lab_pin.sym} 2720 -620 0 1 {name=l59 lab=PCAS}
+N 2680 -700 2640 -700 {}
+C {lab_pin.sym} 2640 -700 0 0 {name=l60 lab=PREF}
+T {the sources' reference, one unit in
+two halves: MPRA is the diode, MPRB
+drains at PCAS, nearer the outputs'
+voltage. The sources and CP hang on
+PREF, so CP charges from MKP's current
+and never from the core} 2300 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -700 0 0 {name=MPU l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3020 -730 3020 -760 {}
+N 3020 -700 3020 -730 {}
+C {lab_pin.sym} 3020 -760 0 1 {name=l61 lab=VDD}
+N 3020 -670 3020 -620 {}
+C {lab_pin.sym} 3020 -620 0 1 {name=l62 lab=PREF}
+C {lab_pin.sym} 2980 -700 0 0 {name=l63 lab=EN}
+T {EN low pulls PREF up, since the
+diode alone would let CP run the
+sources for tens of microseconds} 3060 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3300 -680 0 0 {name=CP0 model=cap_cmim w=62.3e-6 l=79.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 -680 0 0 {name=CP1 model=cap_cmim w=62.3e-6 l=79.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3500 -680 0 0 {name=CP2 model=cap_cmim w=62.3e-6 l=79.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3600 -680 0 0 {name=CP3 model=cap_cmim w=62.3e-6 l=79.5e-6 m=1 spiceprefix=X}
+N 3300 -710 3300 -740 {}
+N 3300 -740 3600 -740 {}
+N 3400 -710 3400 -740 {}
+N 3500 -710 3500 -740 {}
+N 3600 -710 3600 -740 {}
+C {lab_pin.sym} 3300 -740 0 0 {name=l64 lab=PREF}
+N 3300 -650 3300 -620 {}
+N 3300 -620 3600 -620 {}
+N 3400 -650 3400 -620 {}
+N 3500 -650 3500 -620 {}
+N 3600 -650 3600 -620 {}
+C {lab_pin.sym} 3300 -620 0 0 {name=l65 lab=VDD}
+T {CP and CN lie over the bank's
+rows; their sizes follow the
+drawn plates} 3300 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -480 0 0 {name=MKPC l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2720 -510 2720 -540 {}
+C {lab_pin.sym} 2720 -540 0 1 {name=l66 lab=PREF}
+C {lab_pin.sym} 2680 -480 0 0 {name=l67 lab=NF}
+C {lab_pin.sym} 2720 -480 0 1 {name=l68 lab=VSS}
+T {cascode from NF: PREF follows the
+supply, and MKP's gate-drain
+capacitance would carry that
+ripple onto NGATE} 2760 -560 0 0 0.2 0.2 {}
+N 2720 -450 2720 -330 {}
+C {lab_pin.sym} 2720 -390 0 1 {name=l69 lab=PCAS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -300 0 0 {name=MKPT l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -300 0 1 {name=l70 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -100 0 0 {name=MKPB l=4u w=26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -100 0 1 {name=l71 lab=VSS}
+N 2680 -300 2680 -100 {}
+C {lab_pin.sym} 2680 -200 0 0 {name=l72 lab=NGATE}
+N 2720 -270 2720 -130 {}
+C {lab_pin.sym} 2720 -240 0 1 {name=l73 lab=MKP_MID}
+N 2720 -70 2720 20 {}
+C {lab_pin.sym} 2720 20 0 1 {name=l74 lab=NFOOT}
+T {MKP, a sink unit that feeds
+the sources' reference} 2760 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 -300 0 0 {name=RN0 w=0.5u l=13u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 -140 0 0 {name=RN1 w=0.5u l=13u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 2400 -330 2400 -360 {}
+C {lab_pin.sym} 2400 -360 0 0 {name=l75 lab=NREF}
+N 2400 -270 2400 -170 {}
+C {lab_pin.sym} 2400 -220 0 0 {name=l76 lab=RN_MID}
+N 2400 -110 2400 -60 {}
+C {lab_pin.sym} 2400 -60 0 0 {name=l77 lab=NGATE}
+T {RN into NGATE, held to VSS by CN:
+the sinks, the tail and MKP sit on
+the filtered line, the reference
+halves stay on NREF, whose diode
+they are} 2200 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 -140 0 0 {name=CN0 model=cap_cmim w=48.2e-6 l=79.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3100 -140 0 0 {name=CN1 model=cap_cmim w=48.2e-6 l=79.5e-6 m=1 spiceprefix=X}
+N 3000 -170 3000 -200 {}
+N 3000 -200 3100 -200 {}
+N 3100 -170 3100 -200 {}
+C {lab_pin.sym} 3000 -200 0 0 {name=l78 lab=NGATE}
+N 3000 -110 3000 -80 {}
+N 3000 -80 3100 -80 {}
+N 3100 -110 3100 -80 {}
+C {lab_pin.sym} 3000 -80 0 0 {name=l79 lab=VSS}
