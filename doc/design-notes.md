@@ -737,3 +737,133 @@ The two planted faults that change the ladder were written again from the new sc
 layout rows. Each applies to a clean copy, passes the core's DRC and LVS there, and still fails its row:
 trim_bits_swapped finds no bracket at ss_cold and a step of 2.14% at tt, and model_resistor_type reads
 29.59% at tt in the model row.
+
+## Bank gate lines decoupled
+
+The bank's outputs took the supply's ripple unfiltered above the core's loop bandwidth (Supply ripple at
+the outputs). We first tried the cure as planned, with PBIAS and NREF each taken through a series resistor
+into a bank-local line decoupled to its rail. The trials ran outside the project on the schematic bank
+with the extracted core and start-up, in scratch decks by the method of the supply-rejection bench: every
+output held at 0.6 V by its own source, 1 V of AC on the supply, EN on the supply through 1 kOhm, the
+operating point set from the ramp's end and checked against it, ss_cold at -40 C. A second deck timed each
+output from the EN edge to its last exit from 2% of its final value.
+
+The resistor from PBIAS broke the start-up rows. The sources' capacitor charges through it out of PBIAS,
+and that current enters the core's PBIAS node beside its diode MP2, which starves the core's mirror until
+the capacitor is charged. Any capacitor behind PBIAS does this, because its whole charge passes through
+PBIAS.
+
+| sources' line | core within 2% after EN | sources at 1 MHz |
+|---|---|---|
+| PBIAS itself, no filter (schematic bank) | 1.63 us (drawn bank) | 89 %/V |
+| 10 pF through 10 kOhm from PBIAS | 2.85 us | |
+| 20 pF through 30 kOhm from PBIAS | 7.34 us | 44 %/V |
+
+The sources now hang on a PMOS reference of the bank's own (MPRA and MPRB on PREF), fed by the sink unit
+MKP from the filtered NMOS line, and MF is the only bank device left on PBIAS. Both capacitors then charge
+from the bank's currents, and the core reached 2% after EN in 1.17 us in the same trial. Three details
+came out of the trials:
+- MKP on the unfiltered NREF left the sources at 79 %/V with 20 pF on PREF, because NREF's ripple went
+  straight to PREF. On NGATE it gave 40 %/V, but MKP's gate-drain capacitance carried PREF's ripple back
+  onto NGATE. With 30 kOhm and 10 pF on NGATE the sinks read 24.4 %/V, and 18.2 %/V once the cascode MKPC
+  (gate on NF) was in. The cascode also took MKP's drain voltage out of the sources' low-frequency figure
+  (24.7 down to 18.9 %/V at 1 kHz).
+- With a wide cascode (104u/0.5u) and MPR as one diode the sources read +2.88% against the core at tt,
+  close to bank_error's 3%. A narrower cascode (10u/1u) lowers MKP's drain, and the split reference (MPRB
+  at PCAS) raises the reference's mean drain voltage. Together they brought the sources to +1.69%.
+- A resistor of 10 or 20 kOhm between MPRA and the sources, with the same 30 pF, read 25.8 and 26.3 %/V
+  against 25.4 %/V without it, while the sources settled 1.9 and 4.1 us later. Above 100 kHz the sources'
+  ripple is set by their own gate-drain capacitance against CP and by their drains' capacitance to the
+  supply (the well, and the gate line that follows the supply), so PREF has no series resistor.
+
+The drawn bank then rippled more than its schematic. With MF among the sources' rounds, the same scratch
+deck on the extracted bank read 47.2 %/V for the sources and 40.3 %/V for the tail at 1 MHz, against 25.4
+and 25.3 %/V on the schematic. The extraction showed 60 to 75 fF between the long Metal3 tracks of PREF
+and PBIAS and their neighbours ISRC0 and ISRC1, at the new 0.53 um pitch. A track that follows the supply
+couples its ripple into an output beside it, and an output's track holds PREF or PBIAS away from the supply.
+We put MPU first in the PMOS row, so that PREF's track lies beside EN, and drew MF as one device at the
+row's start, so that the PBIAS and NF tracks end after 40 um.
+
+| drawn bank, scratch deck at ss_cold, -40 C | sources | sinks | tail |
+|---|---|---|---|
+| first drawing | 47.2 %/V | 40.8 %/V | 40.3 %/V |
+| PREF's track beside EN | 35.2 %/V | 38.7 %/V | 38.5 %/V |
+| MF at the row's start (built) | 33.2 %/V | 30.5 %/V | 30.3 %/V |
+
+A larger RN would help the sinks and the tail but not the sources, which set the worst group. With RN as
+one rhigh segment of 0.5u/8u (about 28 kOhm cold) the tail read 19.8 %/V, the sources 32.9 %/V, and the
+outputs settled 1.8 us later, so RN stays at 13.6 kOhm.
+
+The supply-rejection bench now meets its row at every corner and temperature. Each cell gives 1 kHz,
+100 kHz, 1 MHz and 10 MHz, in %/V.
+
+| corner | temp (C) | sources | sinks | tail |
+|---|---|---|---|---|
+| tt | -40 | 11.3 / 18.1 / 32.3 / 111.2 | 6.9 / 11.8 / 27.6 / 21.2 | 6.9 / 11.7 / 27.5 / 16.6 |
+| tt | 27 | 9.2 / 13.6 / 24.1 / 76.8 | 5.6 / 8.8 / 19.9 / 15.4 | 5.6 / 8.8 / 19.9 / 12.4 |
+| tt | 105 | 7.8 / 10.6 / 18.1 / 52.3 | 4.7 / 6.8 / 14.4 / 11.3 | 4.7 / 6.8 / 14.4 / 9.3 |
+| ss_cold | -40 | 16.2 / 23.1 / 32.4 / 131.2 | 11.2 / 16.1 / 30.5 / 24.4 | 11.2 / 16.1 / 30.3 / 18.9 |
+| ss_cold | 27 | 13.1 / 17.6 / 24.4 / 89.8 | 9.0 / 12.3 / 22.5 / 18.0 | 9.0 / 12.3 / 22.4 / 14.4 |
+| ss_cold | 105 | 11.2 / 14.1 / 18.7 / 61.0 | 7.7 / 9.9 / 16.9 / 13.6 | 7.7 / 9.9 / 16.8 / 11.4 |
+| ff_hot | -40 | 8.7 / 14.7 / 32.2 / 94.5 | 4.8 / 9.2 / 25.6 / 18.8 | 4.8 / 9.1 / 25.6 / 15.2 |
+| ff_hot | 27 | 7.0 / 10.9 / 23.8 / 65.6 | 3.8 / 6.7 / 18.2 / 13.5 | 3.8 / 6.7 / 18.1 / 11.1 |
+| ff_hot | 105 | 6.0 / 8.4 / 17.5 / 44.6 | 3.2 / 5.0 / 12.8 / 9.7 | 3.2 / 5.0 / 12.8 / 8.1 |
+
+psrr_1mhz reads 32.38 %/V at worst (ss_cold, -40 C, the sources), against 109.8 %/V before and at most
+50 %/V, so it misses the aim of 30 %/V by 2.4 %/V there. At 1 kHz the sources are now the worst group (16.2 %/V
+at ss_cold, -40 C, against the sinks' 11.2 %/V before), because they inherit the feeder's drain-voltage
+error as the sinks always did. Integrated noise fell to 27.1 to 52.4 nA rms on ITAIL and 7.1 to 13.1 nA
+rms on ISRC0 (37 to 70 and 8 to 14 nA rms before, in a run outside the project). These figures come
+from `signoff sim signoff/krill.toml psrr --corner tt,ss_cold,ff_hot --samples 0 -j 2` on commit b34175c.
+
+The outputs settle after the core, and READY no longer waits long enough. In the scratch decks on the
+extracted core, start-up and bank at ss_cold, -40 C, 1.08 V, where every line is slowest:
+
+| event | core within 2% | sources | sinks and tail | READY under today's controller |
+|---|---|---|---|---|
+| EN edge (ALIVE after 0.51 us) | 1.17 us | 5.36 us | 3.65 us | about 3.0 us |
+| 1 us ramp, from SUPPLY_OK | 0.98 us | 5.10 us | 3.45 us | 3.03 us (top bench) |
+| trim code 0 to 63 | 0.62 us | 2.95 us | 2.55 us | 2.40 us after the code |
+| trim code 63 to 0 | 0.61 us | 2.42 us | 2.20 us | 2.40 us after the code |
+
+Most of the sources' time is CP's slew, 29.7 pF over the VSG of PREF charged by MKP's 5.8 uA. The top
+bench's outputs_settled row therefore misses at every point it ran: 91.7% at tt and 100% at ss_cold
+(-40 C, the sources still off when READY rises), and 4.2% at ff_hot (-40 C, 1.08 V). After the load from
+code 0 to 63 the outputs stood 3.76% from their final values while READY was up at ss_cold, -40 C,
+1.08 V. READY must wait at least 4.75 us after ALIVE from the EN edge (95 clocks of 50 ns) and 2.95 us
+after a code (59 clocks). We propose 128 clocks (6.4 us), which leaves 1.65 us at the slowest point,
+with the top bench's loads spaced wider than that. The controller and the bench are not changed here.
+
+The other start-up rows hold with more margin than before, since the core's PBIAS carries two gates
+instead of five. Each ran on commit b34175c at the corner where CI found it worst (`signoff sim
+signoff/krill.toml BENCH --corner CORNER --samples 0 -j 2`), or in its configuration's own run:
+
+| row | corner | now | before (CI, 52b99bb) |
+|---|---|---|---|
+| startup_enable | ss_cold | 1.17 us | 1.63 us |
+| startup_ramp | ff_hot | 0.90 us | 1.51 us |
+| brownout | ff_hot | 0.86 us | 1.47 us |
+| macro_startup | every corner (`signoff run signoff/krill_bias.toml -j 2`) | 1.46 us at tt, 105 C, 1.08 V | 1.49 us |
+| supply | ss_cold | 0.354% | 0.36% |
+| ready_settled | tt, ss_cold, ff_hot | 0.081% | 0.003% |
+| trim_settle | tt, ss_cold, ff_hot | 0.61 us | 0.92 us |
+| trim_ready | tt, ss_cold, ff_hot | 0.00088% | 0.010% |
+| power_down | tt, ss_cold, ff_hot | 0.774 uA at ff_hot, 105 C, 1.32 V | 0.78 uA |
+| bank_error | tt | 1.69% (sinks 1.09%) | 1.99% |
+| bank_mismatch | tt, 30 samples (`signoff run signoff/krill_bank.toml -j 2`) | 0.515% | 0.52% |
+| compliance (stretch) | ss_cold | 5.83%, missed | 5.83% |
+| supply_current | tt | 177.5 uA | 167.6 uA |
+
+The ff_hot top bench ran on the working tree of b34175c before its schematic drawing was tidied, with the
+same netlist. The mismatch row of krill.toml (30 samples of the bank bench) was not run here. The
+client's UGF in the top bench fell from 33.56 to 33.15 MHz at tt and to 26.86 MHz at ss_cold, -40 C,
+1.08 V (27.17 MHz in CI). This was not traced, and the ugf, trim and model rows were not rerun. A likely
+cause is that NGATE is now held by CN at the client's frequencies, which ties the tail's gate-drain
+capacitance to ground at the client's tail node.
+
+The drawn bank is 353.2 by 80.7 um (367.5 by 81.2 um before), and its capacitors reach past its rows,
+within the core's width below them. The macro is 365.7 by 189.3 um (378.0 by 189.8 um with the current
+core). `signoff run signoff/krill_bank.toml -j 2` passed in 79 s and `signoff run signoff/krill_bias.toml
+-j 2`, planted faults included, in 219 s. The ladder's planted faults and the macro's still apply to the
+layout script (`patch -p1 --dry-run`). The layout script takes resistor segments in a MOS row and a
+block's own finishing step, which draws the bank's MIMs.

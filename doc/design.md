@@ -80,21 +80,52 @@ READY therefore also waits for the chip's supply-good signal (SUPPLY_OK). The co
 
 ## Output bank
 
-The four sources and the feeder MF are copies of the core's PMOS mirror unit. The feeder drains into NF
+The sinks and the tail copy the bank's NMOS reference, and the sources copy a PMOS reference of the bank's
+own, which the NMOS side feeds. Each output group's gate line is decoupled inside the bank, so that supply
+ripple above the core's loop bandwidth stays off the outputs. The core's own lines carry no filter, and
+PBIAS now holds two gates instead of five, so the core starts a little faster than before.
+
+| line | set by | decoupling | gates on it |
+|---|---|---|---|
+| PBIAS (the core's) | the core's diode MP2 | none | MF, and the start-up's sense copy |
+| NREF | the reference halves MRA and MRB, fed by MF | none | MRA, MRB, MFC |
+| NGATE | NREF through RN, 13.6 kOhm (two rppd segments of 0.5u/13u) | CN to VSS, 11.5 pF (two cap_cmim of 48.2u by 79.5u) | the three sinks, the six tail units, MKP |
+| PREF | the diode MPRA, fed by MKP | CP to VDD, 29.7 pF (four cap_cmim of 62.3u by 79.5u) | the four sources, MPRB |
+
+The feeder MF is a copy of the core's PMOS mirror unit and the only bank device on PBIAS. It drains into NF
 through a 10u/1u PMOS diode MFC, so NF sits one VSG above NREF. The feeder's VSD is then near the core
-diode's 0.36 V (about 0.42 V at 1.2 V in a scratch operating point, like the node voltages below). The NMOS reference is split into two half units, one with its drain
-at NF (about 0.75 V) and one with its drain at NREF (about 0.27 V), so that together they match outputs near
-0.5 V. The three 10 uA sinks and the six units of the 60 uA tail are split-length devices: a 26u/4u lower
-half that sets matching (104 um2 of gate) runs near triode under a 208u/1u upper half, which holds its
-drain still near 0.1 V. A plain 26u/4u unit moved its current 20 to 30% per volt of drain voltage, which
-made the client's tail follow the input common mode. The reference's two lower halves add up to one unit's
-gate area. Every unit is its own instance, so each has its own mismatch.
+diode's 0.36 V (about 0.42 V at 1.2 V in a scratch operating point, like the node voltages below). The NMOS
+reference is split into two half units, one with its drain at NF (about 0.75 V) and one with its drain at
+NREF (about 0.27 V), so that together they match outputs near 0.5 V. The three 10 uA sinks, the six units
+of the 60 uA tail and MKP are split-length devices: a 26u/4u lower half that sets matching (104 um2 of gate)
+runs near triode under a 208u/1u upper half, which holds its drain still near 0.1 V. A plain 26u/4u unit
+moved its current 20 to 30% per volt of drain voltage, which made the client's tail follow the input common
+mode. The reference's two lower halves add up to one unit's gate area. Every unit is its own instance, so
+each has its own mismatch.
 
-The sources stay uncascoded, because a cascode does not fit in the 0.25 V below VDD. Their systematic
-error is about +2% at tt.
+MKP, a sink unit on NGATE, feeds the PMOS reference through the cascode MKPC (10u/1u, gate on NF). PREF
+follows the supply, and without the cascode MKP's gate-drain capacitance would carry that ripple back onto
+NGATE. The reference is one mirror unit in two halves. MPRA is the diode, and MPRB drains at the cascode's
+source PCAS (about 0.5 V), nearer the outputs' voltage, so that the reference sees on average a drain
+voltage closer to the sources'. The sources stay uncascoded, because a cascode does not fit in the 0.25 V
+below VDD. The bank's systematic error is +1.69% for the sources and +1.09% for the sinks at tt.
 
-An EN footer (40u/0.13u) under all the NMOS units lets their sources float up when EN is low, so that the
-units sit at negative VGS and the whole IP draws under 1 uA even at ff and 105 C.
+The decoupling capacitors charge from the bank's own currents. CP charges through MPRA from MKP's current
+and CN through RN from MF's, so the core's loop never supplies their charge. RN filters NGATE against CN
+and the gates on the line. PREF has no series resistor, because MPRA's 1/gm already sets CP's corner, and
+10 or 20 kOhm in series left the sources' ripple at 1 MHz no lower. Above about 100 kHz the ripple left on
+PREF is mostly the divider of the sources' gate-drain capacitance (their drains held) against CP, so CP
+takes most of the area (the design notes, Bank gate lines decoupled).
+
+EN low pulls PREF to VDD through MPU (1u/0.5u), because MPRA alone would let CP run the sources for tens of
+microseconds. An EN footer (40u/0.13u) under all the NMOS units lets their sources float up when EN is
+low, so that the units sit at negative VGS and the whole IP draws under 1 uA even at ff and 105 C. The
+bank's third branch (MKP) adds one unit's current to the supply current.
+
+The lines settle after the core. From the EN edge every output is within 2% of its final value after
+5.4 us at ss_cold, -40 C, and 2.0 us at ff_hot, 105 C, while the core settles in 1.2 us. After a trim
+code change it takes 3.0 us at ss_cold, -40 C (0 to 63). The controller must therefore count longer than
+2.4 us before READY (the design notes, Bank gate lines decoupled).
 
 ## Client OTA and the inversion ratio
 
@@ -144,9 +175,21 @@ to its channel runs straight to the rail in Metal1. No router is used.
 | block | placement |
 |---|---|
 | krill_core | MP1 and MP2 interleaved finger by finger; dummy, M2A, M2B, M1, M2C, M2D, dummy in one row; R's fixed part and trim sections side by side in one row, every other section turned over, with a dummy at each end, below their own VSS rail, at a 2.6 um pitch; the six trim switches and the NMOS halves of their gate NORs in a row below, sharing the ladder's lower channel, on a further VSS rail |
-| krill_bank | the feeder and the four sources as single fingers in rounds (every other round reversed, so each device's fingers share one centroid), with dummies; the upper halves in one row and the lower halves as single fingers placed at mirrored positions about the row's centre, with the reference's two halves in the middle |
+| krill_bank | the pull-up MPU, a dummy and the feeder MF as one sixteen-finger device, then the four sources and the PMOS reference's two halves as two-finger units in eight rounds (every other round reversed, so each device's units share one centroid), a dummy and MFC; MKPC and MKP's upper half, then the upper halves in one row between dummies; the lower halves as single fingers placed at mirrored positions about the row's centre, with the reference's two halves in the middle and MKP's two fingers beside them, then the footer and RN's two segments; CN and CP over the rows |
 | krill_startup | plain rows, the 50 um pull-down MD2 in a row of its own |
 | krill_ota | the load's 48 fingers of 5u/1u in pairs, M3 and M4 alternating, with a dummy at each end; the pair as M1 M2 M2 M1 units of 7.4u/2.9u between dummies; C1 beside the rows, its top plate on OUT through a via stack to TopMetal1 and its bottom plate on VSS |
+
+The bank's decoupling lies over its rows, since the bank and the macro wire on Metal1 to Metal3 only. Each
+line's MIMs stand side by side on one Metal5 bottom plate, which via stacks drop onto the rails of its
+supply (VSS for CN, VDD for CP), under one TopMetal1 top plate, which a single-via stack takes down to the
+line's Metal3 track in a 4 um gap between the two groups. The kit allows at most 5625 um2 per MIM, hence
+six of them. The plates run on past the rows' east end, still within the core's width below them in the
+macro, and the macro connects the bank's rails where they end. The bank's channels use a 0.53 um track
+pitch (0.23 um between tracks) instead of 0.7 um, which keeps the bank within its former height despite
+its new nets. The track order follows the devices' order in the rows. PREF's long track therefore lies
+beside EN, and the feeder stands at the row's start, so that PBIAS and NF run short beside the outputs'
+tracks, because coupling from a line that follows the supply into an output, or from an output into PBIAS
+or PREF, adds to the ripple (the design notes, Bank gate lines decoupled).
 
 Substrate ties run the full width under every NMOS row, and the tall NMOS rows of the bank have a tie rail
 on both sides. The rows were sized so that every N+ area lies within about 15 um of a tie. That distance
