@@ -2,7 +2,7 @@
 * through d_cosim. Included by bench/top.sh after the run's header, cells, krill_bias, the held common mode
 * (held_vcm), the operating point's supply current (idd_op_ua) and the controller's model line.
 
-.param t_load=12u t_code=4u loads=6 t_down=50u
+.param t_load=12u t_code=8u loads=6 t_down=50u
 .param t_request_off={t_load + loads * t_code}
 .csparam vdd_c = {vdd}
 .csparam idd_op_c = {idd_op_ua}
@@ -90,7 +90,7 @@ lout out inn 1n
 set num_threads=1
 
 * FROM REST, THROUGH THE LOADS, TO EN LOW
-* READY comes before 5 us at every corner. The clock runs in Icarus, so the time steps follow the
+* READY comes before 8 us at every corner. The clock runs in Icarus, so the time steps follow the
 * circuit alone, up to 20 ns, which must stay below the controller's output delay set in bench/top.sh.
 save vsup#branch v(vdd) v(ready) v(fault) v(xbias.xcore.src) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 save vsrc0#branch vsrc1#branch vsrc2#branch vsrc3#branch vsnk0#branch vsnk1#branch vsnk2#branch vtail#branch

@@ -15,7 +15,7 @@ module krill_ctrl (
 
     // TIMINGS IN CLOCKS
     localparam int CLOCK_NS = 50;
-    localparam int READY_CLOCKS = 2400 / CLOCK_NS;     // 48: ALIVE and SUPPLY_OK before READY
+    localparam int READY_CLOCKS = 6000 / CLOCK_NS;     // 120: ALIVE and SUPPLY_OK before READY, bank lines settled
     localparam int TIMEOUT_CLOCKS = 4000 / CLOCK_NS;   // 80: ALIVE after EN rises
     localparam int RETRY_CLOCKS = 5000 / CLOCK_NS;     // 100: attempt period before FAULT, EN low for 1 us
     localparam int SLOW_CLOCKS = 64000 / CLOCK_NS;     // 1280: attempt period once FAULT is up

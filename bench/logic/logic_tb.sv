@@ -2,7 +2,7 @@
 module logic_tb;
 
     // TIMING RULES IN NS
-    localparam real READY_NS = 2400.0;
+    localparam real READY_NS = 6000.0;
     localparam real TIMEOUT_NS = 4000.0;
     localparam real RETRY_GAP_NS = 1000.0;     // EN low after a miss before FAULT
     localparam real SLOW_GAP_NS = 60000.0;     // EN low after a miss once FAULT is up: 64 us period
@@ -214,7 +214,7 @@ module logic_tb;
         end else
             trim_flagged = 1'b0;
 
-        // READY follows 2.4 us of ALIVE and SUPPLY_OK since the last load, and drops with either or on a load.
+        // READY follows 6 us of ALIVE and SUPPLY_OK since the last load, and drops with either or on a load.
         count_start = t_load > t_all_high ? t_load : t_all_high;
         if (ready && !all_high && now - t_drop > LATENCY_NS) begin
             if (!ready_flagged) fail("READY still high after ALIVE, SUPPLY_OK, EN_REQ or reset fell");
@@ -227,7 +227,7 @@ module logic_tb;
                 fail($sformatf("READY after %0.3f us of ALIVE and SUPPLY_OK", (now - t_all_high) / 1000.0));
             ready_flagged = 1'b1;
         end else if (!ready && all_high && now - count_start > READY_NS + LATENCY_NS) begin
-            if (!ready_flagged) fail("READY missing after 2.4 us of ALIVE and SUPPLY_OK since the last load");
+            if (!ready_flagged) fail("READY missing after 6 us of ALIVE and SUPPLY_OK since the last load");
             ready_flagged = 1'b1;
         end else
             ready_flagged = 1'b0;
@@ -283,20 +283,20 @@ module logic_tb;
         trim_load = 1'b0;
     endtask
 
-    // READY drops within 300 ns of the strobe and returns 2.4 us after it, with the new code.
-    // The synchronisers put its return 2.5 to 2.55 us after the strobe.
+    // READY drops within 300 ns of the strobe and returns 6 us after it, with the new code.
+    // The synchronisers put its return 6.1 to 6.15 us after the strobe.
     task automatic expect_reload(logic [5:0] expected, string word);
         int ready_before;
         ready_before = ready_rises;
         #100ns;
         expect_true(!ready, $sformatf("READY still high 300 ns after loading %s", word));
         expect_trim(expected, $sformatf("after loading %s", word));
-        #2050ns;
+        #5650ns;
         expect_true(!ready && ready_rises == ready_before,
-                    $sformatf("READY high 2.35 us after loading %s", word));
+                    $sformatf("READY high 5.95 us after loading %s", word));
         #400ns;
         expect_true(ready && ready_rises == ready_before + 1,
-                    $sformatf("READY did not rise again by 2.75 us after loading %s", word));
+                    $sformatf("READY did not rise again by 6.35 us after loading %s", word));
     endtask
 
     initial begin

@@ -737,3 +737,21 @@ The two planted faults that change the ladder were written again from the new sc
 layout rows. Each applies to a clean copy, passes the core's DRC and LVS there, and still fails its row:
 trim_bits_swapped finds no bracket at ss_cold and a step of 2.14% at tt, and model_resistor_type reads
 29.59% at tt in the model row.
+
+## Outputs not settled at READY
+
+With the bank's gate lines decoupled, READY from rest came while the sources were still far from their
+current: the top bench's outputs_settled read 99.99% at ss_cold, -40 C, 1.08 and 1.32 V and 4.19% at
+ff_hot, -40 C, 1.08 V (`signoff sim signoff/krill.toml top --corner ss_cold --samples 0` and ff_hot, on the
+bank's first decoupled build). The count of 2.4 us had been set by the core's own settling, and the bank's
+PMOS reference line now takes its charge through the bank's own diode. The same runs, read for the last
+exit of each output from 2% of its final value, gave the count each output needs:
+
+| point | sources from rest | sinks and tail from rest | slowest code change |
+|---|---|---|---|
+| ss_cold, -40 C, 1.08 V | 4.65 us | 2.94 us | 2.72 us (0 to 63) |
+| ss_cold, -40 C, 1.32 V | 4.48 us | 2.84 us | 2.70 us (0 to 63) |
+| ff_hot, -40 C, 1.08 V | 2.54 us | 1.95 us | 2.18 us (0 to 63) |
+
+krill_ctrl now counts 6 us (120 clocks) of ALIVE and SUPPLY_OK before READY, and again after every load,
+which leaves 1.35 us over the slowest source. The top bench spaces its loads 8 us apart to match.

@@ -480,11 +480,11 @@ cleared, so every flop holds its reset value for two more clocks.
 | IDLE | low | EN_REQ, then EN rises on the next clock |
 | WAIT | high | ALIVE, for at most 4 us from the EN rise or from the loss of ALIVE |
 | OFF | low | the end of the attempt's period after a miss, then EN rises again |
-| RUN | high | 2.4 us of ALIVE and SUPPLY_OK together, then READY rises |
+| RUN | high | 6 us of ALIVE and SUPPLY_OK together, then READY rises |
 
 | timing | clocks of 50 ns | us |
 |---|---|---|
-| ALIVE and SUPPLY_OK before READY | 48 | 2.4 |
+| ALIVE and SUPPLY_OK before READY | 120 | 6.0 |
 | ALIVE after EN rises, before a miss | 80 | 4.0 |
 | attempt period before FAULT (EN low after a miss) | 100 (20) | 5.0 (1.0) |
 | attempt period once FAULT is up (EN low after a miss) | 1280 (1200) | 64 (60) |
@@ -518,7 +518,7 @@ of the range (finding 38).
 - The fuse word has no synchroniser of its own. It must stand still from before the strobe rises until
   at least 150 ns after, which a fuse block's sensed word does. It is taken straight into trim at the
   synchronised edge.
-- Every load drops READY on the same clock as trim changes and restarts the 2.4 us count, in whatever
+- Every load drops READY on the same clock as trim changes and restarts the 6 us count, in whatever
   state the controller is. READY therefore rises 2.5 to 2.55 us after the strobe at the earliest, with
   ALIVE and SUPPLY_OK high throughout. A load outside RUN changes trim alone, and the count starts from
   scratch when RUN is entered.
@@ -550,7 +550,7 @@ READY rises and slow retries. Each broken rule prints one line and adds one to `
 
 | case | what it shows |
 |---|---|
-| ramp_1us | READY 2.4 us after ALIVE and SUPPLY_OK on a 1 us ramp |
+| ramp_1us | READY 6 us after ALIVE and SUPPLY_OK on a 1 us ramp |
 | ramp_1ms | fast retries below SUPPLY_OK, and with the model's late ALIVE, FAULT and the 64 us retries until ALIVE clears it |
 | ramp_1ms_early_alive | ALIVE from 0.5 V: READY waits for SUPPLY_OK, and FAULT never rises |
 | alive_held_low | ALIVE held low for 1 ms: three misses, FAULT, retries every 64 us, FAULT cleared by the first ALIVE, and EN_REQ withdrawn with FAULT up |
@@ -558,8 +558,8 @@ READY rises and slow retries. Each broken rule prints one line and adds one to `
 | brownout_early_alive | dips to 0.95 and 0.7 V with ALIVE held: SUPPLY_OK alone drops READY |
 | en_req_toggle | EN_REQ low for 1 us and for 300 ns in the middle of a count |
 | reset_in_count | a 500 ns reset in the middle of a count |
-| trim_load_ready | loads with READY up giving trim 63, 0 and 26: READY low within 300 ns, back 2.4 us after the strobe and not before |
-| trim_load_in_count | a load 1.5 us into the first count: READY only 2.4 us after the load, not at the first count's end |
+| trim_load_ready | loads with READY up giving trim 63, 0 and 26: READY low within 300 ns, back 6 us after the strobe and not before |
+| trim_load_in_count | a load 1.5 us into the first count: READY only 6 us after the load, not at the first count's end |
 | trim_blank | a blank fuse word: trim stays 27, READY still drops and returns |
 | trim_kept | trim kept with EN_REQ low and loaded there, and 27 again after a reset |
 
