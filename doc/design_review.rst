@@ -331,14 +331,22 @@ then read by hand calculation (findings 36 to 40).
        (ss_cold, -40 C, extracted macro), and no figure of supply rejection or noise is given.
      - medium
      - Supply-rejection and noise benches at every corner, and the bank's gate lines decoupled.
-     - Not built yet: supply rejection and noise.
+     - Row psrr_1mhz (worst output group at 1 MHz, at most 50 %/V) with psrr_100khz, noise_tail,
+       noise_source and their 1 kHz spot figures printed beside it, at every corner at -40, 27 and
+       105 C (bench psrr, one deck for the ripple and the noise, with a witness resistor whose noise
+       must read 4kT/R); the datasheet's supply-rejection and noise plots.
    * - 36
      - A capacitor on the core's own PBIAS large enough to filter at 1 MHz (about 150 pF) would take
        13 us to charge at ss_cold, -40 C, 1.08 V and break startup_enable.
      - high
      - The core's lines stay light. Series resistors feed bank-local lines decoupled with cap_cmim, and a
        row holds every output within 2% of its final value from READY on.
-     - Not built yet: supply rejection and noise.
+     - The core's lines carry no capacitor. The sinks and the tail sit on a bank-local line behind a
+       series rppd with cap_cmim to VSS, and the sources on a bank-local PMOS reference fed from that
+       line with cap_cmim to VDD, so that no filter capacitor charges from the core. Rows startup_ramp,
+       startup_enable, brownout, macro_startup, ready_settled, trim_settle and trim_ready, and row
+       outputs_settled (every output within 2% of its final value while READY stands, from rest and
+       after each load, under krill_ctrl, whose count grew to 6 us for it).
    * - 37
      - At a carry several switches change and the largest section's mismatch adds, so a nominal step of
        0.96% reads 1.4 to 1.6% of R.
