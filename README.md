@@ -13,7 +13,7 @@ and loaded from the chip's fuses by krill_ctrl, takes the kit's R and C corners 
 trimmed, it spreads 1.077 over the corners, against 1.513 untrimmed. The datasheet is doc/datasheet.md.
 
 ```
-                    krill_bias (macro, 378 x 190 um, LEF in build/lef)
+                    krill_bias (macro, 366 x 189 um, LEF in build/lef)
                                    TRIM0..5
    EN ──┬──────────────────────────────┼───────────────────────┐
         │  ┌───────────────┐ PBIAS  ┌──▼───────────┐  PBIAS ┌───┴──────────┐
@@ -153,15 +153,15 @@ named below), which is what keeps the client's gm constant.
 
 krill_ctrl runs on a 20 MHz clock and is cleared by the chip's power-on reset. EN_REQ, ALIVE and SUPPLY_OK
 (the chip's supply monitor, threshold between 0.90 and 1.08 V) each pass two synchroniser flops. On a
-request it raises EN and waits for ALIVE, and it raises READY after 2.4 us with ALIVE and SUPPLY_OK both
-high. Either falling clears the count and READY. ALIVE missing 4 us after EN rose drops EN for 1 us and
+request it raises EN and waits for ALIVE, and it raises READY after 6 us with ALIVE and SUPPLY_OK both
+high, by which time every output is within 2% of its final value. Either falling clears the count and READY. ALIVE missing 4 us after EN rose drops EN for 1 us and
 retries. After three misses FAULT rises and the attempts go on every 64 us, and the first ALIVE clears
 FAULT. EN_REQ low returns it to idle with every output low.
 
 The trim register drives TRIM0..TRIM5 and holds the untrimmed code 27 from reset. A rising edge of the fuse
 strobe trim_load, synchronised in two flops, loads trim = trim_code xor 27, so that a blank fuse word keeps
 the untrimmed code. The fuse word must stand still around the strobe, and it is taken without synchronisers
-at the strobe's synchronised edge. Every load drops READY and counts the 2.4 us again.
+at the strobe's synchronised edge. Every load drops READY and counts the 6 us again.
 
 | port | direction | function |
 |---|---|---|
@@ -256,10 +256,10 @@ not committed.
 
 | cell | size | area | configuration verdict |
 |---|---|---|---|
-| krill_bias (macro) | 378.0 x 190.2 um | 71901 um2 | SIGNOFF PASS, LEF check passed, the planted wiring fault caught by LVS |
-| krill_core | 284.8 x 94.1 um | 26807 um2 | SIGNOFF PASS, the planted layout fault caught by LVS |
+| krill_bias (macro) | 365.7 x 189.3 um | 69233 um2 | SIGNOFF PASS, LEF check passed, the planted wiring fault caught by LVS |
+| krill_core | 282.7 x 93.7 um | 26482 um2 | SIGNOFF PASS, the planted layout fault caught by LVS |
 | krill_startup | 67.6 x 34.1 um | 2306 um2 | SIGNOFF PASS, the planted start-up fault caught by startup_release |
-| krill_bank | 367.5 x 81.2 um | 29832 um2 | SIGNOFF PASS |
+| krill_bank | 353.2 x 80.7 um | 28507 um2 | SIGNOFF PASS |
 | krill_ota | 194.6 x 29.9 um | 5813 um2 | SIGNOFF PASS |
 
 The start-up is placed mirrored beside the core, so that PBIAS and NBIAS cross a 2 um junction between

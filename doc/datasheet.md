@@ -12,12 +12,14 @@ themselves move with temperature. The outputs are 10 and 60 uA only at tt and 27
 |---|---|---|
 | krill_core | xschem, drawn | beta multiplier with K = 4 and an rppd R of 8.81 kOhm under M2 at the untrimmed code, trimmed in six binary sections, NMOS and PMOS cascodes, EN switches on every gate line |
 | krill_startup | xschem, drawn | sense copy of the mirror against a pull-down with hysteresis, injector into NBIAS while the core rests, ALIVE flag |
-| krill_bank | xschem, drawn | feeder and four PMOS sources from PBIAS, split NMOS reference, three 10 uA sinks and a six-unit 60 uA tail, EN footer |
+| krill_bank | xschem, drawn | feeder from PBIAS, split NMOS reference, three 10 uA sinks and a six-unit 60 uA tail on a filtered copy of the reference line, four PMOS sources on a decoupled PMOS reference of the bank's own, cap_cmim over the rows, EN footer |
 | krill_bias | SPICE, hand-written; drawn as the macro | the IP's top: core, start-up and bank as one cell with its LEF abstract |
 | krill_ota | xschem, drawn | the client, a five-transistor NMOS-input OTA on 1 pF cap_cmim, not part of the IP |
 
-EN drives the core, the start-up and the bank's footer. The core's PBIAS feeds the bank and the
-start-up's sense copy, and the injector lifts NBIAS until the sense copy sees current. The tail ITAIL
+EN drives the core, the start-up and the bank's footer. The core's PBIAS feeds the bank's feeder and the
+start-up's sense copy, and the injector lifts NBIAS until the sense copy sees current. The bank carries
+the current on gate lines of its own, decoupled to their rails, so that supply ripple above the core's
+loop bandwidth stays off the outputs while the core's own lines stay light for start-up. The tail ITAIL
 biases the client.
 
 ## Ports of krill_bias
@@ -39,10 +41,11 @@ controller must also wait for the chip's own supply-good signal.
 ## Controller krill_ctrl
 
 krill_ctrl (`rtl/krill_ctrl.sv`) is the IP's power-up sequencer in the chip's logic. It raises EN on a
-request, waits for ALIVE, and raises READY after 2.4 us of ALIVE and SUPPLY_OK together. A missing ALIVE
+request, waits for ALIVE, and raises READY after 6 us of ALIVE and SUPPLY_OK together, by which time
+every output is within 2% of its final value. A missing ALIVE
 drops EN for 1 us and retries every 5 us, and after three misses FAULT rises and the attempts go on every
 64 us until the first ALIVE clears it. A fuse load sets trim = trim_code xor 27, drops READY and counts
-the 2.4 us again, and a blank fuse word keeps the untrimmed code.
+the 6 us again, and a blank fuse word keeps the untrimmed code.
 
 | port | direction | function |
 |---|---|---|
