@@ -816,23 +816,23 @@ error as the sinks always did. Integrated noise fell to 27.1 to 52.4 nA rms on I
 rms on ISRC0 (37 to 70 and 8 to 14 nA rms before, in a run outside the project). These figures come
 from `signoff sim signoff/krill.toml psrr --corner tt,ss_cold,ff_hot --samples 0 -j 2` on commit b34175c.
 
-The outputs settle after the core, and READY no longer waits long enough. In the scratch decks on the
-extracted core, start-up and bank at ss_cold, -40 C, 1.08 V, where every line is slowest:
+The outputs settle after the core, and READY after a count of 2.4 us came too early. In the scratch
+decks on the extracted core, start-up and bank at ss_cold, -40 C, 1.08 V, where every line is slowest:
 
-| event | core within 2% | sources | sinks and tail | READY under today's controller |
+| event | core within 2% | sources | sinks and tail | READY after a count of 2.4 us |
 |---|---|---|---|---|
 | EN edge (ALIVE after 0.51 us) | 1.17 us | 5.36 us | 3.65 us | about 3.0 us |
 | 1 us ramp, from SUPPLY_OK | 0.98 us | 5.10 us | 3.45 us | 3.03 us (top bench) |
 | trim code 0 to 63 | 0.62 us | 2.95 us | 2.55 us | 2.40 us after the code |
 | trim code 63 to 0 | 0.61 us | 2.42 us | 2.20 us | 2.40 us after the code |
 
-Most of the sources' time is CP's slew, 29.7 pF over the VSG of PREF charged by MKP's 5.8 uA. The top
-bench's outputs_settled row therefore misses at every point it ran: 91.7% at tt and 100% at ss_cold
+Most of the sources' time is CP's slew, 29.7 pF over the VSG of PREF charged by MKP's 5.8 uA. With
+the count of 2.4 us the top bench's outputs_settled row missed at every point it ran: 91.7% at tt and 100% at ss_cold
 (-40 C, the sources still off when READY rises), and 4.2% at ff_hot (-40 C, 1.08 V). After the load from
 code 0 to 63 the outputs stood 3.76% from their final values while READY was up at ss_cold, -40 C,
 1.08 V. READY must wait at least 4.75 us after ALIVE from the EN edge (95 clocks of 50 ns) and 2.95 us
-after a code (59 clocks). We propose 128 clocks (6.4 us), which leaves 1.65 us at the slowest point,
-with the top bench's loads spaced wider than that. The controller and the bench are not changed here.
+after a code (59 clocks). The controller's count was raised to 6 us for this (Outputs not settled at
+READY), which leaves 1.25 us at the slowest point of these decks.
 
 The other start-up rows hold with more margin than before, since the core's PBIAS carries two gates
 instead of five. Each ran on commit b34175c at the corner where CI found it worst (`signoff sim
@@ -867,3 +867,20 @@ core). `signoff run signoff/krill_bank.toml -j 2` passed in 79 s and `signoff ru
 -j 2`, planted faults included, in 219 s. The ladder's planted faults and the macro's still apply to the
 layout script (`patch -p1 --dry-run`). The layout script takes resistor segments in a MOS row and a
 block's own finishing step, which draws the bank's MIMs.
+## Outputs not settled at READY
+
+With the bank's gate lines decoupled, READY from rest came while the sources were still far from their
+current: the top bench's outputs_settled read 99.99% at ss_cold, -40 C, 1.08 and 1.32 V and 4.19% at
+ff_hot, -40 C, 1.08 V (`signoff sim signoff/krill.toml top --corner ss_cold --samples 0` and ff_hot, on the
+bank's first decoupled build). The count of 2.4 us had been set by the core's own settling, and the bank's
+PMOS reference line now takes its charge through the bank's own diode. The same runs, read for the last
+exit of each output from 2% of its final value, gave the count each output needs:
+
+| point | sources from rest | sinks and tail from rest | slowest code change |
+|---|---|---|---|
+| ss_cold, -40 C, 1.08 V | 4.65 us | 2.94 us | 2.72 us (0 to 63) |
+| ss_cold, -40 C, 1.32 V | 4.48 us | 2.84 us | 2.70 us (0 to 63) |
+| ff_hot, -40 C, 1.08 V | 2.54 us | 1.95 us | 2.18 us (0 to 63) |
+
+krill_ctrl now counts 6 us (120 clocks) of ALIVE and SUPPLY_OK before READY, and again after every load,
+which leaves 1.35 us over the slowest source. The top bench spaces its loads 8 us apart to match.
