@@ -50,21 +50,7 @@ def fail(message):
 
 def read_wave(path):
     """Columns time, first, second of a bench's waveform.inc file."""
-    if not os.path.exists(path):
-        fail(f"missing waveform {path}")
-    rows = []
-    with open(path) as stream:
-        header = stream.readline().split()
-        if header != ["time", "first", "second"]:
-            fail(f"unreadable header in {path}: {header}")
-        for line in stream:
-            try:
-                rows.append([float(field) for field in line.split()])
-            except ValueError:
-                fail(f"unreadable line in {path}: {line.strip()}")
-    if len(rows) < 10 or any(len(row) != 3 for row in rows):
-        fail(f"too few or ragged rows in {path}")
-    return [list(column) for column in zip(*rows)]
+    return read_columns(path, ["time", "first", "second"])
 
 
 def read_columns(path, header):
