@@ -82,20 +82,21 @@ The timings, states and the settled corner cases are in the Controller section o
 | figure | value | condition | netlist | run |
 |---|---|---|---|---|
 | M2 branch current | 9.957 uA | tt, 1.2 V, 27 C, code 27 | extracted | bank in the CI run |
-| source and sink currents | 10.15 and 10.07 uA, group means | tt, 1.2 V, 27 C | extracted | bank in the CI run |
-| start-up from a 1 us ramp | 0.17 to 0.99 us after the supply crosses 1.08 V | tt, 1.08 and 1.32 V, -40 and 105 C | extracted | startup_ramp in the CI run |
-| start-up from EN | 0.24 to 1.25 us after the EN edge | tt, 1.08 and 1.32 V, -40 and 105 C | extracted | startup_enable in the CI run |
+| source and sink currents | 10.13 and 10.07 uA, group means | tt, 1.2 V, 27 C | extracted | bank in the CI run |
+| start-up from a 1 us ramp | 0.48 to 0.66 us after the supply crosses 1.08 V | tt, 1.08 and 1.32 V, -40 and 105 C | extracted | startup_ramp in the CI run |
+| start-up from EN | 0.64 to 0.89 us after the EN edge | tt, 1.08 and 1.32 V, -40 and 105 C | extracted | startup_enable in the CI run |
 | tail current | 40.2, 59.0 and 88.2 uA at -40, 27 and 105 C | tt, 1.08 V | extracted | `make drift` (ota_ac) |
 | client UGF | 33.23 MHz | tt, 1.08 V, 27 C | extracted | `make drift` (ota_ac) |
-| follower bandwidth | 47.9 MHz, 10 mV step from the operating point | tt | extracted | top in the CI run |
-| READY after SUPPLY_OK | 2.67 to 3.23 us, under krill_ctrl from rest | all corners and points | extracted, RTL in Icarus | top in the CI run |
+| follower bandwidth | 49.3 MHz, 10 mV step from the operating point | tt | extracted | top in the CI run |
+| READY after SUPPLY_OK | 6.23 to 6.63 us, under krill_ctrl from rest | all corners and points | extracted, RTL in Icarus | top in the CI run |
 | ALIVE rise trip | 0.74 to 2.38 uA of sense current | all corners and points | extracted start-up | startup_release in the CI run |
 | ALIVE fall trip | 0.46 to 1.80 uA of sense current | all corners and points | extracted start-up | startup_release in the CI run |
 | model's core current | within 0.54% of the transistors, -40 to 105 C, 1.08 to 1.32 V, codes 6, 27 and 55 | tt | shipped model against extracted | model in the CI run |
 
-The CI run is `.ci/run` on a clean clone of commit 52b99bb. The drift run is `make drift` on commit
-5b12203, before the trim of R, whose R equals the untrimmed code's within the closed switches' 0.1 to
-0.16%.
+The CI run is `.ci/run` on a clean clone of commit e9659e0. The drift run is `make drift` on commit
+5b12203, before the trim of R and before the bank's gate lines were decoupled, which lowered the client's
+UGF at tt, 1.2 V, 27 C from 33.56 to 33.15 MHz at the same tail current, so its UGF reads about 1.2% high
+against today's circuit.
 
 ## Trimmed mode
 
@@ -122,18 +123,24 @@ while EN is high).
 ![UGF and step of R against the trim code](trim_sweep.png)
 
 The currents move with the code, as about R^-1.6 (the model's fitted exponent; a square-law core would
-give R^-2), since the core sets gm and not the current. At the trimmed codes the tail current spans 35.1 to
-102.3 uA over the corners, supplies and temperatures below, against 40.2 to 89.1 uA at tt untrimmed.
+give R^-2), since the core sets gm and not the current. At the trimmed codes the tail current spans 35.7 to
+105.5 uA over the corners, supplies and temperatures below, against 40.2 to 89.1 uA at tt untrimmed.
 
-| corner | code | trimmed UGF, 1.08 and 1.32 V, -40 and 105 C | smallest window margin | tail current | step between the bracketing codes |
-|---|---|---|---|---|---|
-| tt | 27 | 32.38 to 34.20 MHz | 149.5 mV | 40.2 to 89.1 uA | 0.76% |
-| ss_cold | 6 | 32.01 to 34.01 MHz | 104.5 mV | 45.1 to 102.3 uA | 0.87% |
-| ff_hot | 55 | 32.54 to 34.47 MHz | 194.7 mV | 35.1 to 77.4 uA | 0.78% |
+| corner | untrimmed UGF at 27 C, 1.2 V | code | trimmed UGF, 1.08 and 1.32 V, -40 and 105 C | smallest window margin | tail current | step between the bracketing codes |
+|---|---|---|---|---|---|---|
+| tt | 33.15 MHz | 25 | 32.43 to 34.26 MHz | 146.5 mV | 41.1 to 91.4 uA | 0.72% |
+| ss_cold | 27.98 MHz | 4 | 32.18 to 34.17 MHz | 100.4 mV | 46.4 to 105.5 uA | 0.82% |
+| ff_hot | 39.69 MHz | 53 | 32.47 to 34.40 MHz | 192.5 mV | 35.7 to 78.8 uA | 0.50% |
 
-The trimmed spread over the three corners is 1.077 (34.47 over 32.01 MHz) against the goal of 1.10, from
-the trim bench in the CI run. At the eight crossings of the MOS and passive corners the trim bench chose
-codes 6 to 55, and the trimmed spread over all of them is 1.077 as well, with at least 104.5 mV of window
+The trimmed spread over the three corners is 1.069 (34.40 over 32.18 MHz) against the goal of 1.10, from
+the trim bench in the CI run of commit e9659e0. Since the bank's gate lines were decoupled, the client's
+UGF at tt, 27 C, 1.2 V reads 33.15 MHz at the untrimmed code with the tail current unchanged at 59.4 uA
+(33.56 MHz before), so a typical die now takes code 25 rather than 27, and the other corners' codes moved
+by two as well. The cause of the shift is not traced. The headroom rows of the trimmed codes still run at
+codes 6 and 55; run by hand at the search's new codes (`signoff sim signoff/krill_headroom.toml headroom
+--at trim_code=4` at ss_cold and `--at trim_code=53` at ff_hot, -40, 27 and 105 C), the core's margin read
+at least 65.9 mV at code 4 and 63.0 mV at code 53. At the eight crossings of the MOS and passive corners
+the trim bench chose codes 6 to 55 before the decoupling, and the trimmed spread over all of them was 1.077
 (doc/crossings.md, `make crossings` on commit 8285504).
 
 Under mismatch each die is trimmed on its own. In 30 fixed-seed samples at each end of the spread (core,
@@ -142,9 +149,42 @@ bracketed, and every step between bracketing codes stayed within 0.99%. The trim
 mean - 3 sigma (ss_cold) and 34.66 MHz at mean + 3 sigma (ff_hot), a trimmed spread of 1.090 at three
 sigma (1.083 between the least and the greatest sample) against 1.577 untrimmed, with at least 101.5 mV
 of window at mean - 3 sigma (doc/mismatch.md, the commands of `make mismatch` on commit c58109d, whose
-circuits equal those of 52b99bb).
+circuits equal those of 52b99bb, before the trim switches' redraw and the bank's decoupling).
 
 
+
+## Supply rejection and noise
+
+Each output group is held at half the supply, and the figure is the current ripple of the group's worst
+member per volt of supply ripple, as a share of its DC current. The sinks and the tail sit on a copy of
+the bank's NMOS reference line behind 13.6 kOhm of rppd with 11.5 pF of cap_cmim to VSS, and the sources on
+a PMOS reference of the bank's own with 29.7 pF of cap_cmim to VDD. The core's loop holds the lines below
+about 10 kHz. Above 100 kHz the ripple left on a line is its output devices' gate-drain capacitance against
+the line's capacitance to its rail, and the sources keep rising to 10 MHz. The row psrr_1mhz asks at most
+50 %/V at 1 MHz, and the worst group reads 32.4 %/V at ss_cold, -40 C, against 109.8 %/V before the lines
+were decoupled.
+
+| corner | temp (C) | sources 1k / 100k / 1M / 10M (%/V) | sinks | tail | ITAIL noise (nA rms) | ISRC0 noise (nA rms) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 11.3 / 18.1 / 32.3 / 111.2 | 6.9 / 11.8 / 27.6 / 21.2 | 6.9 / 11.7 / 27.5 / 16.6 | 31.0 | 7.85 |
+| tt | 27 | 9.2 / 13.6 / 24.1 / 76.8 | 5.6 / 8.8 / 19.9 / 15.4 | 5.6 / 8.8 / 19.9 / 12.4 | 37.7 | 9.56 |
+| tt | 105 | 7.8 / 10.6 / 18.1 / 52.3 | 4.7 / 6.8 / 14.4 / 11.3 | 4.7 / 6.8 / 14.4 / 9.3 | 46.0 | 11.72 |
+| ss_cold | -40 | 16.2 / 23.1 / 32.4 / 131.2 | 11.2 / 16.1 / 30.5 / 24.4 | 11.2 / 16.1 / 30.3 / 18.9 | 27.1 | 7.07 |
+| ss_cold | 27 | 13.1 / 17.6 / 24.4 / 89.8 | 9.0 / 12.3 / 22.5 / 18.0 | 9.0 / 12.3 / 22.4 / 14.4 | 33.1 | 8.62 |
+| ss_cold | 105 | 11.2 / 14.1 / 18.7 / 61.0 | 7.7 / 9.9 / 16.9 / 13.6 | 7.7 / 9.9 / 16.8 / 11.4 | 40.4 | 10.57 |
+| ff_hot | -40 | 8.7 / 14.7 / 32.2 / 94.5 | 4.8 / 9.2 / 25.6 / 18.8 | 4.8 / 9.1 / 25.6 / 15.2 | 35.6 | 8.77 |
+| ff_hot | 27 | 7.0 / 10.9 / 23.8 / 65.6 | 3.8 / 6.7 / 18.2 / 13.5 | 3.8 / 6.7 / 18.1 / 11.1 | 43.1 | 10.66 |
+| ff_hot | 105 | 6.0 / 8.4 / 17.5 / 44.6 | 3.2 / 5.0 / 12.8 / 9.7 | 3.2 / 5.0 / 12.8 / 8.1 | 52.4 | 13.10 |
+
+The noise is integrated from 1 Hz to 10 MHz with every output held as above. At 1 kHz ITAIL reads 131 to 266 pA/sqrt(Hz) and ISRC0 24 to 49 pA/sqrt(Hz). The
+sources' ripple at 1 kHz is higher than before the decoupling (16.2 against 11.2 %/V at ss_cold, -40 C),
+because they now follow the feeder's drain-voltage error through the bank's own PMOS reference, as the
+sinks always did. Every figure here is from the bench psrr in the CI run of commit e9659e0, and the
+earlier figures from the same bench on commit 411bcab.
+
+![Supply rejection](plot_psrr.png)
+
+![Output current noise](plot_noise.png)
 
 ## Results
 
@@ -157,62 +197,69 @@ the spec/values.csv of each configuration under build/signoff after a whole CI r
 
 <!-- results: written by doc/datasheet_plots.py -->
 
-Written by doc/datasheet_plots.py from spec/values.csv of each configuration's `signoff run signoff/NAME.toml` under build/signoff, commit 52b99bb. Verdicts in report.json: krill: PASS, krill_core: PASS, krill_startup: PASS, krill_bank: PASS, krill_bias: PASS, krill_ota: PASS, krill_headroom: PASS.
+Written by doc/datasheet_plots.py from spec/values.csv of each configuration's `signoff run signoff/NAME.toml` under build/signoff, commit e9659e0. Verdicts in report.json: krill: PASS, krill_core: PASS, krill_startup: PASS, krill_bank: PASS, krill_bias: PASS, krill_ota: PASS, krill_headroom: PASS.
 
 | row | limit | worst | where | netlist | run | status |
 |---|---|---|---|---|---|---|
-| ugf | at least 25 MHz | 27.17 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
-| ugf_top (stretch) | at most 40 MHz | 41.1 MHz | ff_hot temp=105 vdd=1.32 | extracted | krill | missed |
-| phase_margin | at least 60 deg | 73.92 deg | ff_hot temp=-40 vdd=1.32 | extracted | krill | met |
-| startup_ramp | at most 2 us | 1.513 us | ff_hot ramp_us=1 temp=105 vdd=1.08 | extracted | krill | met |
-| startup_enable | at most 2 us | 1.628 us | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
-| supply | at most 4 % | 0.3568 % | ss_cold temp=-40 | extracted | krill | met |
-| mismatch | at most 1.5 % | 0.5261 % | tt, mean of 30 samples | extracted | krill | met |
-| compliance (stretch) | at most 5 % | 5.832 % | ss_cold temp=-40 | extracted | krill | missed |
-| supply_current | at most 320 uA | 167.6 uA | tt | extracted | krill | met |
-| function_typical | at least 25 MHz | 33.56 MHz | tt | extracted | krill | met |
-| function | at least 25 MHz | 27.17 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
-| model | at most 3 % | 0.5385 % | tt | model against extracted blocks | krill | met |
+| ugf | at least 25 MHz | 26.86 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
+| ugf_top (stretch) | at most 40 MHz | 40.58 MHz | ff_hot temp=105 vdd=1.32 | extracted | krill | missed |
+| phase_margin | at least 60 deg | 74.01 deg | ff_hot temp=-40 vdd=1.32 | extracted | krill | met |
+| startup_ramp | at most 2 us | 0.9073 us | ss_cold ramp_us=1 temp=-40 vdd=1.08 | extracted | krill | met |
+| startup_enable | at most 2 us | 1.167 us | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
+| supply | at most 4 % | 0.3545 % | ss_cold temp=-40 | extracted | krill | met |
+| mismatch | at most 1.5 % | 0.5587 % | tt, mean of 30 samples | extracted | krill | met |
+| compliance (stretch) | at most 5 % | 5.834 % | ss_cold temp=-40 | extracted | krill | missed |
+| supply_current | at most 320 uA | 177.5 uA | tt | extracted | krill | met |
+| function_typical | at least 25 MHz | 33.15 MHz | tt | extracted | krill | met |
+| function | at least 25 MHz | 26.86 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
+| model | at most 3 % | 0.5375 % | tt | model against extracted blocks | krill | met |
 | logic_bench | at most 0 | 0  | tt | RTL around the model | krill | met |
 | logic_reset | at most 0 | 0  | tt | RTL around the model | krill | met |
 | logic_setup_slack | at least 0 ns | 38.3 ns | tt | routed controller | krill | met |
-| logic_hold_slack | at least 0 ns | 0.3103 ns | tt | routed controller | krill | met |
+| logic_hold_slack | at least 0 ns | 0.3016 ns | tt | routed controller | krill | met |
 | logic_route | at most 0 | 0  | tt | routed controller | krill | met |
-| ota_window | at least 50 mV | 138.5 mV | ss_cold temp=105 vdd=1.08 | extracted | krill | met |
-| brownout | at most 2 us | 1.473 us | ff_hot temp=105 vdip=0 | extracted | krill | met |
-| bank_error | at most 3 % | 1.986 % | tt | extracted | krill | met |
-| ready_settled | at most 2 % | 0.002873 % | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
-| trim_settle | at most 2 us | 0.9173 us | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
-| trim_ready | at most 2 % | 0.01014 % | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
-| power_down | at least 0, at most 1 uA | 0.7765 uA | ff_hot temp=105 vdd=1.32 | extracted | krill | met |
-| loop_ugf (stretch) | at least 25 MHz | 24.38 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill | missed |
-| loop_ugf_top (stretch) | at most 40 MHz | 35.6 MHz | ff_hot temp=105 vdd=1.32 | extracted | krill | met |
-| model_corners | at most 3 % | 0.6616 % | ff_hot | model against extracted blocks | krill | met |
-| model_ugf | at most 3 % | 1.256 % | ss_cold | model against extracted blocks | krill | met |
-| model_gm | at most 3 % | 0.879 % | ss_cold | model against extracted blocks | krill | met |
-| model_supply | at most 3 % | 0.0709 % | ff_hot | model against extracted blocks | krill | met |
-| ugf_mismatch | at least 25 MHz | 26.38 MHz | ss_cold temp=-40, 3sigma of 30 samples | extracted | krill | met |
-| ugf_mismatch_top (stretch) | at most 40 MHz | 41.59 MHz | ff_hot temp=105, 3sigma of 30 samples | extracted | krill | missed |
+| ota_window | at least 50 mV | 138.3 mV | ss_cold temp=105 vdd=1.08 | extracted | krill | met |
+| brownout | at most 2 us | 1.351 us | tt temp=105 vdip=0 | extracted | krill | met |
+| bank_error | at most 3 % | 1.694 % | tt | extracted | krill | met |
+| ready_settled | at most 2 % | 7.606e-05 % | tt temp=105 vdd=1.08 | extracted | krill | met |
+| trim_settle | at most 2 us | 0.6077 us | ss_cold temp=105 vdd=1.08 | extracted | krill | met |
+| trim_ready | at most 2 % | 7.106e-05 % | ss_cold temp=105 vdd=1.32 | extracted | krill | met |
+| outputs_settled | at most 2 % | 0.01298 % | ss_cold temp=-40 vdd=1.08 | extracted | krill | met |
+| power_down | at least 0, at most 1 uA | 0.7736 uA | ff_hot temp=105 vdd=1.32 | extracted | krill | met |
+| psrr_1mhz | at most 50 %/V | 32.38 %/V | ss_cold temp=-40 | extracted | krill | met |
+| psrr_100khz (stretch) | none, printed | 23.14 %/V | ss_cold temp=-40 | extracted | krill | printed |
+| noise_tail (stretch) | none, printed | 52.36 nA | ff_hot temp=105 | extracted | krill | printed |
+| noise_source (stretch) | none, printed | 13.1 nA | ff_hot temp=105 | extracted | krill | printed |
+| noise_tail_spot (stretch) | none, printed | 265.5 pA/sqrt(Hz) | ff_hot temp=105 | extracted | krill | printed |
+| noise_source_spot (stretch) | none, printed | 49.25 pA/sqrt(Hz) | ff_hot temp=105 | extracted | krill | printed |
+| loop_ugf (stretch) | at least 25 MHz | 24.19 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill | missed |
+| loop_ugf_top (stretch) | at most 40 MHz | 35.28 MHz | ff_hot temp=105 vdd=1.32 | extracted | krill | met |
+| model_corners | at most 3 % | 0.6897 % | ff_hot | model against extracted blocks | krill | met |
+| model_ugf | at most 3 % | 1.418 % | ff_hot | model against extracted blocks | krill | met |
+| model_gm | at most 3 % | 0.8726 % | ss_cold | model against extracted blocks | krill | met |
+| model_supply | at most 3 % | 0.0731 % | ff_hot | model against extracted blocks | krill | met |
+| ugf_mismatch | at least 25 MHz | 26 MHz | ss_cold temp=-40, 3sigma of 30 samples | extracted | krill | met |
+| ugf_mismatch_top (stretch) | at most 40 MHz | 41.04 MHz | ff_hot temp=105, 3sigma of 30 samples | extracted | krill | missed |
 | trim_bracketed | at least 1 | 1  | ff_hot | extracted | krill | met |
-| trimmed_ugf | at least 25 MHz | 32.01 MHz | ss_cold | extracted | krill | met |
-| trimmed_ugf_top | at most 40 MHz | 34.47 MHz | ff_hot | extracted | krill | met |
-| trimmed_window | at least 50 mV | 104.5 mV | ss_cold | extracted | krill | met |
-| trim_step | at least 0, at most 1.5 % | 0.8651 % | ss_cold | extracted | krill | met |
-| ugf_spread (goal) | at most 1.6 | 1.513 | spec.ugf_top / spec.ugf | | krill | met |
-| loop_ugf_spread (goal) | at most 1.6 | 1.46 | spec.loop_ugf_top / spec.loop_ugf | | krill | met |
-| ugf_spread_mismatch (goal) | at most 1.6 | 1.577 | spec.ugf_mismatch_top / spec.ugf_mismatch | | krill | met |
-| trimmed_spread (goal) | at most 1.1 | 1.077 | spec.trimmed_ugf_top / spec.trimmed_ugf | | krill | met |
-| core_supply | at most 4 % | 0.3757 % | ss_cold temp=-40 | extracted | krill_core | met |
+| trimmed_ugf | at least 25 MHz | 32.18 MHz | ss_cold | extracted | krill | met |
+| trimmed_ugf_top | at most 40 MHz | 34.4 MHz | ff_hot | extracted | krill | met |
+| trimmed_window | at least 50 mV | 100.4 mV | ss_cold | extracted | krill | met |
+| trim_step | at least 0, at most 1.5 % | 0.8236 % | ss_cold | extracted | krill | met |
+| ugf_spread (goal) | at most 1.6 | 1.511 | spec.ugf_top / spec.ugf | | krill | met |
+| loop_ugf_spread (goal) | at most 1.6 | 1.458 | spec.loop_ugf_top / spec.loop_ugf | | krill | met |
+| ugf_spread_mismatch (goal) | at most 1.6 | 1.578 | spec.ugf_mismatch_top / spec.ugf_mismatch | | krill | met |
+| trimmed_spread (goal) | at most 1.1 | 1.069 | spec.trimmed_ugf_top / spec.trimmed_ugf | | krill | met |
+| core_supply | at most 4 % | 0.3742 % | ss_cold temp=-40 | extracted | krill_core | met |
 | startup_release | at least 0, at most 20 nA | 1.288 nA | ff_hot temp=105 vdd=1.32 | extracted | krill_startup | met |
 | alive_trip | at least 0, at most 3 uA | 2.384 uA | ff_hot temp=-40 vdd=1.32 | extracted | krill_startup | met |
 | alive_trip_fall | at least 0.3 uA | 0.4613 uA | ss_cold temp=105 vdd=1.08 | extracted | krill_startup | met |
-| bank_mismatch | at most 1.5 % | 0.524 % | tt, mean of 30 samples | extracted | krill_bank | met |
-| macro_startup | at most 2 us | 1.494 us | ff_hot temp=105 vdd=1.08 | extracted | krill_bias | met |
-| ota_ugf | at least 25 MHz | 27.17 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill_ota | met |
+| bank_mismatch | at most 1.5 % | 0.515 % | tt, mean of 30 samples | extracted | krill_bank | met |
+| macro_startup | at most 2 us | 1.456 us | tt temp=105 vdd=1.08 | extracted | krill_bias | met |
+| ota_ugf | at least 25 MHz | 26.86 MHz | ss_cold temp=-40 vdd=1.08 | extracted | krill_ota | met |
 | core_headroom | at least 50 mV | 62.81 mV | ff_wcs temp=-40 | schematic | krill_headroom | met |
-| core_headroom_trimmed_slow | at least 50 mV | 71.67 mV | ss_cold temp=-40 trim_code=6 | schematic | krill_headroom | met |
+| core_headroom_trimmed_slow | at least 50 mV | 71.68 mV | ss_cold temp=-40 trim_code=6 | schematic | krill_headroom | met |
 | core_headroom_trimmed_fast | at least 50 mV | 62.7 mV | ff_hot temp=-40 trim_code=55 | schematic | krill_headroom | met |
-| trim_switch_share | at most 0.2 % | 0.1602 % | ss_bcs temp=105 | schematic | krill_headroom | met |
+| trim_switch_share | at most 0.2 % | 0.1539 % | ss_bcs temp=105 | schematic | krill_headroom | met |
 
 <!-- end of results -->
 
@@ -221,8 +268,9 @@ Written by doc/datasheet_plots.py from spec/values.csv of each configuration's `
 The plots are drawn by `make plots RUN=build` (doc/datasheet_plots.py) from the run folders that a
 `signoff run` of each configuration leaves under build/signoff. Each plot names the command and the commit
 of its run at its foot, and `COMMIT=` names the run's commit when the checkout has moved on. The plots and
-the results table committed here come from the CI run of commit 52b99bb (`make plots
-RUN=<clone>/build COMMIT=52b99bb`).
+the results table committed here come from the CI run of commit e9659e0 (`make plots
+RUN=<clone>/build COMMIT=e9659e0`, with `BEFORE=` naming the supply-rejection run on commit 411bcab that
+the plot draws dashed).
 
 The benches startup_ramp, startup_enable and core_supply write the waveforms for these plots into their
 run folders (startup_wave.txt and core_supply_wave.txt, 200 points each). The UGF and bank plots read
@@ -272,17 +320,18 @@ beside it.
 
 `make layout` draws every block from the kit's PCells (`layout/draw.py`), places the core, start-up and
 bank as subcells of the macro krill_bias (`layout/macro.py`), and has Magic write the macro's LEF abstract
-to build/lef/krill_bias.lef (`layout/lef.tcl`: `gds readonly`, `port makeall`, `lef write -hide`). Neither
+to build/lef/krill_bias.lef (`layout/lef.tcl`: `gds readonly`, `port makeall`, each pin's class and use
+from the port view model/krill_bias_blackbox.v, `lef write -hide`). Neither
 the GDS nor the LEF is committed. Each block passes the kit's DRC deck and LVS against its schematic in its
 own configuration, and the macro passes DRC, LVS, extraction and the LEF check as one cell in
 signoff/krill_bias.toml. `make pictures` draws the PNGs below from the GDS.
 
 | cell | size | area |
 |---|---|---|
-| krill_bias (macro) | 378.0 x 190.2 um | 71901 um2 |
-| krill_core | 284.8 x 94.1 um | 26807 um2 |
+| krill_bias (macro) | 365.7 x 189.3 um | 69233 um2 |
+| krill_core | 282.7 x 93.7 um | 26482 um2 |
 | krill_startup | 67.6 x 34.1 um | 2306 um2 |
-| krill_bank | 367.5 x 81.2 um | 29832 um2 |
+| krill_bank | 353.2 x 80.7 um | 28507 um2 |
 | krill_ota (client, not in the macro) | 194.6 x 29.9 um | 5813 um2 |
 
 ### Macro pins
@@ -294,21 +343,22 @@ placed mirrored, so that its PBIAS and NBIAS face the core's across a 2 um junct
 are 6.7 and 10.2 um long. PBIAS reaches the bank along the tier between the VDD rails, clear of every
 output.
 
-| pin | layer | side | left edge x (um) | width (um) |
-|---|---|---|---|---|
-| ALIVE | Metal2 | north | -1.50 | 1.00 |
-| ISRC0 .. ISRC3 | Metal2 | north | 3.16, 4.60, 6.04, 7.48 | 0.48 |
-| ISNK0 .. ISNK2 | Metal2 | north | 8.92, 10.36, 11.80 | 0.48 |
-| ITAIL | Metal2 | north | 13.24 | 0.48 |
-| EN | Metal2 | south | 1.50 | 1.00 |
-| PBIAS | Metal2 | south | 71.07 | 1.00 |
-| NBIAS | Metal2 | south | 74.77 | 1.00 |
-| TRIM0 .. TRIM5 | Metal2 | south | 76.47, 77.91, 79.35, 80.79, 82.23, 83.67 | 0.48 |
-| VSS | Metal2 | south | 368.02 | 4.00 |
-| VDD | Metal2 | south | 372.52 | 4.00 |
+| pin | LEF direction, use | layer | side | left edge x (um) | width (um) |
+|---|---|---|---|---|---|
+| ALIVE | OUTPUT, SIGNAL | Metal2 | north | -1.50 | 1.00 |
+| ISRC0 .. ISRC3 | INOUT, ANALOG | Metal2 | north | 3.16, 4.60, 6.04, 7.48 | 0.48 |
+| ISNK0 .. ISNK2 | INOUT, ANALOG | Metal2 | north | 8.92, 10.36, 11.80 | 0.48 |
+| ITAIL | INOUT, ANALOG | Metal2 | north | 13.24 | 0.48 |
+| EN | INPUT, SIGNAL | Metal2 | south | 1.50 | 1.00 |
+| PBIAS | INOUT, ANALOG | Metal2 | south | 71.07 | 1.00 |
+| NBIAS | INOUT, ANALOG | Metal2 | south | 74.77 | 1.00 |
+| TRIM0 .. TRIM5 | INPUT, SIGNAL | Metal2 | south | 76.47, 77.91, 79.35, 80.79, 82.23, 83.67 | 0.48 |
+| VSS | INOUT, GROUND | Metal2 | south | 355.74 | 4.00 |
+| VDD | INOUT, POWER | Metal2 | south | 360.24 | 4.00 |
 
 Substrate ties sit inside each block, within 15 um of every N+ area outside a well. The VDD and VSS pins
-feed 3 um Metal2 straps that join every block's rails.
+feed 3 um Metal2 straps that join every block's rails. The bank's cap_cmim plates lie over its rows between Metal5
+and TopMetal1, so the LEF's obstructions cover those layers there as well.
 
 ![krill_bias layout](layout_krill_bias.png)
 
