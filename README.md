@@ -10,7 +10,7 @@ that the IP is judged by. The controller krill_ctrl, synthesisable SystemVerilog
 sequences EN and reports READY and FAULT, and a real-number model in SystemVerilog gives the output
 currents and the client's gm at each signed-off corner. A six-bit trim of R, chosen once per die at test
 and loaded from the chip's fuses by krill_ctrl, takes the kit's R and C corners out of the client's UGF:
-trimmed, it spreads 1.077 over the corners, against 1.513 untrimmed. The datasheet is doc/datasheet.md.
+trimmed, it spreads 1.069 over the corners, against 1.511 untrimmed. The datasheet is doc/datasheet.md.
 
 ```
                     krill_bias (macro, 366 x 189 um, LEF in build/lef)
@@ -30,7 +30,7 @@ trimmed, it spreads 1.077 over the corners, against 1.513 untrimmed. The datashe
 
 ## Results
 
-Every row below was judged by `signoff run` in `.ci/run` on a clean clone of commit 52b99bb, with an
+Every row below was judged by `signoff run` in `.ci/run` on a clean clone of commit e9659e0, with an
 empty HOME. All seven configurations ended SIGNOFF PASS. The core,
 start-up, bank and client OTA are drawn and every row runs on their extracted netlists (Magic,
 capacitance), except the core_headroom rows and trim_switch_share, which read device operating points and
@@ -41,56 +41,61 @@ Stretch rows gate nothing.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
-| ugf | at least 25 MHz | 27.17 MHz | ss_cold, -40 C, 1.08 V | extracted | met |
-| ugf_spread (goal) | at most 1.6 | 1.513 | 41.10 / 27.17 MHz | extracted | met |
-| ugf_top (stretch) | at most 40 MHz | 41.10 MHz | ff_hot, 105 C, 1.32 V | extracted | missed |
-| ugf_mismatch | at least 25 MHz | 26.38 MHz | ss_cold, -40 C, mean - 3 sigma of 30 | extracted | met |
-| ugf_spread_mismatch (goal) | at most 1.6 | 1.577 | 41.59 / 26.38 MHz | extracted | met |
-| ugf_mismatch_top (stretch) | at most 40 MHz | 41.59 MHz | ff_hot, 105 C, mean + 3 sigma of 30 | extracted | missed |
-| trimmed_ugf | at least 25 MHz | 32.01 MHz | ss_cold at code 6, over 1.08 and 1.32 V, -40 and 105 C | extracted | met |
-| trimmed_ugf_top | at most 40 MHz | 34.47 MHz | ff_hot at code 55, same points | extracted | met |
-| trimmed_spread (goal) | at most 1.10 | 1.077 | 34.47 / 32.01 MHz | extracted | met |
-| trimmed_window | at least 50 mV | 104.5 mV | ss_cold at code 6 | extracted | met |
+| ugf | at least 25 MHz | 26.86 MHz | ss_cold, -40 C, 1.08 V | extracted | met |
+| ugf_spread (goal) | at most 1.6 | 1.511 | 40.58 / 26.86 MHz | extracted | met |
+| ugf_top (stretch) | at most 40 MHz | 40.58 MHz | ff_hot, 105 C, 1.32 V | extracted | missed |
+| ugf_mismatch | at least 25 MHz | 26.00 MHz | ss_cold, -40 C, mean - 3 sigma of 30 | extracted | met |
+| ugf_spread_mismatch (goal) | at most 1.6 | 1.578 | 41.04 / 26.00 MHz | extracted | met |
+| ugf_mismatch_top (stretch) | at most 40 MHz | 41.04 MHz | ff_hot, 105 C, mean + 3 sigma of 30 | extracted | missed |
+| trimmed_ugf | at least 25 MHz | 32.18 MHz | ss_cold at code 4, over 1.08 and 1.32 V, -40 and 105 C | extracted | met |
+| trimmed_ugf_top | at most 40 MHz | 34.40 MHz | ff_hot at code 53, same points | extracted | met |
+| trimmed_spread (goal) | at most 1.10 | 1.069 | 34.40 / 32.18 MHz | extracted | met |
+| trimmed_window | at least 50 mV | 100.4 mV | ss_cold at code 4 | extracted | met |
 | trim_bracketed | 1 | 1 | every corner | extracted | met |
-| trim_step | at most 1.5% | 0.87% | ss_cold, codes 5 and 6, 27 C, 1.2 V | extracted | met |
-| loop_ugf (stretch) | at least 25 MHz | 24.38 MHz | ss_cold, -40 C, 1.08 V, loaded loop gain | extracted | missed |
-| loop_ugf_spread (goal) | at most 1.6 | 1.460 | 35.60 / 24.38 MHz | extracted | met |
-| phase_margin | at least 60 deg | 73.9 deg | ff_hot, -40 C, 1.32 V | extracted | met |
-| ota_window | at least 50 mV | 138.5 mV | ss_cold, 105 C, 1.08 V | extracted | met |
-| ota_ugf | at least 25 MHz | 27.17 MHz | ss_cold, -40 C, 1.08 V, client alone | extracted client | met |
-| startup_ramp | at most 2 us | 1.51 us | ff_hot, 1 us ramp, 105 C, 1.08 V | extracted | met |
-| startup_enable | at most 2 us | 1.63 us | ss_cold, -40 C, 1.08 V | extracted | met |
-| macro_startup | at most 2 us | 1.49 us | ff_hot, 1 us ramp, 105 C, 1.08 V | extracted macro | met |
-| brownout | at most 2 us | 1.47 us | ff_hot, 105 C, dip to 0 V | extracted | met |
-| supply | at most 4% | 0.36% | ss_cold, -40 C | extracted | met |
-| core_supply | at most 4% | 0.38% | ss_cold, -40 C | extracted core and start-up | met |
+| trim_step | at most 1.5% | 0.82% | ss_cold, codes 4 and 5, 27 C, 1.2 V | extracted | met |
+| loop_ugf (stretch) | at least 25 MHz | 24.19 MHz | ss_cold, -40 C, 1.08 V, loaded loop gain | extracted | missed |
+| loop_ugf_spread (goal) | at most 1.6 | 1.458 | 35.28 / 24.19 MHz | extracted | met |
+| phase_margin | at least 60 deg | 74.0 deg | ff_hot, -40 C, 1.32 V | extracted | met |
+| ota_window | at least 50 mV | 138.3 mV | ss_cold, 105 C, 1.08 V | extracted | met |
+| ota_ugf | at least 25 MHz | 26.86 MHz | ss_cold, -40 C, 1.08 V, client alone | extracted client | met |
+| startup_ramp | at most 2 us | 0.91 us | ss_cold, 1 us ramp, -40 C, 1.08 V | extracted | met |
+| startup_enable | at most 2 us | 1.17 us | ss_cold, -40 C, 1.08 V | extracted | met |
+| macro_startup | at most 2 us | 1.46 us | tt, 1 us ramp, 105 C, 1.08 V | extracted macro | met |
+| brownout | at most 2 us | 1.35 us | tt, 105 C, dip to 0 V | extracted | met |
+| supply | at most 4% | 0.35% | ss_cold, -40 C | extracted | met |
+| core_supply | at most 4% | 0.37% | ss_cold, -40 C | extracted core and start-up | met |
 | core_headroom | at least 50 mV | 62.8 mV | ff_wcs, -40 C | schematic | met |
 | core_headroom_trimmed_slow | at least 50 mV | 71.7 mV | ss_cold at code 6, -40 C | schematic | met |
 | core_headroom_trimmed_fast | at least 50 mV | 62.7 mV | ff_hot at code 55, -40 C | schematic | met |
-| trim_switch_share | at most 0.2% | 0.160% | ss_bcs, 105 C, code 27 | schematic | met |
-| mismatch | at most 1.5% | 0.53% | tt, mean of 30 samples | extracted | met |
-| bank_mismatch | at most 1.5% | 0.52% | tt, mean of 30 samples, bank alone | extracted bank | met |
-| bank_error | at most 3% | 1.99% | tt (sources +1.99%, sinks +1.09%) | extracted | met |
+| trim_switch_share | at most 0.2% | 0.154% | ss_bcs, 105 C, code 27 | schematic | met |
+| mismatch | at most 1.5% | 0.56% | tt, mean of 30 samples | extracted | met |
+| bank_mismatch | at most 1.5% | 0.51% | tt, mean of 30 samples, bank alone | extracted bank | met |
+| bank_error | at most 3% | 1.69% | tt | extracted | met |
 | compliance (stretch) | at most 5% | 5.83% | ss_cold, -40 C | extracted | missed |
-| supply_current | at most 320 uA | 167.6 uA | tt | extracted | met |
-| function_typical | at least 25 MHz | 33.56 MHz | tt | extracted | met |
-| function | at least 25 MHz | 27.17 MHz | ss_cold, -40 C, 1.08 V | extracted | met |
-| power_down | at most 1 uA | 0.78 uA | ff_hot, 105 C, 1.32 V, settled leakage | extracted | met |
-| ready_settled | at most 2% | 0.003% | ss_cold, -40 C, 1.08 V, under krill_ctrl | extracted | met |
-| trim_settle | at most 2 us | 0.92 us | ss_cold, -40 C, 1.08 V, after a new code | extracted | met |
-| trim_ready | at most 2% | 0.010% | ss_cold, -40 C, 1.08 V, after a new code | extracted | met |
+| psrr_1mhz | at most 50 %/V | 32.4 %/V | ss_cold, -40 C, the sources | extracted | met |
+| psrr_100khz (printed) | none | 23.1 %/V | ss_cold, -40 C | extracted | printed |
+| noise_tail (printed) | none | 27.1 to 52.4 nA rms | 1 Hz to 10 MHz, ss_cold -40 C to ff_hot 105 C | extracted | printed |
+| noise_source (printed) | none | 7.07 to 13.1 nA rms | ISRC0, same | extracted | printed |
+| supply_current | at most 320 uA | 177.5 uA | tt | extracted | met |
+| function_typical | at least 25 MHz | 33.15 MHz | tt | extracted | met |
+| function | at least 25 MHz | 26.86 MHz | ss_cold, -40 C, 1.08 V | extracted | met |
+| power_down | at most 1 uA | 0.77 uA | ff_hot, 105 C, 1.32 V, settled leakage | extracted | met |
+| ready_settled | at most 2% | 0.0001% | tt, 105 C, 1.08 V, under krill_ctrl | extracted | met |
+| outputs_settled | at most 2% | 0.013% | ss_cold, -40 C, 1.08 V, every output, under krill_ctrl | extracted | met |
+| trim_settle | at most 2 us | 0.61 us | ss_cold, 105 C, 1.08 V, after a new code | extracted | met |
+| trim_ready | at most 2% | 0.0001% | ss_cold, 105 C, 1.32 V, after a new code | extracted | met |
 | startup_release | at most 20 nA | 1.29 nA | ff_hot, 105 C, 1.32 V, start-up alone | extracted start-up | met |
 | alive_trip | at most 3 uA | 2.38 uA | ff_hot, -40 C, 1.32 V | extracted start-up | met |
 | alive_trip_fall | at least 0.3 uA | 0.46 uA | ss_cold, 105 C, 1.08 V | extracted start-up | met |
 | model | at most 3% | 0.54% | tt | shipped model against extracted | met |
-| model_corners | at most 3% | 0.66% | ff_hot, 105 C, 1.08 V, code 55 | shipped model against extracted | met |
-| model_ugf | at most 3% | 1.26% | ss_cold, 105 C, 1.32 V, code 6 | shipped model against extracted | met |
-| model_gm | at most 3% | 0.88% | ss_cold, 105 C, 1.32 V, code 55 | shipped model against extracted | met |
-| model_supply | at most 3% | 0.071% | ff_hot | shipped model against extracted | met |
+| model_corners | at most 3% | 0.69% | ff_hot | shipped model against extracted | met |
+| model_ugf | at most 3% | 1.42% | ff_hot | shipped model against extracted | met |
+| model_gm | at most 3% | 0.87% | ss_cold | shipped model against extracted | met |
+| model_supply | at most 3% | 0.073% | ff_hot | shipped model against extracted | met |
 | logic_bench | 0 failures | 0 | every case around the model | model, Verilator | met |
 | logic_reset | 0 unknown outputs | 0 | every sampled point | RTL, Icarus | met |
 | logic_setup_slack | at least 0 ns | 38.30 ns | slow corner, 5% derate | routed | met |
-| logic_hold_slack | at least 0 ns | 0.310 ns | fast corner, 5% derate | routed | met |
+| logic_hold_slack | at least 0 ns | 0.302 ns | fast corner, 5% derate | routed | met |
 | logic_route | 0 violations | 0 | | routed | met |
 
 The spread under mismatch stays within 1.5% of its goal. The kit's R and C corners alone spread 1.49, and
@@ -99,21 +104,36 @@ core pair, which now has twice its former area (doc/design-notes.md, UGF spread 
 samples). The record of
 `make mismatch` is doc/mismatch.md. The client's open-loop UGF (client_ugf_mhz of the top bench) equals
 ota_ac's at every point, and the follower's closed-loop bandwidth from a 10 mV step at the operating point,
-printed beside it as client_bw_mhz, reads 47.8 MHz at tt.
+printed beside it as client_bw_mhz, reads 49.3 MHz at tt.
 
 The trimmed rows come from the bench trim, which trims each corner at 27 C and 1.2 V to the client UGF
-nearest 33.5 MHz and holds the code at 1.08 and 1.32 V, -40 and 105 C. It chose code 27 at tt, 6 at
-ss_cold and 55 at ff_hot. The datasheet's Trimmed mode section has the codes, the code sweep and the
-trimmed crossings. Under mismatch, with 30 samples at each end each trimmed on its own, the trimmed spread
-reads 1.090 at three sigma (31.79 to 34.66 MHz), against 1.577 untrimmed (doc/mismatch.md).
+nearest 33.5 MHz and holds the code at 1.08 and 1.32 V, -40 and 105 C. It chose code 25 at tt, 4 at
+ss_cold and 53 at ff_hot. Before the bank's gate lines were decoupled the codes were 27, 6 and 55: the
+client's UGF at tt, 27 C, 1.2 V now reads 33.15 MHz at the untrimmed code, 1.2% lower at the same tail
+current (59.4 uA), so the typical die no longer keeps code 27 (see Open work). The datasheet's Trimmed mode
+section has the codes, the code sweep and the trimmed crossings. Under mismatch, with 30 samples at each
+end each trimmed on its own, the trimmed spread read 1.090 at three sigma (31.79 to 34.66 MHz), against
+1.577 untrimmed (doc/mismatch.md, before the decoupling).
 
 The top bench runs the whole circuit under krill_ctrl, which runs in Icarus inside ngspice (d_cosim),
 with its 20 MHz clock inside the co-simulation, the supply monitor at 1.0 V and the power-on reset at
-0.8 V as bench comparators on VDD. From rest, READY rose 2.67 to 3.23 us after SUPPLY_OK over the 13
+0.8 V as bench comparators on VDD. From rest, READY rose 6.23 to 6.63 us after SUPPLY_OK over the 13
 points. The controller then loads six fuse words (codes 0, 63, 0, 20, 34 and 27), and after each the core
-current was within 2% of its new value 0.76 to 0.92 us after the code changed, while READY stayed low for
-2.40 us at every load. Whenever READY stood, the core current was within 0.003% of its final value from
-rest and within 0.010% of each new code's final value. The supply current
+current was within 2% of its new value at most 0.52 to 0.61 us after the code changed, while READY stayed
+low for 6.00 us at every load. Whenever READY stood, the core current was within 0.0001% of its final
+value, and every output current (each read through an ammeter at its load) within 0.013%, from rest and
+after each load. The count is 6 us because the bank's decoupled lines need up to 4.65 us from rest at
+ss_cold, -40 C (design notes, Outputs not settled at READY).
+
+The bench psrr holds every output at half the supply, puts the ripple on VDD and reads each group's
+current ripple per volt as a share of its DC current. The sinks and the tail sit on a copy of the bank's
+NMOS reference line behind 13.6 kOhm of rppd with 11.5 pF of cap_cmim to VSS, and the sources on a PMOS
+reference of the bank's own with 29.7 pF to VDD, so that no filter capacitor charges from the core's lines.
+The worst group at 1 MHz reads 32.4 %/V (the sources at ss_cold, -40 C), against 109.8 %/V before the
+lines were decoupled, and 17.5 to 32.4 %/V over the nine points. The same deck integrates the output
+current noise from 1 Hz to 10 MHz on Sparse (KLU refuses `.noise`), with a resistor of R's unit beside it
+whose noise must read 4kT/R, or the noise figures are withheld. The datasheet's Supply rejection and noise
+section has every group at 1 kHz, 100 kHz, 1 MHz and 10 MHz and both plots. The supply current
 with EN low (power_down) is the mean over 45 to 50 us after EN_REQ falls. That is the settled leakage
 where it is largest, at the hot end, and cold it still falls slowly at a few nA.
 
@@ -195,15 +215,16 @@ UGF in MHz on the extracted blocks and client, printed by `make drift` (`signoff
 ota_ac --corner tt,ss_cold,ff_hot --samples 0 --at temp=-40,27,105`) on commit 5b12203, which also draws
 doc/ugf_drift.png. VCM is 0.75 V at every corner, with at least 138 mV to the nearer window edge.
 
-Two spreads are printed. The open-loop UGF spreads 1.513 over the rows' points. The follower's loop-gain
-crossover with its own input load (loop_ugf_mhz), 10 to 13% lower at the same points, spreads 1.460.
+Two spreads are printed. The open-loop UGF spreads 1.511 over the rows' points in the CI run. The follower's
+loop-gain crossover with its own input load (loop_ugf_mhz), 10 to 13% lower at the same points, spreads
+1.458.
 
 ![UGF over temperature](doc/ugf_drift.png)
 
 Outside CI, `make crossings` runs ota_ac and startup_enable at MOS ss, ff, sf and fs, each with wcs and bcs
 passives, at 1.08 and 1.32 V and -40, 27 and 105 C, the headroom bench at the same crossings and
 temperatures on the schematics, and the trim bench at each crossing (doc/crossings.md, commit 8285504,
-whose circuits differ from 52b99bb only in the trim switches' gate drive with EN low). Every binding row
+before the trim switches' redraw and the bank's decoupling, which were not rerun there). Every binding row
 holds at every crossing. The tightest are the window at ss MOS with bcs passives, 105 C, 1.08 V, with
 101.2 mV against 50 mV, and the core's headroom at ff MOS with wcs passives, -40 C, with 62.8 mV against
 50 mV. The UGF floor stays at ss MOS with wcs passives (27.17 MHz). Trimmed, every crossing bracketed its
@@ -223,13 +244,13 @@ It ships one fitted set for each corner (tt, ss_cold and ff_hot) in `model/krill
 The bench `model` runs 33 to 35 transistor runs at the run's corner, prints a fresh fit, and compares the
 shipped model, with no parameter handed in, untrimmed from -40 to 95 C in 15 C steps and at 1.08 and
 1.32 V, -40 and 105 C, at codes 6, 27 and 55 (the codes that the trim bench chose), points that the fit
-never used. In the CI run of commit 52b99bb the shipped model is within 0.54 to 0.66% of the transistors'
-core current, 0.69 to 0.88% of their client gm and 1.13 to 1.26% of their client UGF at every corner, and
-its core current over supply within 0.071%. A fresh fit in the same runs equals the shipped sets, so
+never used. In the CI run of commit e9659e0 the shipped model is within 0.54 to 0.69% of the transistors'
+core current, 0.69 to 0.87% of their client gm and 1.32 to 1.42% of their client UGF at every corner, and
+its core current over supply within 0.073%. A fresh fit in the same runs equals the shipped sets, so
 every drift reads 0. The model's ALIVE is an idealisation that rises only at 1.08 V, whereas the transistors raise it at
 0.1 to 0.5 V on a slow ramp. doc/design.md (Model) has the fitted sets.
 
-Eight planted faults, in signoff/krill.toml and the blocks' and the macro's own configurations, must each
+Ten planted faults, in signoff/krill.toml and the blocks' and the macro's own configurations, must each
 turn a passing check into a failing one.
 
 | fault | slip | caught by |
@@ -238,12 +259,14 @@ turn a passing check into a failing one.
 | model_stale_parameter | tt's I_REF in the model's include left 5% high, as after a core change without `make model-params` | model, 5.03% |
 | ready_ignores_supply_ok | READY counts on ALIVE alone | logic_bench, 8 failures |
 | trim_load_keeps_ready | a fuse load leaves READY standing and the count running | logic_bench, 23 failures |
-| trim_bits_swapped | the sections of TRIM1 and TRIM2 built with each other's unit count, in schematic and drawing | trim_step: no bracket at ss_cold, a step of 2.14% at tt |
+| trim_bits_swapped | the sections of TRIM1 and TRIM2 built with each other's unit count, in schematic and drawing | trim_step: no bracket at ff_hot, a step of 2.14% at tt |
 | startup_injector_polarity | the injector's gate taken one inverter short of ALIVE, in schematic and drawing | startup_release |
 | layout_unit_drain | the second M2 unit's drain drawn on NBIAS | LVS of the core |
 | macro_nbias_open | the start-up's NBIAS link stopped short of the core's NBIAS in the macro | LVS of the macro |
+| lef_alive_unclassed | ALIVE left without its class in layout/lef.tcl | `make layout`: pin ALIVE has no DIRECTION |
+| port_view_alive_input | ALIVE declared an input in the port view | `make test-abstract`: net alive has no driver |
 
-The figures are those of the faults checks in the CI run of commit 52b99bb.
+The figures are those of the faults checks in the CI run of commit e9659e0.
 
 ## Layout
 
@@ -298,17 +321,17 @@ holds every row not met and every part not built yet, with its reason.
 the client.
 
 CI (`.ci/run`) installs what it uses, runs `make`, the first command above, on its clean checkout, then
-`make test`, and prints `signoff/pending`. `make signoff` runs krill.toml on every core and the smaller
-configurations one after another beside it on two jobs. On a clean clone of commit 52b99bb with an empty
-HOME it passed in 2768 s of wall time on 8 cores (it prints its own wall time), which misses the aim of
-30 minutes by 16 minutes. `make` took about 2 minutes, krill.toml's rows 33.5 minutes and its faults
-10.3 minutes, while the six smaller configurations finished beside it. The ladder doubled the extracted
-core to 323 transistors, 168 of them the fingers of the six trim switches, and every whole-circuit run
-slowed with it. The twelve 1 ms supply ramps of startup_ramp take 430 to 453 s each, the trim bench adds
-its searches at three corners, and the planted trim_bits_swapped fault redraws the blocks and reruns the
-trim bench (the faults check took 618 s). CI was not timed on a 2-core machine. The commits after 52b99bb
-change documents, the reasons in `signoff/pending` and its row ci_wall_time, and the script that writes
-doc/mismatch.md, which wrote the record there. CI was not rerun on them.
+`make test`, and prints `signoff/pending`. `make signoff` runs krill.toml on every core, and the six
+smaller configurations start once krill.toml has printed its spec line, side by side on two jobs each
+beside its planted faults. On a clean clone of commit e9659e0 with an empty HOME it passed in 2207 s of
+wall time on 8 cores (it prints its own wall time), which misses the aim of 30 minutes by about 7 minutes.
+`make` took about 2.5 minutes, krill.toml's rows 1357 s and its faults 718 s, and every smaller
+configuration finished inside the faults check. The faults check is set by trim_bits_swapped, which
+redraws the blocks and reruns the trim bench at three corners on one job. CI took 2768 s on 52b99bb. Since
+then the benches' largest time steps were set by what their figures need (the 1 ms ramps of startup_ramp
+went from about 440 to about 40 s each), the trim switches were drawn in 96 fingers instead of 168, and
+the smaller configurations moved beside the faults check (design notes, CI over its 30-minute aim). CI was
+not timed on a 2-core machine. The commits after e9659e0 change documents only.
 
 ## Open work
 
@@ -316,6 +339,13 @@ The specification's own script for the LU.b and wide-metal rules is not written,
 deck, which signoff runs on every drawn block and on the macro, already holds both, and it stands in
 `signoff/pending`. The stretch rows ugf_top, ugf_mismatch_top, loop_ugf and compliance are missed, as the
 results show, and stand there too. A trimmed die meets the UGF ceiling that the untrimmed stretch rows miss.
-CI's wall time is over its 30-minute aim, as above, and stands in `signoff/pending` as ci_wall_time.
-Supply rejection and noise of the outputs are not measured yet, and the macro's LEF gives no pin
-directions (Design review, findings 34 to 36 and 40).
+CI's wall time is over its 30-minute aim, as above, and stands in `signoff/pending` as ci_wall_time. The
+supply rejection misses its aim of 30 %/V at 1 MHz by 2.4 %/V at -40 C (the row's limit is 50 %/V).
+
+Since the bank's lines were decoupled, the client's UGF at the untrimmed code reads 1.2% lower at the same
+tail current, for a reason not yet traced, so a typical die trims to code 25 and the search's codes at the
+slow and fast corners moved from 6 and 55 to 4 and 53. The trim target (33.5 MHz) and the codes of the rows
+core_headroom_trimmed_slow and _fast (6 and 55) still follow the earlier circuit. Run by hand at codes 4
+and 53, the core's margin read at least 65.9 and 63.0 mV. The records of `make crossings`,
+`make mismatch` and `make trim-sweep` in doc/ predate the trim switches' redraw and the bank's decoupling
+and were not rerun.
