@@ -644,6 +644,12 @@ shared eight cores through krill.toml's spec check, and seven cores then stood i
 faults ran one job each (the trim fault for 610 s). They now start when krill.toml prints its spec line and
 run side by side in the cores that the faults leave idle.
 
+With the trim switches in 96 fingers (design notes, Trim switches in fewer fingers) as well, CI took 2207 s
+on a clean clone of e9659e0, still over the aim. krill.toml's rows took 1357 s, with the new supply-rejection
+bench and the longer top bench in them, and its faults check 718 s, nearly all of it the planted
+trim_bits_swapped fault: it redraws the blocks and runs the trim bench at three corners one after another
+on one job, about eight ota_ac runs a corner. The smaller configurations all finished inside that time.
+
 ## Supply ripple at the outputs
 
 The supply-rejection bench misses its row on today's bank. With every output held at half the supply
@@ -884,3 +890,19 @@ exit of each output from 2% of its final value, gave the count each output needs
 
 krill_ctrl now counts 6 us (120 clocks) of ALIVE and SUPPLY_OK before READY, and again after every load,
 which leaves 1.35 us over the slowest source. The top bench spaces its loads 8 us apart to match.
+
+## Client UGF lower on the decoupled bank
+
+After the bank's gate lines were decoupled, the client's open-loop UGF at tt, 27 C, 1.2 V and the
+untrimmed code read 33.15 MHz against 33.56 MHz before, with the tail current unchanged at 59.4 uA (trim
+bench in the CI run of e9659e0), and the floor at ss_cold, -40 C, 1.08 V read 26.86 against 27.17 MHz.
+Every row still holds, but the trim search now takes code 25 at tt, 4 at ss_cold and 53 at ff_hot instead
+of 27, 6 and 55, because its target of 33.5 MHz was the untrimmed UGF at tt before. The cause of the shift
+is not traced. The tail's gate now sits behind RN on a line held by CN, which changes the tail device's
+impedance at the client's frequencies, and that is the first place to look. The rows
+core_headroom_trimmed_slow and _fast still run at codes 6 and 55. Run by hand at the new codes (`signoff
+sim signoff/krill_headroom.toml headroom --corner ss_cold --at trim_code=4` and `--corner ff_hot --at
+trim_code=53`, at -40, 27 and 105 C, on 8a5fb5c), the core's margin read at least 65.9 mV (code 4, 105 C)
+and 63.0 mV (code 53, -40 C). The fix is open: trace the shift, then set the trim target and the
+headroom rows' codes from the circuit as it is.
+
