@@ -15,7 +15,7 @@ The core departs from the textbook beta multiplier in three ways.
   inversion), whose source rides on SRC so that VCN follows I*R. The non-diode PMOS MP1 has a PMOS cascode
   MPC1 (128u/1u in 32 fingers, weak inversion), whose gate VCP comes from the diode MPD (0.7u/0.25u) over
   the sink MNP (5.7u/7.1u, about I/2 from NBIAS, scaled with M1's unit). The core current moves at most
-  0.36% over the supply range (row supply in the CI run of 52b99bb).
+  0.35% over the supply range (row supply in the CI run of e9659e0).
 - **Body effect.** M2 stays on the substrate with its source at I*R, about 0.10 V at tt. Its threshold rise
   lowers the effective strength ratio. R is 8.81 kOhm at tt, 27 C, and R was sized for the 10 uA branch
   current with the body effect in the loop, so gm1*R sits below 1: gm1 = 91.3 uS and gm1*R = 0.80, which a
@@ -569,10 +569,10 @@ of the range (finding 38).
 
 In the top bench the controller's TRIM drives krill_bias's TRIM0..TRIM5, and six loads run on the extracted
 blocks (Benches). Over 13 points (tt, ss_cold and ff_hot at 1.08 and 1.32 V, -40 and 105 C, and tt's own
-point), the core current came within 2% of its new final value 0.77 to 0.93 us after each code arrived, the
-slowest being 0 to 63 at ss_cold, -40 C, 1.08 V. READY returned 2.40 us after the code, and while it stood
-the core current was never more than 0.011% from its final value. These figures come from `signoff sim
-signoff/krill.toml top --samples 0` at `--corner tt` and at `--corner ss_cold,ff_hot` on commit 3cf0b8f. Run
+point), the core current came within 2% of its new final value at most 0.52 to 0.61 us after each code
+arrived, the slowest at ss_cold, 105 C, 1.08 V. READY returned 6.00 us after the code, and while it stood
+the core current was never more than 0.0001% and every output never more than 0.013% from its final value
+(top in the CI run of e9659e0, the loads 8 us apart). Run
 outside the bench with the planted fault `trim_load_keeps_ready.patch`, the same bench read 67% for
 trim_ready_error_pct at tt, so it catches a load that leaves READY standing as well.
 
