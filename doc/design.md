@@ -573,7 +573,7 @@ point), the core current came within 2% of its new final value at most 0.52 to 0
 arrived, the slowest at ss_cold, 105 C, 1.08 V. READY returned 6.00 us after the code, and while it stood
 the core current was never more than 0.0001% and every output never more than 0.013% from its final value
 (top in the CI run of e9659e0, the loads 8 us apart). Run
-outside the bench with the planted fault `trim_load_keeps_ready.patch`, the same bench read 67% for
+outside the bench with the planted fault `trim_load_keeps_ready.patch` on commit 3cf0b8f, the same bench read 67% for
 trim_ready_error_pct at tt, so it catches a load that leaves READY standing as well.
 
 ### Logic bench
