@@ -467,22 +467,21 @@ model_points.csv. The fit, the comparison and the generator have their own tests
 
 | corner | I_ref | n | c | m | m_T | s | k | k_T | p | k_V | C_par | c_T | c_V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.957 uA | 1.703 | 0.584 | 1.602 | 660 ppm/K | 0.0088 /V | 2.529 | 272 ppm/K | 0.930 | 0.040 /V | 393.6 fF | -0.167 fF/K | -55.9 fF/V |
-| ss_cold | 10.055 uA | 1.712 | 0.551 | 1.589 | 683 ppm/K | 0.0115 /V | 2.478 | 336 ppm/K | 0.923 | 0.057 /V | 383.8 fF | -0.156 fF/K | -71.5 fF/V |
-| ff_hot | 9.815 uA | 1.711 | 0.653 | 1.612 | 559 ppm/K | 0.0054 /V | 2.576 | 242 ppm/K | 0.928 | 0.034 /V | 404.5 fF | -0.182 fF/K | -50.0 fF/V |
+| tt | 9.958 uA | 1.703 | 0.585 | 1.602 | 657 ppm/K | 0.0086 /V | 2.529 | 272 ppm/K | 0.930 | 0.040 /V | 410.8 fF | -0.176 fF/K | -55.4 fF/V |
+| ss_cold | 10.056 uA | 1.712 | 0.552 | 1.590 | 682 ppm/K | 0.0113 /V | 2.478 | 336 ppm/K | 0.923 | 0.057 /V | 400.6 fF | -0.162 fF/K | -71.3 fF/V |
+| ff_hot | 9.816 uA | 1.712 | 0.655 | 1.612 | 550 ppm/K | 0.0051 /V | 2.576 | 243 ppm/K | 0.928 | 0.034 /V | 421.9 fF | -0.193 fF/K | -49.3 fF/V |
 
 | corner | temp_error_pct | gm_error_pct | ugf_error_pct | supply_error_pct |
 |---|---|---|---|---|
-| tt | 0.54% at 105 C, 1.32 V, code 6 | 0.69% at 105 C, 1.08 V, code 6 | 1.13% at 105 C, 1.08 V, code 6 | 0.023% |
-| ss_cold | 0.54% at -40 C, 1.32 V, code 6 | 0.88% at 105 C, 1.32 V, code 55 | 1.26% at 105 C, 1.32 V, code 6 | 0.030% |
-| ff_hot | 0.66% at 105 C, 1.08 V, code 55 | 0.69% at 105 C, 1.08 V, code 6 | 1.20% at 105 C, 1.08 V, code 6 | 0.071% |
+| tt | 0.54% at 105 C, 1.32 V, code 6 | 0.69% at 105 C, 1.08 V, code 6 | 1.32% at 105 C, 1.08 V, code 6 | 0.023% |
+| ss_cold | 0.54% at -40 C, 1.32 V, code 6 | 0.87% at 105 C, 1.32 V, code 55 | 1.42% at 105 C, 1.32 V, code 6 | 0.030% |
+| ff_hot | 0.69% at 105 C, 1.08 V, code 55 | 0.70% at 105 C, 1.08 V, code 6 | 1.42% at 105 C, 1.08 V, code 6 | 0.073% |
 
-The sets and the errors are from `make model-params` on commit 91012bb (`signoff sim signoff/krill.toml model
---corner tt,ss_cold,ff_hot -j 1 --out build/model_params`), whose bench compared the sets shipped before
-it. Every drift read at most 0.1%, so the errors are those of the shipped sets. Each corner took about
-2.5 minutes with two ngspice runs at a time. In the same run finding 42's points read
-+0.53% (ff_hot, -40 C, 1.08 V, 39.14 against 38.93 MHz), +0.60% (tt, -40 C, 1.08 V) and +0.92% (ss_cold,
-105 C, 1.32 V) in UGF. Within 1.08 to 1.32 V the core current moves by at most 0.3%, so supply_error_pct
+The sets are from `make model-params` on commit daae610 (`signoff sim signoff/krill.toml model --corner
+tt,ss_cold,ff_hot -j 1 --out build/model_params`), after the trim switches' redraw and the bank's
+decoupling, and the errors are those of the model bench in the CI run of e9659e0, whose drifts all read 0.
+Before the refit, the sets of the earlier circuit read 2.71% in UGF at ff_hot on the decoupled bank, close
+to the row's 3%. Within 1.08 to 1.32 V the core current moves by at most 0.3%, so supply_error_pct
 mostly shows how well s describes that small change.
 
 Before the code and supply terms, one fitted n read high in the middle of the temperature range and low at
