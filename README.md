@@ -304,14 +304,14 @@ holds every row not met and every part not built yet, with its reason.
 
     make              # netlist the schematics and run the whole circuit at typical
     make layout       # draw the blocks and the macro into build/gds, the macro's LEF into build/lef
-    make test         # the measurements' own tests, then signoff run on every configuration in signoff/
+    make test         # the measurements' own tests, the abstract's check, then signoff run on every configuration
     make model        # the model's own Verilator bench at its three corners
     make model-params # refit the model's sets from the model bench and write its include and fault patch
     make logic        # the controller's bench around the model and its reset test
     make flow         # the controller through the stock OpenROAD flow
     make pictures     # the layout PNGs in doc/
     make schematics   # the schematic PNGs in doc/ (needs rsvg-convert and Pillow)
-    make plots RUN=build  # the datasheet's plots and results table from a CI run (needs matplotlib)
+    make plots RUN=build  # the datasheet's plots and results table from a CI run (needs matplotlib; BEFORE= an older psrr run)
     make drift        # the UGF drift run and doc/ugf_drift.png (needs matplotlib)
     make crossings    # ota_ac, startup_enable, headroom and trim at the MOS and passive crossings, doc/crossings.md
     make mismatch     # 30 mismatch samples at both ends of the spread, untrimmed and trimmed, doc/mismatch.md
