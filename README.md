@@ -331,7 +331,9 @@ redraws the blocks and reruns the trim bench at three corners on one job. CI too
 then the benches' largest time steps were set by what their figures need (the 1 ms ramps of startup_ramp
 went from about 440 to about 40 s each), the trim switches were drawn in 96 fingers instead of 168, and
 the smaller configurations moved beside the faults check (design notes, CI over its 30-minute aim). CI was
-not timed on a 2-core machine. The commits after e9659e0 change documents only.
+not timed on a 2-core machine. The commits after e9659e0 change README, the reason of ci_wall_time in
+`signoff/pending` and doc/ (documents, pictures and the datasheet's plot script), and CI was not rerun
+on them.
 
 ## Open work
 
