@@ -906,3 +906,11 @@ trim_code=53`, at -40, 27 and 105 C, on 8a5fb5c), the core's margin read at leas
 and 63.0 mV (code 53, -40 C). The fix is open: trace the shift, then set the trim target and the
 headroom rows' codes from the circuit as it is.
 
+
+## Bank capacitors and the kit's rules
+
+Two DRC failures came up while the cmim plates were drawn over the bank. The cmim PCell insets its
+TopMetal1 by 0.06 to 0.35 um depending on the capacitor's size, so two plates placed side by side failed
+TopMetal1 spacing between their top plates. The plates of one line now have their top plates joined. A
+Metal3 to TopMetal1 stack of one via left its Metal4 below the minimum area, so the stack gets a wider
+Metal4 pad.
