@@ -359,8 +359,11 @@ N 3500 -650 3500 -620 {}
 N 3600 -650 3600 -620 {}
 C {lab_pin.sym} 3300 -620 0 0 {name=l65 lab=VDD}
 T {CP and CN lie over the bank's
-rows; their sizes follow the
-drawn plates} 3300 -580 0 0 0.2 0.2 {}
+rows. CP (29.7 pF) takes most of
+the area, since above 100 kHz the
+sources' ripple falls as 1/CP.
+CN (11.5 pF) with RN puts the
+sinks' corner near 1 MHz} 3300 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -480 0 0 {name=MKPC l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2720 -510 2720 -540 {}
 C {lab_pin.sym} 2720 -540 0 1 {name=l66 lab=PREF}
@@ -369,7 +372,10 @@ C {lab_pin.sym} 2720 -480 0 1 {name=l68 lab=VSS}
 T {cascode from NF: PREF follows the
 supply, and MKP's gate-drain
 capacitance would carry that
-ripple onto NGATE} 2760 -560 0 0 0.2 0.2 {}
+ripple onto NGATE. 10u/1u, since a
+104u/0.5u cascode with MPR as one
+diode left the sources 2.9% above
+the core} 2760 -560 0 0 0.2 0.2 {}
 N 2720 -450 2720 -330 {}
 C {lab_pin.sym} 2720 -390 0 1 {name=l69 lab=PCAS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -300 0 0 {name=MKPT l=1u w=208u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -396,7 +402,10 @@ T {RN into NGATE, held to VSS by CN:
 the sinks, the tail and MKP sit on
 the filtered line, the reference
 halves stay on NREF, whose diode
-they are} 2200 -480 0 0 0.2 0.2 {}
+they are. 13.6 kOhm: about 28 kOhm
+gained the tail 10 %/V at 1 MHz,
+nothing at the sources, and cost
+1.8 us of settling} 2200 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 -140 0 0 {name=CN0 model=cap_cmim w=48.2e-6 l=79.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3100 -140 0 0 {name=CN1 model=cap_cmim w=48.2e-6 l=79.5e-6 m=1 spiceprefix=X}
 N 3000 -170 3000 -200 {}
