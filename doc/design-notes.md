@@ -875,12 +875,11 @@ layout script (`patch -p1 --dry-run`). The layout script takes resistor segments
 block's own finishing step, which draws the bank's MIMs.
 ## Outputs not settled at READY
 
-With the bank's gate lines decoupled, READY from rest came while the sources were still far from their
-current: the top bench's outputs_settled read 99.99% at ss_cold, -40 C, 1.08 and 1.32 V and 4.19% at
-ff_hot, -40 C, 1.08 V (`signoff sim signoff/krill.toml top --corner ss_cold --samples 0` and ff_hot, on the
-bank's first decoupled build). The count of 2.4 us had been set by the core's own settling, and the bank's
-PMOS reference line now takes its charge through the bank's own diode. The same runs, read for the last
-exit of each output from 2% of its final value, gave the count each output needs:
+The cause is in the section above: on the decoupled lines the sources take CP's slew, and a count of 2.4
+us raised READY before they had settled. The count's size came from the top bench itself. Its cosimulation
+decks from `signoff sim signoff/krill.toml top --samples 0` at `--corner ss_cold` and `--corner ff_hot` on
+b34175c were rerun by hand with one addition, the last exit of each output from 2% of its final value,
+counted from the start of the count (READY less 2.4 us) or from the code's arrival:
 
 | point | sources from rest | sinks and tail from rest | slowest code change |
 |---|---|---|---|
@@ -889,7 +888,8 @@ exit of each output from 2% of its final value, gave the count each output needs
 | ff_hot, -40 C, 1.08 V | 2.54 us | 1.95 us | 2.18 us (0 to 63) |
 
 krill_ctrl now counts 6 us (120 clocks) of ALIVE and SUPPLY_OK before READY, and again after every load,
-which leaves 1.35 us over the slowest source. The top bench spaces its loads 8 us apart to match.
+which leaves 1.35 us over the slowest source here (1.25 us in the scratch decks above). The top bench
+spaces its loads 8 us apart to match.
 
 ## Client UGF lower on the decoupled bank
 
