@@ -179,8 +179,8 @@ for the plan.
        READY high.
      - high
      - krill_ctrl gets a synchronised SUPPLY_OK input, true only from 1.08 V. The count (2.4 us then, 6 us
-       since the bank's decoupling) runs only
-       while ALIVE and SUPPLY_OK are both high, and either falling clears the count and READY.
+       since the bank's decoupling) runs only while ALIVE and SUPPLY_OK are both high, and either falling
+       clears the count and READY.
      - Row logic_bench (SUPPLY_OK low and falling while ALIVE stands) and row ready_settled, where the
        top bench drives SUPPLY_OK from a comparator on VDD.
    * - 21
