@@ -131,7 +131,7 @@ NMOS reference line behind 13.6 kOhm of rppd with 11.5 pF of cap_cmim to VSS, an
 reference of the bank's own with 29.7 pF to VDD, so that no filter capacitor charges from the core's lines.
 The worst group at 1 MHz reads 32.4 %/V (the sources at ss_cold, -40 C), against 109.8 %/V before the
 lines were decoupled, and 17.5 to 32.4 %/V over the nine points. The same deck integrates the output
-current noise from 1 Hz to 10 MHz on Sparse (KLU refuses `.noise`), with a resistor of R's unit beside it
+current noise from 1 Hz to 10 MHz on Sparse (KLU breaks `.noise` in ngspice 45), with a resistor of R's unit beside it
 whose noise must read 4kT/R, or the noise figures are withheld. The datasheet's Supply rejection and noise
 section has every group at 1 kHz, 100 kHz, 1 MHz and 10 MHz and both plots. The supply current
 with EN low (power_down) is the mean over 45 to 50 us after EN_REQ falls. That is the settled leakage
