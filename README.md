@@ -332,8 +332,8 @@ then the benches' largest time steps were set by what their figures need (the 1 
 went from about 440 to about 40 s each), the trim switches were drawn in 96 fingers instead of 168, and
 the smaller configurations moved beside the faults check (design notes, CI over its 30-minute aim). CI was
 not timed on a 2-core machine. The commits after e9659e0 change README, the reason of ci_wall_time in
-`signoff/pending` and doc/ (documents, pictures and the datasheet's plot script), and CI was not rerun
-on them.
+`signoff/pending`, doc/ (documents, pictures and the datasheet's plot script) and the text of the bank's
+schematic, whose netlist is unchanged, and CI was not rerun on them.
 
 ## Open work
 
