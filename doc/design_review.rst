@@ -399,3 +399,8 @@ then read by hand calculation (findings 36 to 40).
        trim switches' gates are held low with EN low, since a closed switch's gate leaked 55 nA at
        ff_hot, 105 C, 1.32 V and took the leakage to 1.1 uA at code 0.
      - Row power_down (bench top), at the code that the controller last loaded (27).
+   * - 44
+     - On a 1 ms ramp READY comes near SUPPLY_OK's threshold, while the outputs still follow the supply.
+     - low
+     - READY's meaning narrowed to settling after EN or a load.
+     - None: no bench ramps slowly under krill_ctrl.

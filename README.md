@@ -115,15 +115,15 @@ section has the codes, the code sweep and the trimmed crossings. Under mismatch,
 end each trimmed on its own, the trimmed spread read 1.090 at three sigma (31.79 to 34.66 MHz), against
 1.577 untrimmed (doc/mismatch.md, before the decoupling).
 
-The top bench runs the whole circuit under krill_ctrl, which runs in Icarus inside ngspice (d_cosim),
-with its 20 MHz clock inside the co-simulation, the supply monitor at 1.0 V and the power-on reset at
-0.8 V as bench comparators on VDD. From rest, READY rose 6.23 to 6.63 us after SUPPLY_OK over the 13
-points. The controller then loads six fuse words (codes 0, 63, 0, 20, 34 and 27), and after each the core
-current was within 2% of its new value at most 0.52 to 0.61 us after the code changed, while READY stayed
-low for 6.00 us at every load. Whenever READY stood, the core current was within 0.0001% of its final
-value, and every output current (each read through an ammeter at its load) within 0.013%, from rest and
-after each load. The count is 6 us because the bank's decoupled lines need up to 4.65 us from rest at
-ss_cold, -40 C (design notes, Outputs not settled at READY).
+The top bench runs the whole circuit under krill_ctrl, which runs in Icarus inside ngspice (d_cosim), with
+its 20 MHz clock inside the co-simulation, the supply monitor at 1.0 V and the power-on reset at 0.8 V as
+bench comparators on VDD. From rest, on a supply ramp of 1 us, READY rose 6.23 to 6.63 us after SUPPLY_OK
+over the 13 points. The controller then loads six fuse words (codes 0, 63, 0, 20, 34 and 27), and after
+each the core current was within 2% of its new value at most 0.52 to 0.61 us after the code changed, while
+READY stayed low for 6.00 us at every load. Whenever READY stood, the core current was within 0.0001% of
+its final value, and every output current (each read through an ammeter at its load) within 0.013%, from
+rest and after each load. The count is 6 us because the bank's decoupled lines need up to 4.65 us from
+rest at ss_cold, -40 C (design notes, Outputs not settled at READY).
 
 The bench psrr holds every output at half the supply, puts the ripple on VDD and reads each group's
 current ripple per volt as a share of its DC current. The sinks and the tail sit on a copy of the bank's
@@ -174,9 +174,13 @@ named below), which is what keeps the client's gm constant.
 krill_ctrl runs on a 20 MHz clock and is cleared by the chip's power-on reset. EN_REQ, ALIVE and SUPPLY_OK
 (the chip's supply monitor, threshold between 0.90 and 1.08 V) each pass two synchroniser flops. On a
 request it raises EN and waits for ALIVE, and it raises READY after 6 us with ALIVE and SUPPLY_OK both
-high, by which time every output is within 2% of its final value. Either falling clears the count and READY. ALIVE missing 4 us after EN rose drops EN for 1 us and
-retries. After three misses FAULT rises and the attempts go on every 64 us, and the first ALIVE clears
-FAULT. EN_REQ low returns it to idle with every output low.
+high. Either falling clears the count and READY. The 6 us covers the outputs' settling after EN and after
+a trim load, provided the supply has stopped rising: READY does not wait for the supply. On a 1 ms supply
+ramp READY comes while the supply is still near the SUPPLY_OK threshold, and the outputs, which move with
+the supply through their drain voltage and output resistance, reach their final values only as the supply
+settles. No bench reads the outputs under the controller on a ramp slower than the top bench's 1 us. ALIVE
+missing 4 us after EN rose drops EN for 1 us and retries. After three misses FAULT rises and the attempts
+go on every 64 us, and the first ALIVE clears FAULT. EN_REQ low returns it to idle with every output low.
 
 The trim register drives TRIM0..TRIM5 and holds the untrimmed code 27 from reset. A rising edge of the fuse
 strobe trim_load, synchronised in two flops, loads trim = trim_code xor 27, so that a blank fuse word keeps
@@ -192,7 +196,7 @@ at the strobe's synchronised edge. Every load drops READY and counts the 6 us ag
 | trim_code[5:0] | in | fuse word, the offset from the untrimmed code |
 | en | out | krill_bias's EN |
 | trim[5:0] | out | krill_bias's TRIM5..TRIM0 |
-| ready | out | the outputs have settled |
+| ready | out | the outputs have settled after EN or a load; they still follow a supply that is rising |
 | fault | out | three attempts without ALIVE |
 
 Every output comes from a flop. The states, the timings in clocks and the cases that the requirements leave

@@ -41,11 +41,13 @@ controller must also wait for the chip's own supply-good signal.
 ## Controller krill_ctrl
 
 krill_ctrl (`rtl/krill_ctrl.sv`) is the IP's power-up sequencer in the chip's logic. It raises EN on a
-request, waits for ALIVE, and raises READY after 6 us of ALIVE and SUPPLY_OK together, by which time
-every output is within 2% of its final value. A missing ALIVE
-drops EN for 1 us and retries every 5 us, and after three misses FAULT rises and the attempts go on every
-64 us until the first ALIVE clears it. A fuse load sets trim = trim_code xor 27, drops READY and counts
-the 6 us again, and a blank fuse word keeps the untrimmed code.
+request, waits for ALIVE, and raises READY after 6 us of ALIVE and SUPPLY_OK together, by which time every
+output is within 2% of its final value, provided the supply has stopped rising. READY does not wait for
+the supply: on a 1 ms supply ramp it comes while the supply is still near the SUPPLY_OK threshold, and the
+outputs follow the supply until it settles. A missing ALIVE drops EN for 1 us and retries every 5 us, and
+after three misses FAULT rises and the attempts go on every 64 us until the first ALIVE clears it. A fuse
+load sets trim = trim_code xor 27, drops READY and counts the 6 us again, and a blank fuse word keeps the
+untrimmed code.
 
 | port | direction | function |
 |---|---|---|
@@ -58,7 +60,7 @@ the 6 us again, and a blank fuse word keeps the untrimmed code.
 | trim_code[5:0] | in | fuse word, the offset from the untrimmed code, stable around the strobe |
 | en | out | to krill_bias's EN, from a flop |
 | trim[5:0] | out | to krill_bias's TRIM5..TRIM0, from flops, the untrimmed code 27 from reset |
-| ready | out | the bias currents are within 2% of their final value, from a flop |
+| ready | out | the outputs have settled after EN or a load, from a flop; they still follow a supply that is rising |
 | fault | out | three attempts without ALIVE, from a flop |
 
 The timings, states and the settled corner cases are in the Controller section of the design notes
@@ -88,7 +90,7 @@ The timings, states and the settled corner cases are in the Controller section o
 | tail current | 40.2, 59.0 and 88.2 uA at -40, 27 and 105 C | tt, 1.08 V | extracted | `make drift` (ota_ac) |
 | client UGF | 33.23 MHz | tt, 1.08 V, 27 C | extracted | `make drift` (ota_ac) |
 | follower bandwidth | 49.3 MHz, 10 mV step from the operating point | tt | extracted | top in the CI run |
-| READY after SUPPLY_OK | 6.23 to 6.63 us, under krill_ctrl from rest | all corners and points | extracted, RTL in Icarus | top in the CI run |
+| READY after SUPPLY_OK | 6.23 to 6.63 us, under krill_ctrl from rest on a 1 us supply ramp | all corners and points | extracted, RTL in Icarus | top in the CI run |
 | ALIVE rise trip | 0.74 to 2.38 uA of sense current | all corners and points | extracted start-up | startup_release in the CI run |
 | ALIVE fall trip | 0.46 to 1.80 uA of sense current | all corners and points | extracted start-up | startup_release in the CI run |
 | model's core current | within 0.54% of the transistors, -40 to 105 C, 1.08 to 1.32 V, codes 6, 27 and 55 | tt | shipped model against extracted | model in the CI run |

@@ -514,7 +514,7 @@ cleared, so every flop holds its reset value for two more clocks.
 | trim_code[5:0] | in | fuse word, the offset from the untrimmed code, taken at the strobe's synchronised edge |
 | en | out | krill_bias's EN |
 | trim[5:0] | out | krill_bias's TRIM5..TRIM0, 27 from reset |
-| ready | out | the outputs have settled |
+| ready | out | the outputs have settled after EN or a load; they still follow a supply that is rising |
 | fault | out | three attempts without ALIVE |
 
 | state | EN | what it waits for |
@@ -561,8 +561,8 @@ of the range (finding 38).
   at least 150 ns after, which a fuse block's sensed word does. It is taken straight into trim at the
   synchronised edge.
 - Every load drops READY on the same clock as trim changes and restarts the 6 us count, in whatever
-  state the controller is. READY therefore rises 2.5 to 2.55 us after the strobe at the earliest, with
-  ALIVE and SUPPLY_OK high throughout. A load outside RUN changes trim alone, and the count starts from
+  state the controller is. READY therefore rises 120 clocks after trim changes, 6.10 to 6.15 us after the
+  strobe, with ALIVE and SUPPLY_OK high throughout. A load outside RUN changes trim alone, and the count starts from
   scratch when RUN is entered.
 - trim keeps its value when EN_REQ falls and while EN is low. Only the power-on reset restores 27.
 
