@@ -175,12 +175,11 @@ krill_ctrl runs on a 20 MHz clock and is cleared by the chip's power-on reset. E
 (the chip's supply monitor, threshold between 0.90 and 1.08 V) each pass two synchroniser flops. On a
 request it raises EN and waits for ALIVE, and it raises READY after 6 us with ALIVE and SUPPLY_OK both
 high. Either falling clears the count and READY. The 6 us covers the outputs' settling after EN and after
-a trim load, provided the supply has stopped rising: READY does not wait for the supply. On a 1 ms supply
-ramp READY comes while the supply is still near the SUPPLY_OK threshold, and the outputs, which move with
-the supply through their drain voltage and output resistance, reach their final values only as the supply
-settles. No bench reads the outputs under the controller on a ramp slower than the top bench's 1 us. ALIVE
-missing 4 us after EN rose drops EN for 1 us and retries. After three misses FAULT rises and the attempts
-go on every 64 us, and the first ALIVE clears FAULT. EN_REQ low returns it to idle with every output low.
+a trim load, but READY does not wait for the supply to stop rising: on a 1 ms supply ramp it comes while
+the supply is still near the SUPPLY_OK threshold, and the outputs follow the supply until it settles. No
+bench reads the outputs under the controller on a ramp slower than the top bench's 1 us. ALIVE missing 4
+us after EN rose drops EN for 1 us and retries. After three misses FAULT rises and the attempts go on
+every 64 us, and the first ALIVE clears FAULT. EN_REQ low returns it to idle with every output low.
 
 The trim register drives TRIM0..TRIM5 and holds the untrimmed code 27 from reset. A rising edge of the fuse
 strobe trim_load, synchronised in two flops, loads trim = trim_code xor 27, so that a blank fuse word keeps

@@ -560,10 +560,10 @@ of the range (finding 38).
 - The fuse word has no synchroniser of its own. It must stand still from before the strobe rises until
   at least 150 ns after, which a fuse block's sensed word does. It is taken straight into trim at the
   synchronised edge.
-- Every load drops READY on the same clock as trim changes and restarts the 6 us count, in whatever
-  state the controller is. READY therefore rises 120 clocks after trim changes, 6.10 to 6.15 us after the
-  strobe, with ALIVE and SUPPLY_OK high throughout. A load outside RUN changes trim alone, and the count starts from
-  scratch when RUN is entered.
+- Every load drops READY on the same clock as trim changes and restarts the 6 us count, in whatever state
+  the controller is. READY therefore rises 120 clocks after trim changes, 6.10 to 6.15 us after the
+  strobe, with ALIVE and SUPPLY_OK high throughout. A load outside RUN changes trim alone, and the count
+  starts from scratch when RUN is entered.
 - trim keeps its value when EN_REQ falls and while EN is low. Only the power-on reset restores 27.
 
 In the top bench the controller's TRIM drives krill_bias's TRIM0..TRIM5, and six loads run on the extracted
